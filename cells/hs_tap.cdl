@@ -1,0 +1,3 @@
+* hs_tap: well and substrate ties
+.SUBCKT hs_tap VDD VSS VDDH
+.ENDS hs_tap

@@ -1,0 +1,105 @@
+// hasp-compile: stick diagram to GDS and LEF
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+
+#include <boost/polygon/polygon.hpp>
+
+#include "cell.hpp"
+#include "gds.hpp"
+#include "lef.hpp"
+
+namespace {
+
+using namespace hasp;
+namespace gtl = boost::polygon;
+
+void usage() {
+    std::cerr << "usage: hasp-compile [--template FILE] [--kit NAME] [--pdk-root DIR] [--gds FILE] [--lef FILE] STICK\n"
+                 "       hasp-compile [--template FILE] --site-lef FILE\n";
+}
+
+void write_text(const std::string& path, const std::string& text) {
+    if (auto folder = std::filesystem::path(path).parent_path(); !folder.empty()) std::filesystem::create_directories(folder);
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error(path + ": cannot write");
+}
+
+GdsCell to_gds(const Layout& layout, const Kit& kit) {
+    std::map<std::string, gtl::polygon_90_set_data<Coord>> layers;
+    for (const auto& shape : layout.shapes) {
+        const Rect& r = shape.rect;
+        layers[shape.layer].insert(gtl::rectangle_data<Coord>(r.x0, r.y0, r.x1, r.y1));
+    }
+    GdsCell cell{layout.name, {}, {}};
+    for (auto& [name, set] : layers) {
+        auto [number, datatype] = kit.layer(name);
+        std::vector<gtl::polygon_90_data<Coord>> polygons;
+        set.get(polygons);
+        for (const auto& polygon : polygons) {
+            GdsPolygon out{number, datatype, {}};
+            for (auto point = polygon.begin(); point != polygon.end(); ++point)
+                out.points.push_back({gtl::x(*point), gtl::y(*point)});
+            cell.polygons.push_back(out);
+        }
+    }
+    for (const auto& label : layout.labels) {
+        auto [number, texttype] = kit.layer(label.layer);
+        cell.texts.push_back({number, texttype, label.x, label.y, label.text});
+    }
+    return cell;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string template_path = "template/hs_template.json", kit_name = "ihp-sg13g2";
+    std::string pdk_root = std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "";
+    std::string gds_path, lef_path, site_path, stick_path;
+    for (int i = 1; i < argc; ++i) {
+        std::string word = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) {
+                usage();
+                std::exit(2);
+            }
+            return argv[++i];
+        };
+        if (word == "--template") template_path = value();
+        else if (word == "--kit") kit_name = value();
+        else if (word == "--pdk-root") pdk_root = value();
+        else if (word == "--gds") gds_path = value();
+        else if (word == "--lef") lef_path = value();
+        else if (word == "--site-lef") site_path = value();
+        else if (!word.empty() && word[0] != '-' && stick_path.empty()) stick_path = word;
+        else {
+            usage();
+            return 2;
+        }
+    }
+
+    try {
+        Template grid = read_template(template_path);
+        if (!site_path.empty()) write_text(site_path, site_lef(grid));
+        if (stick_path.empty()) {
+            if (site_path.empty()) usage();
+            return site_path.empty() ? 2 : 0;
+        }
+        Kit kit = read_kit(pdk_root, kit_name);
+        Stick stick = read_stick(stick_path);
+        Layout layout = compile(stick, grid, kit);
+        if (!gds_path.empty()) {
+            if (auto folder = std::filesystem::path(gds_path).parent_path(); !folder.empty())
+                std::filesystem::create_directories(folder);
+            write_gds(gds_path, layout.name, {to_gds(layout, kit)});
+        }
+        if (!lef_path.empty()) write_text(lef_path, cell_lef(layout, stick));
+    } catch (const std::exception& error) {
+        std::cerr << "hasp-compile: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

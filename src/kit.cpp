@@ -1,0 +1,77 @@
+#include "kit.hpp"
+
+#include <filesystem>
+#include <functional>
+#include <regex>
+
+#include <boost/property_tree/json_parser.hpp>
+#include <boost/property_tree/ptree.hpp>
+#include <boost/property_tree/xml_parser.hpp>
+
+#include "template.hpp"
+
+namespace hasp {
+
+namespace pt = boost::property_tree;
+
+std::pair<int, int> Kit::layer(const std::string& name) const {
+    auto found = layers.find(name);
+    if (found == layers.end()) throw InputError(root + ": the kit's layer map has no layer " + name);
+    return found->second;
+}
+
+Coord Kit::rule(const std::string& name) const {
+    auto found = rules.find(name);
+    if (found == rules.end()) throw InputError(root + ": the kit's rule table has no rule " + name);
+    return nm(found->second);
+}
+
+Kit read_kit(const std::string& pdk_root, const std::string& kit) {
+    namespace fs = std::filesystem;
+    Kit result;
+    result.root = pdk_root + "/" + kit;
+    if (pdk_root.empty()) throw InputError("PDK_ROOT is not set");
+    if (!fs::is_directory(result.root)) throw InputError(result.root + ": no such process kit");
+
+    // Layer map from the KLayout layer properties
+    std::string properties = result.root + "/libs.tech/klayout/tech/sg13g2.lyp";
+    pt::ptree tree;
+    try {
+        pt::read_xml(properties, tree);
+    } catch (const pt::xml_parser_error& error) {
+        throw InputError(properties + ": cannot read the layer map (" + error.message() + ")");
+    }
+    static const std::regex source(R"(\s*(\d+)/(\d+)(@\d+)?\s*)");
+    std::function<void(const pt::ptree&)> walk = [&](const pt::ptree& node) {
+        for (const auto& [key, child] : node) {
+            auto name = child.get_optional<std::string>("name");
+            auto where = child.get_optional<std::string>("source");
+            std::smatch match;
+            if (name && where && std::regex_match(*where, match, source))
+                result.layers.emplace(*name, std::make_pair(std::stoi(match[1]), std::stoi(match[2])));
+            walk(child);
+        }
+    };
+    walk(tree);
+    if (result.layers.empty()) throw InputError(properties + ": no layers found");
+
+    // Rule values from the DRC deck's own table
+    std::string table = result.root + "/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
+    pt::ptree rules;
+    try {
+        pt::read_json(table, rules);
+    } catch (const pt::json_parser_error& error) {
+        throw InputError(table + ": cannot read the rule table (" + error.message() + ")");
+    }
+    for (const auto& [name, value] : rules.get_child("drc_rules", pt::ptree())) {
+        try {
+            result.rules[name] = value.get_value<double>();
+        } catch (const pt::ptree_bad_data&) {
+            // a few entries are text, such as 'No value'
+        }
+    }
+    if (result.rules.empty()) throw InputError(table + ": no drc_rules found");
+    return result;
+}
+
+}  // namespace hasp

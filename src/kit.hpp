@@ -1,0 +1,24 @@
+// Layer numbers and design rules of the process kit, read at run time
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+
+#include "geometry.hpp"
+
+namespace hasp {
+
+struct Kit {
+    std::string root;                                   // $PDK_ROOT/<kit>
+    std::map<std::string, std::pair<int, int>> layers;  // "Metal1.drawing" -> (8, 0)
+    std::map<std::string, double> rules;                // "M1_b" -> 0.18 (um)
+
+    std::pair<int, int> layer(const std::string& name) const;
+    Coord rule(const std::string& name) const;
+};
+
+// kit is a folder name under pdk_root, such as ihp-sg13g2
+Kit read_kit(const std::string& pdk_root, const std::string& kit);
+
+}  // namespace hasp

@@ -1,0 +1,115 @@
+#include "lef.hpp"
+
+#include <algorithm>
+#include <map>
+#include <sstream>
+
+#include <boost/polygon/polygon.hpp>
+
+namespace hasp {
+
+namespace gtl = boost::polygon;
+
+std::vector<Rect> merged(const std::vector<Rect>& rects) {
+    gtl::polygon_90_set_data<Coord> set;
+    for (const auto& r : rects) set.insert(gtl::rectangle_data<Coord>(r.x0, r.y0, r.x1, r.y1));
+    std::vector<gtl::rectangle_data<Coord>> pieces;
+    set.get_rectangles(pieces);
+    std::vector<Rect> result;
+    for (const auto& piece : pieces)
+        result.push_back({gtl::xl(piece), gtl::yl(piece), gtl::xh(piece), gtl::yh(piece)});
+    return result;
+}
+
+std::string lef_number(Coord value) {
+    std::string sign = value < 0 ? "-" : "";
+    Coord magnitude = value < 0 ? -value : value;
+    std::string text = sign + std::to_string(magnitude / 1000);
+    Coord fraction = magnitude % 1000;
+    if (fraction) {
+        std::string digits = std::to_string(fraction);
+        digits = std::string(3 - digits.size(), '0') + digits;
+        while (digits.back() == '0') digits.pop_back();
+        text += "." + digits;
+    }
+    return text;
+}
+
+namespace {
+
+void rects(std::ostringstream& out, const std::string& indent, const std::vector<Rect>& list) {
+    for (const auto& r : list)
+        out << indent << "RECT " << lef_number(r.x0) << " " << lef_number(r.y0) << " " << lef_number(r.x1) << " "
+            << lef_number(r.y1) << " ;\n";
+}
+
+}  // namespace
+
+std::string cell_lef(const Layout& layout, const Stick& stick) {
+    std::map<std::string, std::vector<Rect>> metal1, bars;
+    std::vector<Rect> hidden1, hidden2;
+    for (const auto& shape : layout.shapes) {
+        bool port = stick.port(shape.net) != nullptr;
+        if (shape.layer == "Metal1.drawing") (port ? metal1[shape.net] : hidden1).push_back(shape.rect);
+        if (shape.layer == "Metal1.pin") bars[shape.net].push_back(shape.rect);
+        if (shape.layer == "Metal2.drawing") hidden2.push_back(shape.rect);
+    }
+
+    std::ostringstream out;
+    bool tap = stick.rows.empty() && !stick.ties.empty();
+    out << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
+    out << "MACRO " << layout.name << "\n";
+    out << "  CLASS CORE" << (tap ? " WELLTAP" : "") << " ;\n";
+    out << "  ORIGIN 0 0 ;\n";
+    out << "  FOREIGN " << layout.name << " 0 0 ;\n";
+    out << "  SIZE " << lef_number(layout.width) << " BY " << lef_number(layout.height) << " ;\n";
+    out << "  SYMMETRY X Y ;\n";
+    out << "  SITE " << SITE_NAME << " ;\n";
+    for (const auto& port : stick.ports) {
+        static const std::map<std::string, std::pair<const char*, const char*>> kinds{
+            {"input", {"INPUT", "SIGNAL"}}, {"output", {"OUTPUT", "SIGNAL"}},
+            {"power", {"INOUT", "POWER"}}, {"ground", {"INOUT", "GROUND"}}};
+        auto [direction, use] = kinds.at(port.use);
+        bool signal = std::string(use) == "SIGNAL";
+        out << "  PIN " << port.name << "\n";
+        out << "    DIRECTION " << direction << " ;\n";
+        out << "    USE " << use << " ;\n";
+        if (!signal) out << "    SHAPE ABUTMENT ;\n";
+        out << "    PORT\n      LAYER Metal1 ;\n";
+        // The pin bars come first, then the rest of the net's Metal1
+        std::vector<Rect> rest;
+        for (const auto& r : merged(metal1[port.name]))
+            if (std::find(bars[port.name].begin(), bars[port.name].end(), r) == bars[port.name].end()) rest.push_back(r);
+        rects(out, "        ", bars[port.name]);
+        rects(out, "        ", rest);
+        out << "    END\n";
+        out << "  END " << port.name << "\n";
+    }
+    if (!hidden1.empty() || !hidden2.empty()) {
+        out << "  OBS\n";
+        if (!hidden1.empty()) {
+            out << "    LAYER Metal1 ;\n";
+            rects(out, "      ", merged(hidden1));
+        }
+        if (!hidden2.empty()) {
+            out << "    LAYER Metal2 ;\n";
+            rects(out, "      ", merged(hidden2));
+        }
+        out << "  END\n";
+    }
+    out << "END " << layout.name << "\n\nEND LIBRARY\n";
+    return out.str();
+}
+
+std::string site_lef(const Template& grid) {
+    std::ostringstream out;
+    out << "VERSION 5.8 ;\n\n";
+    out << "SITE " << SITE_NAME << "\n";
+    out << "  CLASS CORE ;\n";
+    out << "  SYMMETRY Y ;\n";
+    out << "  SIZE " << lef_number(grid.site) << " BY " << lef_number(grid.height) << " ;\n";
+    out << "END " << SITE_NAME << "\n\nEND LIBRARY\n";
+    return out.str();
+}
+
+}  // namespace hasp

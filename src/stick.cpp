@@ -1,0 +1,155 @@
+#include "stick.hpp"
+
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "template.hpp"
+
+namespace hasp {
+
+const DeviceRow* Stick::row(char kind) const {
+    for (const auto& one : rows)
+        if (one.kind == kind) return &one;
+    return nullptr;
+}
+
+const Port* Stick::port(const std::string& net) const {
+    for (const auto& one : ports)
+        if (one.name == net) return &one;
+    return nullptr;
+}
+
+namespace {
+
+struct Reader {
+    std::string path;
+    int line = 0;
+
+    [[noreturn]] void fail(const std::string& message) const {
+        throw InputError(path + ":" + std::to_string(line) + ": " + message);
+    }
+
+    int integer(const std::string& word) const {
+        try {
+            size_t used = 0;
+            int value = std::stoi(word, &used);
+            if (used == word.size()) return value;
+        } catch (const std::exception&) {
+        }
+        fail("expected a whole number, found '" + word + "'");
+    }
+
+    double real(const std::string& word) const {
+        try {
+            size_t used = 0;
+            double value = std::stod(word, &used);
+            if (used == word.size() && value > 0) return value;
+        } catch (const std::exception&) {
+        }
+        fail("expected a positive number, found '" + word + "'");
+    }
+
+    void expect(const std::vector<std::string>& words, size_t index, const std::string& keyword) const {
+        if (words.size() <= index || words[index] != keyword)
+            fail("expected '" + keyword + "' as word " + std::to_string(index + 1));
+    }
+};
+
+}  // namespace
+
+Stick read_stick(const std::string& path) {
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ": cannot read the file");
+    Stick stick;
+    stick.path = path;
+    Reader reader{path};
+    std::string text;
+
+    while (std::getline(input, text)) {
+        ++reader.line;
+        if (auto hash = text.find('#'); hash != std::string::npos) text.erase(hash);
+        std::istringstream split(text);
+        std::vector<std::string> words;
+        for (std::string word; split >> word;) words.push_back(word);
+        if (words.empty()) continue;
+        const std::string& keyword = words[0];
+
+        if (keyword == "cell") {
+            if (words.size() != 2) reader.fail("cell takes one name");
+            stick.name = words[1];
+        } else if (keyword == "port") {
+            static const std::set<std::string> uses{"input", "output", "power", "ground"};
+            if (words.size() != 3 || !uses.count(words[2])) reader.fail("port takes a name and one of input, output, power, ground");
+            if (stick.port(words[1])) reader.fail("port " + words[1] + " is given twice");
+            stick.ports.push_back({words[1], words[2]});
+        } else if (keyword == "sites") {
+            if (words.size() != 2) reader.fail("sites takes one number");
+            stick.sites = reader.integer(words[1]);
+            if (stick.sites <= 0) reader.fail("sites must be positive");
+        } else if (keyword == "nrow" || keyword == "prow") {
+            DeviceRow row;
+            row.kind = keyword[0];
+            row.line = reader.line;
+            if (stick.row(row.kind)) reader.fail(keyword + " is given twice");
+            size_t index = 1;
+            if (words.size() < 2) reader.fail(keyword + " needs a device model");
+            row.model = words[index++];
+            for (; index < words.size() && words[index] != ":"; ++index) {
+                auto equals = words[index].find('=');
+                if (equals == std::string::npos) reader.fail("expected key=value or ':', found '" + words[index] + "'");
+                std::string key = words[index].substr(0, equals);
+                double value = reader.real(words[index].substr(equals + 1));
+                if (key == "w") row.width = value;
+                else if (key == "l") row.length = value;
+                else reader.fail("unknown device key '" + key + "'");
+            }
+            if (index == words.size()) reader.fail("expected ':' before the diffusion and gate nets");
+            row.tokens.assign(words.begin() + index + 1, words.end());
+            if (row.tokens.size() < 3 || row.tokens.size() % 2 == 0)
+                reader.fail("a row alternates diffusion and gate nets and starts and ends on diffusion");
+            if (row.width <= 0 || row.length <= 0) reader.fail(keyword + " needs w= and l=");
+            stick.rows.push_back(row);
+        } else if (keyword == "contact") {
+            reader.expect(words, 2, "track");
+            if (words.size() != 4) reader.fail("contact takes: NET track N");
+            stick.contacts.push_back({words[1], reader.integer(words[3]), reader.line});
+        } else if (keyword == "pin") {
+            reader.expect(words, 2, "track");
+            reader.expect(words, 4, "columns");
+            if (words.size() != 7) reader.fail("pin takes: NET track N columns FIRST LAST");
+            PinBar pin{words[1], reader.integer(words[3]), reader.integer(words[5]), reader.integer(words[6]), reader.line};
+            if (pin.last_column < pin.first_column) reader.fail("the last column lies before the first");
+            stick.pins.push_back(pin);
+        } else if (keyword == "tie") {
+            if (words.size() != 2 || (words[1] != "VDD" && words[1] != "VSS")) reader.fail("tie takes VDD or VSS");
+            stick.ties.push_back(words[1]);
+        } else {
+            reader.fail("unknown keyword '" + keyword + "'");
+        }
+    }
+
+    // Whole-file checks
+    reader.line = 0;
+    if (stick.name.empty()) throw InputError(path + ": no cell line");
+    for (const char* supply : {"VDD", "VSS", "VDDH"})
+        if (!stick.port(supply)) throw InputError(path + ": the cell has no port " + supply);
+    const DeviceRow* lower = stick.row('n');
+    const DeviceRow* upper = stick.row('p');
+    if (lower && upper && lower->gates() != upper->gates())
+        throw InputError(path + ":" + std::to_string(upper->line) + ": nrow and prow must have the same number of gates");
+    for (const auto& pin : stick.pins) {
+        const Port* port = stick.port(pin.net);
+        if (!port || port->use == "power" || port->use == "ground")
+            throw InputError(path + ":" + std::to_string(pin.line) + ": pin " + pin.net + " is not a signal port");
+    }
+    for (const auto& port : stick.ports) {
+        bool barred = false;
+        for (const auto& pin : stick.pins) barred |= pin.net == port.name;
+        if ((port.use == "input" || port.use == "output") && !barred)
+            throw InputError(path + ": signal port " + port.name + " has no pin bar");
+    }
+    return stick;
+}
+
+}  // namespace hasp

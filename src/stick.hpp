@@ -1,0 +1,54 @@
+// Stick diagram source of one cell
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace hasp {
+
+struct Port {
+    std::string name;
+    std::string use;  // input, output, power, ground
+};
+
+struct DeviceRow {
+    char kind = 'n';  // n below the VDDH strip, p in the NWell band
+    std::string model;
+    double width = 0, length = 0;  // um
+    std::vector<std::string> tokens;  // diffusion, gate, diffusion, ...
+    int line = 0;
+
+    int gates() const { return static_cast<int>(tokens.size()) / 2; }
+    const std::string& diffusion(int index) const { return tokens[2 * index]; }
+    const std::string& gate(int index) const { return tokens[2 * index + 1]; }
+};
+
+struct GateContact {
+    std::string net;
+    int track = 0;
+    int line = 0;
+};
+
+struct PinBar {
+    std::string net;
+    int track = 0, first_column = 0, last_column = 0;
+    int line = 0;
+};
+
+struct Stick {
+    std::string path;
+    std::string name;
+    std::vector<Port> ports;
+    int sites = 0;  // 0: as narrow as the devices allow
+    std::vector<DeviceRow> rows;
+    std::vector<GateContact> contacts;
+    std::vector<PinBar> pins;
+    std::vector<std::string> ties;  // VSS and/or VDD
+
+    const DeviceRow* row(char kind) const;
+    const Port* port(const std::string& net) const;
+};
+
+Stick read_stick(const std::string& path);
+
+}  // namespace hasp

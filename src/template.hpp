@@ -1,0 +1,35 @@
+// Cell template, read from template/hs_template.json
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+
+#include "geometry.hpp"
+
+namespace hasp {
+
+struct Template {
+    Coord height, m1_pitch, site, m2_offset, rail_width;
+    int vddh_track;
+    Coord vddh_width;
+    Coord nwell_bottom, nwell_overhang, nwell_side_overhang;
+    Coord psd_bottom, psd_top, psd_side_overhang;
+    Coord nmos_bottom, pmos_bottom;
+    Coord island_top, island_bottom, tgo_bottom_inset;
+    std::map<std::string, Coord> side_insets;
+    Coord pin_height, tie_height, tap_pitch;
+
+    int tracks() const { return height / m1_pitch; }
+    Coord track_y(int track) const { return track * m1_pitch; }
+    Coord column_x(int column) const { return m2_offset + column * site; }
+    Coord inset(const std::string& layer) const;
+};
+
+struct InputError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+Template read_template(const std::string& path);
+
+}  // namespace hasp
