@@ -85,8 +85,8 @@ only faults it could show. Every finding below was accepted, and the architectur
        views/ for a commit. [[rebuilt]] pairs views/ with build/views/ (the architecture,
        section Views).
      - Signoff's rebuilt check, which runs now on the LEF and pairs views/lef with
-       build/views/lef. The planted stale-view case is not built yet, pending row
-       ``project:fault:stale_view``.
+       build/views/lef, and the [[fault]] entry ``stale_view``, which moves pin A of hs_inv_1
+       in the stick source, rebuilds under build/ only and must fail rebuilt.
    * - 8
      - nSD (7/0) drawn on the N+ regions removes every NMOS from the kit's extraction, because
        the kit's LVS rules put nsd_drw in mos_exclude. The dual-supply deck would then never

@@ -250,7 +250,8 @@ Layout compile(const Stick& stick, const Template& grid, const Kit& kit) {
         }
     }
 
-    // Poly: one line per gate column, or one per row where the rows' gate nets differ
+    // Poly: one line per gate column, or one per row where the rows' gate nets differ. Each row's
+    // gate keeps its own length, and a joint of the shorter length runs between the rows.
     for (int g = 0; g < gate_count; ++g) {
         std::vector<std::pair<std::string, Rect>> lines;
         for (size_t r = 0; r < rows.size(); ++r) {
@@ -259,8 +260,11 @@ Layout compile(const Stick& stick, const Template& grid, const Kit& kit) {
             Coord length = nm(row.length);
             Rect line{gate_x[g] - length / 2, bottom - rules.poly_end, gate_x[g] + length / 2, bottom + nm(row.width) + rules.poly_end};
             if (!lines.empty() && lines.back().first == row.gate(g)) {
-                Rect& merged = lines.back().second;
-                merged = {std::min(merged.x0, line.x0), std::min(merged.y0, line.y0), std::max(merged.x1, line.x1), std::max(merged.y1, line.y1)};
+                Rect below = lines.back().second;
+                Coord joint = std::min(below.width(), line.width());
+                build.add(POLY, below);
+                build.add(POLY, {gate_x[g] - joint / 2, below.y1 - rules.poly_end, gate_x[g] + joint / 2, line.y0 + rules.poly_end});
+                lines.back().second = line;
             } else {
                 lines.push_back({row.gate(g), line});
             }

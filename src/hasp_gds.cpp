@@ -32,12 +32,15 @@ int main(int argc, char** argv) {
         } else if (keyword == "polygon") {
             GdsPolygon polygon;
             split >> polygon.layer >> polygon.datatype;
-            for (Coord x, y; split >> x >> y;) polygon.points.push_back({x, y});
-            good = split.eof() && polygon.points.size() >= 3;
+            std::vector<Coord> values;
+            for (Coord value; split >> value;) values.push_back(value);
+            for (size_t i = 0; i + 1 < values.size(); i += 2) polygon.points.push_back({values[i], values[i + 1]});
+            good = split.eof() && values.size() % 2 == 0 && polygon.points.size() >= 3;
             cells.back().polygons.push_back(polygon);
         } else if (keyword == "text") {
             GdsText label;
-            good = static_cast<bool>(split >> label.layer >> label.texttype >> label.x >> label.y >> label.text);
+            std::string extra;
+            good = static_cast<bool>(split >> label.layer >> label.texttype >> label.x >> label.y >> label.text) && !(split >> extra);
             cells.back().texts.push_back(label);
         } else {
             good = false;

@@ -119,7 +119,7 @@ Stick read_stick(const std::string& path) {
             reader.expect(words, 4, "columns");
             if (words.size() != 7) reader.fail("pin takes: NET track N columns FIRST LAST");
             PinBar pin{words[1], reader.integer(words[3]), reader.integer(words[5]), reader.integer(words[6]), reader.line};
-            if (pin.last_column < pin.first_column) reader.fail("the last column lies before the first");
+            if (pin.last_column <= pin.first_column) reader.fail("a pin bar spans at least two columns, left to right");
             stick.pins.push_back(pin);
         } else if (keyword == "tie") {
             if (words.size() != 2 || (words[1] != "VDD" && words[1] != "VSS")) reader.fail("tie takes VDD or VSS");

@@ -1,0 +1,125 @@
+Cell template
+=============
+
+Every HASP cell is 7.56 um tall, 18 Metal1 tracks of 0.42 um, and a whole number of 0.48 um
+sites wide. The values live in ``template/hs_template.json`` and nowhere else. The compiler and
+the LEF writer read that file, and every rule value comes from the kit's own rule table.
+
+Rows, rails and tracks
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Key
+     - Value
+     - Reason
+   * - height, m1_pitch
+     - 7.56, 0.42 um
+     - 18 tracks, so the flipped row's VDDH strip lands on a track (11.76 um)
+   * - site, m2_offset
+     - 0.48, 0.24 um
+     - vertical Metal2 tracks at site centres
+   * - rail_width
+     - 0.44 um
+     - VSS centred on y = 0 and VDD on y = 7.56 um. Tracks 1 and 17 stay empty because a wire
+       there would sit 0.095 um from a rail.
+   * - vddh_track, vddh_width
+     - 8, 0.24 um
+     - a strip under 0.30 um does not widen the Metal1 space to tracks 7 and 9 (M1.e)
+   * - pin_height
+     - 0.21 um
+     - a pin bar holds a Via1 with its 0.01 um side and 0.05 um endcap enclosure
+   * - side_insets
+     - Activ 0.105, GatPoly 0.09, ThickGateOx 0.43, island NWell 0.52, Metal1 0.09 um
+     - half the kit's spacing, so any two cells abut cleanly
+
+Wells, implant and devices
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Key
+     - Value
+     - Reason
+   * - nwell_bottom
+     - 4.62 um
+     - lower edge of the VDD NWell band, which runs past the top edge
+   * - nwell_overhang, nwell_side_overhang
+     - 0.39, 0.24 um
+     - a tap's N+ tie (0.15 um past the top edge) stays 0.24 um inside the band (NW.e)
+   * - psd_bottom, psd_top
+     - 4.62, 7.38 um
+     - pSD covers the thin PMOS with 0.30 um to spare below their gates (pSD.i) and stops
+       0.03 um short of the tap's N+ tie under VDD (pSD.d1)
+   * - psd_side_overhang
+     - 0.075 um
+     - with the Activ inset of 0.105 um this gives pSD.c (0.18 um) at the cell edge, and the
+       bands of neighbouring cells merge
+   * - pmos_bottom
+     - 4.93 um
+     - NW.c (0.31 um) above the band's lower edge
+   * - nmos_bottom
+     - 0.48 um
+     - pSD.j keeps an NMOS gate 0.30 um from pSD, and the substrate tie's pSD under the VSS
+       rail reaches 0.18 um, also from a tap in the flipped row below
+   * - tie_height
+     - 0.30 um
+     - the tie's Activ holds a contact with the 0.07 um enclosure of Cnt.c
+   * - island_top, island_bottom, tgo_bottom_inset
+     - 2.82, 0.90, 0.43 um
+     - for the VDDH islands of the level shifters, which are not drawn yet
+   * - tap_pitch
+     - 36 um
+     - LU.a and LU.b allow 20 um to the nearest tie
+
+Our first layout put the NMOS at 0.40 um, where their contact strips just clear the VSS rail.
+signoff's abutment rows then showed pSD.j, because a tap of the flipped row below puts its tie
+pSD right under an NMOS gate, so ``nmos_bottom`` is 0.48 um. The keys ``psd_top``,
+``psd_side_overhang``, ``nwell_side_overhang``, ``pmos_bottom``, ``nmos_bottom`` and
+``tie_height`` are not in the architecture's template table and were set with the first cells.
+
+Taps and ties
+-------------
+
+Cells other than hs_tap have no ties, so their NWell and substrate reach VDD and VSS through the
+taps of the row. hs_tap is two sites wide. Its ties run the full cell width with one contact on
+each site centre, so ties of neighbouring and mirrored rows either merge or keep a whole site
+apart. A tapless cell labels its NWell band VDD and its substrate VSS, and the sign-off
+configuration declares those two ports as joined by the level above.
+
+Area beside the kit
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Sites
+     - Area (um2)
+   * - hs_inv_1
+     - 1.44 x 7.56
+     - 3
+     - 10.89
+   * - sg13g2_inv_1 (kit)
+     - 1.44 x 3.78
+     - 3
+     - 5.44
+   * - hs_tap
+     - 0.96 x 7.56
+     - 2
+     - 7.26
+
+hs_inv_1 is as wide as the kit's inverter and twice as tall, so it takes twice the area. Its
+PMOS is 1.48 um wide against the kit's 1.12 um, at the provisional P/N = 2.
+
+Sign-off time
+-------------
+
+The run ``signoff run signoff/hasp.toml`` on hs_inv_1 and hs_tap took 25.6 s of wall time on
+2 cores (``taskset -c 0,1``), with drc at 25 s, abutment at 24 s and lvs at 1 s, which run side
+by side. The same run on 8 cores took 13.3 s.

@@ -1,0 +1,63 @@
+# Built tools, repository paths and the compiled library cells
+
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+TOOLS = ("hasp-compile", "hasp-route", "hasp-gds")
+
+
+@pytest.fixture(scope="session")
+def repo():
+    return REPO
+
+
+@pytest.fixture(scope="session")
+def cases():
+    return REPO / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def tools():
+    build = subprocess.run(["make", "tools"], cwd=REPO, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    return {name: REPO / "build" / "tools" / name for name in TOOLS}
+
+
+@pytest.fixture(scope="session")
+def run(tools):
+    # The tools find template/hs_template.json relative to the working directory, so they run
+    # from the repository root.
+    def run_tool(name, *arguments):
+        command = [str(tools[name]), *map(str, arguments)]
+        return subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+
+    return run_tool
+
+
+@pytest.fixture(scope="session")
+def compile_cell(run):
+    def compile_stick(stick, *options):
+        return run("hasp-compile", "--pdk-root", os.environ["PDK_ROOT"], *options, stick)
+
+    return compile_stick
+
+
+@pytest.fixture(scope="session")
+def built(compile_cell, run, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("built")
+    views = {}
+    for cell in ("hs_inv_1", "hs_tap"):
+        gds, lef = folder / f"{cell}.gds", folder / f"{cell}.lef"
+        result = compile_cell(REPO / "cells" / f"{cell}.stick", "--gds", gds, "--lef", lef)
+        assert result.returncode == 0, result.stderr
+        views[cell] = {"gds": gds, "lef": lef}
+
+    site = folder / "hs_site.lef"
+    result = run("hasp-compile", "--site-lef", site)
+    assert result.returncode == 0, result.stderr
+    views["hs_site"] = {"lef": site}
+    return views

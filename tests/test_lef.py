@@ -1,0 +1,70 @@
+import pytest
+
+SITE = 480
+HEIGHT = 7560
+PITCH = 420
+M2_OFFSET = 240
+PIN_HEIGHT = 210
+
+
+def nm(text):
+    return round(float(text) * 1000)
+
+
+def read_macro(path):
+    size, pins, current = None, {}, None
+    for line in path.read_text().splitlines():
+        keyword, *rest = line.split() or [""]
+        if keyword == "SIZE":
+            size = (nm(rest[0]), nm(rest[2]))
+        elif keyword == "PIN":
+            current = rest[0]
+            pins[current] = {"use": None, "rects": []}
+        elif current and keyword == "USE":
+            pins[current]["use"] = rest[0]
+        elif current and keyword == "RECT":
+            pins[current]["rects"].append(tuple(map(nm, rest[:4])))
+        elif current and keyword == "END" and rest == [current]:
+            current = None
+    return size, pins
+
+
+def bar_faults(rect, width):
+    x0, y0, x1, y1 = rect
+    faults = []
+    if y1 - y0 != PIN_HEIGHT:
+        faults.append("height")
+    if (y0 + y1) % (2 * PITCH):
+        faults.append("off track")
+    if len([x for x in range(M2_OFFSET, width, SITE) if x0 <= x <= x1]) < 2:
+        faults.append("fewer than two columns")
+    return faults
+
+
+@pytest.mark.parametrize("cell, signals", [("hs_inv_1", {"A", "Y"}), ("hs_tap", set())])
+def test_signal_pins_start_with_a_bar(built, cell, signals):
+    (width, _), pins = read_macro(built[cell]["lef"])
+    assert {name for name, pin in pins.items() if pin["use"] == "SIGNAL"} == signals
+    for name in signals:
+        assert bar_faults(pins[name]["rects"][0], width) == [], name
+
+
+# A bar on one column holds one Via1 landing, and every signal pin needs two
+def test_one_column_pin_is_refused(compile_cell, cases, tmp_path):
+    stick, lef = cases / "stick" / "one_column_pin.stick", tmp_path / "tc_inv.lef"
+    result = compile_cell(stick, "--lef", lef)
+    assert result.returncode == 1
+    assert f"{stick}:14: " in result.stderr
+    assert not lef.exists()
+
+
+@pytest.mark.parametrize("cell", ["hs_inv_1", "hs_tap"])
+def test_cell_size_is_whole_sites(built, cell):
+    (width, height), _ = read_macro(built[cell]["lef"])
+    assert width > 0 and width % SITE == 0
+    assert height == HEIGHT
+
+
+def test_site_size(built):
+    text = built["hs_site"]["lef"].read_text()
+    assert "SIZE 0.48 BY 7.56 ;" in text.split("SITE hs_site", 1)[1]

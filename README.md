@@ -1,0 +1,39 @@
+# HASP
+
+HASP is a dual-supply boundary cell library for IHP SG13G2. Blocks on a mixed-voltage chip
+cross between 1.2 V core logic (VDD) and 3.3 V I/O logic (VDDH), and HASP gives them level
+shifters, isolation cells, drivers, ties, a tap and fill on one 7.56 um template whose pins sit
+on the Metal1/Metal2 track grid. Every cell is drawn as a stick diagram in `cells/` and compiled
+to GDS and LEF by our own C++ compiler and grid router (`hasp-compile`). Schematics in
+`cells/*.cdl` are written directly and never derived from the layout.
+
+## Set-up on a fresh machine
+
+| Command | What it does |
+|---|---|
+| `make` | builds the C++ tools, every cell (GDS under `build/gds`) and its views (under `build/views`) |
+| `make test` | runs pytest, then `signoff run signoff/hasp.toml` whole |
+
+`make views` copies the built LEF into `views/lef` for a commit. `.ci/run` installs the Debian
+packages and the Python packages that the build and tests use, then runs both commands.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| KLayout 0.30, Magic, netgen, ngspice 45 | run by `signoff` on the kit's decks and models |
+| CMake, g++ (C++17), Boost.Polygon, Boost.Graph, Boost.PropertyTree | the compiler and router |
+| Python with pytest and the `klayout` module | the tests |
+
+The process kit is read from `$PDK_ROOT/ihp-sg13g2` at run time.
+
+`signoff run signoff/hasp.toml` ends with `SIGNOFF OPEN` while `signoff/pending` holds rows.
+Those rows list every check, cell, study and planted fault that is not built or not met yet,
+each with its reason. CI prints that list.
+
+## Documents
+
+- `doc/template.rst`: the cell template and why its numbers are what they are
+- `doc/stick_format.rst`: the stick diagram format, with hs_inv_1 as the example
+- `doc/design_review.rst`: the design review's findings and what covers each one
