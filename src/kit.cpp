@@ -63,7 +63,9 @@ Kit read_kit(const std::string& pdk_root, const std::string& kit) {
     } catch (const pt::json_parser_error& error) {
         throw InputError(table + ": cannot read the rule table (" + error.message() + ")");
     }
-    for (const auto& [name, value] : rules.get_child("drc_rules", pt::ptree())) {
+    auto table_rules = rules.get_child_optional("drc_rules");
+    if (!table_rules) throw InputError(table + ": no drc_rules found");
+    for (const auto& [name, value] : *table_rules) {
         try {
             result.rules[name] = value.get_value<double>();
         } catch (const pt::ptree_bad_data&) {
