@@ -201,6 +201,7 @@ std::vector<Piece> route(const std::string& cell, const Grid& grid, const RouteR
                     int e = index_map[*edge];
                     if (!blocked[e] && !wiring.to_hub[e] && wiring.weight[e] < cheapest) cheapest = wiring.weight[e], used = e;
                 }
+                if (used < 0) throw RouteError("cell " + cell + ": net " + net.name + " lost its path");
                 for (auto piece : wiring.pieces[used]) {
                     piece.net = net.name;
                     placed.push_back(piece);
