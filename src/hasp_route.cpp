@@ -1,19 +1,14 @@
 // hasp-route: route nets given as text on the track grid, and print the drawn pieces
+#include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <sstream>
 
-#include "route.hpp"
-#include "template.hpp"
+#include "cell.hpp"
 
 using namespace hasp;
 
 namespace {
-
-RouteRules default_rules() {
-    // SG13G2's Metal1, Via1 and Metal2 rules, as the compiler reads them from the kit
-    return {180, 220, 300, 210, 220, 160, 210, 190, 50, 200, 50};
-}
 
 [[noreturn]] void fail(const std::string& path, int line, const std::string& message) {
     throw InputError(path + ":" + std::to_string(line) + ": " + message);
@@ -38,6 +33,10 @@ int main(int argc, char** argv) {
     }
     std::string path = argv[1];
     try {
+        // Same rules as hasp-compile: the kit's table and the template's wire height
+        const char* pdk_root = std::getenv("PDK_ROOT");
+        RouteRules rules = route_rules(read_template("template/hs_template.json"), read_kit(pdk_root ? pdk_root : "", "ihp-sg13g2"));
+
         std::ifstream input(path);
         if (!input) throw InputError(path + ": cannot read the file");
         std::string cell = "unnamed", text;
@@ -76,7 +75,7 @@ int main(int argc, char** argv) {
             }
         }
         if (grid.columns.empty() || grid.tracks.empty()) throw InputError(path + ": no columns or tracks");
-        for (const auto& piece : route(cell, grid, default_rules(), obstacles, nets)) {
+        for (const auto& piece : route(cell, grid, rules, obstacles, nets)) {
             const char* plane = piece.plane == Plane::Metal1 ? "Metal1" : piece.plane == Plane::Metal2 ? "Metal2" : "Via1";
             std::cout << piece.net << " " << plane << " " << um(piece.rect.x0) << " " << um(piece.rect.y0) << " "
                       << um(piece.rect.x1) << " " << um(piece.rect.y1) << "\n";
