@@ -56,7 +56,7 @@ GdsCell to_gds(const Layout& layout, const Kit& kit) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string template_path = "template/hs_template.json", kit_name = "ihp-sg13g2";
+    std::string template_path = DEFAULT_TEMPLATE, kit_name = DEFAULT_KIT;
     std::string pdk_root = std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "";
     std::string gds_path, lef_path, site_path, stick_path;
     for (int i = 1; i < argc; ++i) {

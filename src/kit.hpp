@@ -18,6 +18,8 @@ struct Kit {
     Coord rule(const std::string& name) const;
 };
 
+const char* const DEFAULT_KIT = "ihp-sg13g2";
+
 // kit is a folder name under pdk_root, such as ihp-sg13g2
 Kit read_kit(const std::string& pdk_root, const std::string& kit);
 

@@ -30,6 +30,8 @@ struct InputError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+const char* const DEFAULT_TEMPLATE = "template/hs_template.json";
+
 Template read_template(const std::string& path);
 
 }  // namespace hasp
