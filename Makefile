@@ -4,14 +4,20 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
 CELLS := hs_inv_1 hs_tap
-TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds
+CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p00V_m40C fast_1p32V_3p60V_m40C
+TYPICAL := typ_1p20V_3p30V_25C
+
+TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hs_site.lef
+DESCRIPTIONS := $(CELLS:%=build/cells/%.json)
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/views/lib/hasp_%.lib)
 
-.PHONY: all tools cells views test clean
+.PHONY: all tools cells extract characterise views test clean
 .DELETE_ON_ERROR:
 
-all: tools cells
+all: tools cells characterise
 
 # C++ tools
 tools: $(TOOLS)
@@ -21,18 +27,31 @@ $(TOOLS) &: CMakeLists.txt $(wildcard src/*.cpp src/*.hpp)
 	cmake --build build/tools -j $(JOBS)
 
 # Cells from their stick diagrams
-cells: $(GDS) $(LEF)
+cells: $(GDS) $(LEF) $(DESCRIPTIONS)
 
-build/gds/%.gds build/views/lef/%.lef: cells/%.stick template/hs_template.json build/tools/hasp-compile
-	build/tools/hasp-compile --gds build/gds/$*.gds --lef build/views/lef/$*.lef $<
+build/gds/%.gds build/views/lef/%.lef build/cells/%.json &: cells/%.stick template/hs_template.json build/tools/hasp-compile
+	build/tools/hasp-compile --gds build/gds/$*.gds --lef build/views/lef/$*.lef --describe build/cells/$*.json $<
 
 build/views/lef/hs_site.lef: template/hs_template.json build/tools/hasp-compile
 	build/tools/hasp-compile --site-lef $@
 
+# Netlists with parasitics, exactly as signoff's own checks simulate them
+extract: $(NETLISTS)
+
+$(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) signoff/hasp.toml
+	signoff extract signoff/hasp.toml $(CELLS)
+
+# Liberty at every locked corner
+characterise: $(LIBERTY)
+
+$(LIBERTY) &: $(NETLISTS) $(LEF) $(CELLS:%=cells/%.stick) signoff/hasp.limits.toml build/tools/hasp-char
+	build/tools/hasp-char --jobs $(JOBS) $(CELLS:%=cells/%.stick)
+
 # Committed copies of the built views
-views: cells
-	mkdir -p views/lef
+views: all
+	mkdir -p views/lef views/lib
 	cp $(LEF) views/lef/
+	cp $(LIBERTY) views/lib/
 
 test: all
 	$(PYTHON) -m pytest -q tests

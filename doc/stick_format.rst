@@ -13,11 +13,13 @@ Here is hs_inv_1:
 
    # Y = !A, normal skew at the provisional k = 2
    cell hs_inv_1
-   port A input
-   port Y output
+   about Inverter of drive 1, the reference inverter of the library's sizing study
+   port A input VDD
+   port Y output VDD
    port VDD power
    port VSS ground
    port VDDH power
+   function Y = !A
    sites 3
 
    nrow sg13_lv_nmos w=0.74 l=0.13 : VSS A Y
@@ -38,9 +40,15 @@ Keywords
      - Meaning
    * - ``cell NAME``
      - the cell name, also the GDS top cell and the LEF macro
-   * - ``port NAME USE``
+   * - ``about TEXT``
+     - one line on what the cell does, for its datasheet
+   * - ``port NAME USE [SUPPLY]``
      - one port, in the order of the ``.SUBCKT`` line; USE is ``input``, ``output``, ``power`` or ``ground``.
-       Every cell has VDD, VSS and VDDH.
+       An input or output names the power port that sets its level (VDD, or VDDH for a 3.3 V pin),
+       which becomes its Liberty related_power_pin. Every cell has VDD, VSS and VDDH.
+   * - ``function OUT = EXPR``
+     - the logic of output OUT in Liberty's operators (``!``, ``&``, ``^``, ``|`` in that order of
+       precedence, and parentheses); every output has one
    * - ``sites N``
      - width in 0.48 um sites; without it the cell is as narrow as its devices allow
    * - ``nrow MODEL w=W l=L : D G D ... D``
@@ -56,6 +64,10 @@ Keywords
 
 Text after ``#`` is a comment. A line that cannot be read stops the compiler with the file and
 line number.
+
+The stick file is the only place that holds a cell's function, pin directions and pin supplies.
+``hasp-compile --describe FILE`` writes them as JSON (``build/cells/CELL.json``) for the view
+generators, and ``hasp-char`` reads the stick file itself.
 
 How a stick becomes a layout
 ----------------------------

@@ -8,6 +8,7 @@
 #include <boost/polygon/polygon.hpp>
 
 #include "cell.hpp"
+#include "describe.hpp"
 #include "gds.hpp"
 #include "lef.hpp"
 
@@ -17,7 +18,7 @@ using namespace hasp;
 namespace gtl = boost::polygon;
 
 void usage() {
-    std::cerr << "usage: hasp-compile [--template FILE] [--kit NAME] [--pdk-root DIR] [--gds FILE] [--lef FILE] STICK\n"
+    std::cerr << "usage: hasp-compile [--template FILE] [--kit NAME] [--pdk-root DIR] [--gds FILE] [--lef FILE] [--describe FILE] STICK\n"
                  "       hasp-compile [--template FILE] --site-lef FILE\n";
 }
 
@@ -58,7 +59,7 @@ GdsCell to_gds(const Layout& layout, const Kit& kit) {
 int main(int argc, char** argv) {
     std::string template_path = DEFAULT_TEMPLATE, kit_name = DEFAULT_KIT;
     std::string pdk_root = std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "";
-    std::string gds_path, lef_path, site_path, stick_path;
+    std::string gds_path, lef_path, site_path, describe_path, stick_path;
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
         auto value = [&]() -> std::string {
@@ -74,6 +75,7 @@ int main(int argc, char** argv) {
         else if (word == "--gds") gds_path = value();
         else if (word == "--lef") lef_path = value();
         else if (word == "--site-lef") site_path = value();
+        else if (word == "--describe") describe_path = value();
         else if (!word.empty() && word[0] != '-' && stick_path.empty()) stick_path = word;
         else {
             usage();
@@ -97,6 +99,7 @@ int main(int argc, char** argv) {
             write_gds(gds_path, layout.name, {to_gds(layout, kit)});
         }
         if (!lef_path.empty()) write_text(lef_path, cell_lef(layout, stick));
+        if (!describe_path.empty()) write_text(describe_path, describe_json(stick, layout));
     } catch (const std::exception& error) {
         std::cerr << "hasp-compile: " << error.what() << "\n";
         return 1;

@@ -1,6 +1,8 @@
 #include "stick.hpp"
 
+#include <cctype>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -18,6 +20,26 @@ const Port* Stick::port(const std::string& net) const {
     for (const auto& one : ports)
         if (one.name == net) return &one;
     return nullptr;
+}
+
+const Function* Stick::function(const std::string& output) const {
+    for (const auto& one : functions)
+        if (one.output == output) return &one;
+    return nullptr;
+}
+
+std::vector<std::string> Stick::inputs() const {
+    std::vector<std::string> found;
+    for (const auto& one : ports)
+        if (one.use == "input") found.push_back(one.name);
+    return found;
+}
+
+std::vector<std::string> Stick::outputs() const {
+    std::vector<std::string> found;
+    for (const auto& one : ports)
+        if (one.use == "output") found.push_back(one.name);
+    return found;
 }
 
 namespace {
@@ -65,6 +87,7 @@ Stick read_stick(const std::string& path) {
     stick.path = path;
     Reader reader{path};
     std::string text;
+    std::map<std::string, int> port_lines;
 
     while (std::getline(input, text)) {
         ++reader.line;
@@ -80,9 +103,30 @@ Stick read_stick(const std::string& path) {
             stick.name = words[1];
         } else if (keyword == "port") {
             static const std::set<std::string> uses{"input", "output", "power", "ground"};
-            if (words.size() != 3 || !uses.count(words[2])) reader.fail("port takes a name and one of input, output, power, ground");
+            if (words.size() < 3 || !uses.count(words[2])) reader.fail("port takes a name and one of input, output, power, ground");
+            bool signal = words[2] == "input" || words[2] == "output";
+            if (signal && words.size() != 4) reader.fail("a signal port takes its supply: port NAME " + words[2] + " SUPPLY");
+            if (!signal && words.size() != 3) reader.fail("a supply port takes no supply of its own");
             if (stick.port(words[1])) reader.fail("port " + words[1] + " is given twice");
-            stick.ports.push_back({words[1], words[2]});
+            stick.ports.push_back({words[1], words[2], signal ? words[3] : ""});
+            port_lines[words[1]] = reader.line;
+        } else if (keyword == "function") {
+            if (words.size() < 4 || words[2] != "=") reader.fail("function takes: OUTPUT = EXPRESSION");
+            if (stick.function(words[1])) reader.fail("output " + words[1] + " has a function already");
+            Function function{words[1], "", nullptr, reader.line};
+            for (size_t i = 3; i < words.size(); ++i) function.text += (i > 3 ? " " : "") + words[i];
+            try {
+                function.expression = parse_expression(function.text);
+            } catch (const InputError& error) {
+                reader.fail(error.what());
+            }
+            stick.functions.push_back(function);
+        } else if (keyword == "about") {
+            if (words.size() < 2) reader.fail("about takes a line of text");
+            if (!stick.about.empty()) reader.fail("about is given twice");
+            auto start = text.find_first_not_of(" \t", text.find("about") + 5);
+            stick.about = text.substr(start);
+            while (!stick.about.empty() && std::isspace(static_cast<unsigned char>(stick.about.back()))) stick.about.pop_back();
         } else if (keyword == "sites") {
             if (words.size() != 2) reader.fail("sites takes one number");
             stick.sites = reader.integer(words[1]);
@@ -143,6 +187,27 @@ Stick read_stick(const std::string& path) {
         if (!port || port->use == "power" || port->use == "ground")
             throw InputError(path + ":" + std::to_string(pin.line) + ": pin " + pin.net + " is not a signal port");
     }
+    for (const auto& port : stick.ports) {
+        if (port.supply.empty()) continue;
+        const Port* supply = stick.port(port.supply);
+        if (!supply || supply->use != "power")
+            throw InputError(path + ":" + std::to_string(port_lines[port.name]) + ": supply " + port.supply + " of " + port.name +
+                             " is not a power port");
+    }
+    for (const auto& function : stick.functions) {
+        const Port* output = stick.port(function.output);
+        if (!output || output->use != "output")
+            throw InputError(path + ":" + std::to_string(function.line) + ": " + function.output + " is not an output port");
+        std::vector<std::string> used;
+        function.expression->inputs(used);
+        for (const auto& name : used) {
+            const Port* input = stick.port(name);
+            if (!input || input->use != "input")
+                throw InputError(path + ":" + std::to_string(function.line) + ": " + name + " is not an input port");
+        }
+    }
+    for (const auto& output : stick.outputs())
+        if (!stick.function(output)) throw InputError(path + ":" + std::to_string(port_lines[output]) + ": output " + output + " has no function");
     for (const auto& port : stick.ports) {
         bool barred = false;
         for (const auto& pin : stick.pins) barred |= pin.net == port.name;

@@ -1,14 +1,25 @@
 // Stick diagram source of one cell
 #pragma once
 
+#include <memory>
 #include <string>
 #include <vector>
+
+#include "logic.hpp"
 
 namespace hasp {
 
 struct Port {
     std::string name;
-    std::string use;  // input, output, power, ground
+    std::string use;     // input, output, power, ground
+    std::string supply;  // signal ports: the power port that sets its level
+};
+
+struct Function {
+    std::string output;
+    std::string text;
+    std::shared_ptr<Expression> expression;
+    int line = 0;
 };
 
 struct DeviceRow {
@@ -38,7 +49,9 @@ struct PinBar {
 struct Stick {
     std::string path;
     std::string name;
+    std::string about;  // one line for the datasheet
     std::vector<Port> ports;
+    std::vector<Function> functions;
     int sites = 0;  // 0: as narrow as the devices allow
     std::vector<DeviceRow> rows;
     std::vector<GateContact> contacts;
@@ -47,6 +60,9 @@ struct Stick {
 
     const DeviceRow* row(char kind) const;
     const Port* port(const std::string& net) const;
+    const Function* function(const std::string& output) const;
+    std::vector<std::string> inputs() const;
+    std::vector<std::string> outputs() const;
 };
 
 Stick read_stick(const std::string& path);

@@ -1,0 +1,335 @@
+#include "characterise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <sstream>
+
+#include "template.hpp"
+
+namespace hasp {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string lower(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::vector<std::string> supplies(const Stick& stick) {
+    std::vector<std::string> found;
+    for (const auto& port : stick.ports)
+        if (port.use == "power") found.push_back(port.name);
+    return found;
+}
+
+std::string state_text(const std::map<std::string, bool>& state) {
+    std::string text;
+    for (const auto& [name, high] : state) text += (text.empty() ? "" : " ") + name + "=" + (high ? "1" : "0");
+    return text.empty() ? "none" : text;
+}
+
+// Times of one deck: input rises at t1, falls at t2, the run ends at t3
+struct Timing {
+    double t1, ramp, t2, t3;
+
+    Timing(double slew_ns, double settle_ns) {
+        // The 20/80 slew of a straight ramp is 0.6 of its full length
+        ramp = slew_ns * 1e-9 / 0.6;
+        t1 = 0.1e-9;
+        t2 = t1 + ramp + settle_ns * 1e-9;
+        t3 = t2 + ramp + settle_ns * 1e-9;
+    }
+};
+
+const Port& port_of(const Stick& stick, const std::string& name) {
+    const Port* port = stick.port(name);
+    if (!port) throw InputError(stick.path + ": no port " + name);
+    return *port;
+}
+
+std::string testbench(const CellSource& source, const Corner& corner, const std::string& kit_root, const std::string& title,
+                      const std::map<std::string, std::string>& input_sources) {
+    const Stick& stick = source.stick;
+    std::ostringstream deck;
+    deck << "* " << title << "\n";
+    deck << model_header(kit_root, corner);
+    deck << ".include " << fs::absolute(source.netlist).string() << "\n";
+    for (const auto& port : stick.ports)
+        if (port.use == "power" || port.use == "ground")
+            deck << "vsup_" << port.name << " " << port.name << " 0 " << number(corner.supply(port.name)) << "\n";
+    for (const auto& [name, text] : input_sources) deck << "vin_" << name << " " << name << " 0 " << text << "\n";
+    deck << "x0";
+    for (const auto& port : stick.ports) deck << " " << port.name;
+    deck << " " << stick.name << "\n";
+    return deck.str();
+}
+
+}  // namespace
+
+std::vector<Arc> find_arcs(const Stick& stick) {
+    std::vector<Arc> arcs;
+    auto inputs = stick.inputs();
+    for (const auto& output : stick.outputs()) {
+        const Function* function = stick.function(output);
+        if (!function) throw InputError(stick.path + ": output " + output + " has no function");
+        for (const auto& input : inputs) {
+            Arc arc{input, output, "", {}};
+            std::vector<std::string> side;
+            for (const auto& other : inputs)
+                if (other != input) side.push_back(other);
+            bool rises = false, falls = false;
+            for (unsigned code = 0; code < (1u << side.size()); ++code) {
+                std::map<std::string, bool> values;
+                for (size_t i = 0; i < side.size(); ++i) values[side[i]] = (code >> i) & 1u;
+                auto low = values, high = values;
+                low[input] = false;
+                high[input] = true;
+                bool before = function->expression->evaluate(low), after = function->expression->evaluate(high);
+                if (before == after) continue;
+                (after ? rises : falls) = true;
+                arc.side_states.push_back(values);
+            }
+            if (arc.side_states.empty()) continue;
+            if (rises && falls)
+                throw InputError(stick.path + ":" + std::to_string(function->line) + ": " + input + " to " + output +
+                                 " is not unate, which the characteriser does not handle");
+            arc.sense = rises ? "positive_unate" : "negative_unate";
+            arcs.push_back(arc);
+        }
+    }
+    return arcs;
+}
+
+CellPlan plan_cell(const CellSource& source, const Corner& corner, const CharSettings& settings, const std::string& kit_root,
+                   const std::string& deck_folder) {
+    const Stick& stick = source.stick;
+    CellPlan plan;
+    plan.source = &source;
+    plan.corner = &corner;
+    plan.arcs = find_arcs(stick);
+    const auto& axes = settings.axes;
+    fs::path folder = fs::path(deck_folder) / stick.name / corner.name;
+    auto powers = supplies(stick);
+
+    for (size_t a = 0; a < plan.arcs.size(); ++a) {
+        const Arc& arc = plan.arcs[a];
+        double vin = corner.supply(port_of(stick, arc.input).supply);
+        double vout = corner.supply(port_of(stick, arc.output).supply);
+        bool output_rises_first = arc.sense == "positive_unate";
+
+        for (size_t s = 0; s < arc.side_states.size(); ++s) {
+            for (size_t i = 0; i < axes.slews_ns.size(); ++i) {
+                Timing time(axes.slews_ns[i], settings.settle_ns);
+                std::map<std::string, std::string> sources;
+                sources[arc.input] = "pwl(0 0 " + number(time.t1) + " 0 " + number(time.t1 + time.ramp) + " " + number(vin) + " " +
+                                     number(time.t2) + " " + number(vin) + " " + number(time.t2 + time.ramp) + " 0)";
+                for (const auto& [name, high] : arc.side_states[s])
+                    sources[name] = "dc " + number(high ? corner.supply(port_of(stick, name).supply) : 0);
+                std::string title = stick.name + " " + arc.input + " to " + arc.output + ", side " + state_text(arc.side_states[s]) +
+                                    ", slew " + number(axes.slews_ns[i]) + " ns, corner " + corner.name;
+                std::ostringstream deck;
+                deck << testbench(source, corner, kit_root, title, sources);
+                deck << "cload " << arc.output << " 0 " << number(axes.loads_pf.front() * 1e-12) << "\n";
+                deck << ".control\n";
+
+                SpiceJob job;
+                std::string in = "v(" + arc.input + ")", out = "v(" + arc.output + ")";
+                std::string first_edge = output_rises_first ? "RISE=1" : "FALL=1";
+                std::string second_edge = output_rises_first ? "FALL=1" : "RISE=1";
+                for (size_t j = 0; j < axes.loads_pf.size(); ++j) {
+                    std::string tag = "_" + std::to_string(j);
+                    auto measure = [&](const std::string& name, const std::string& text) {
+                        deck << "meas tran " << name << tag << " " << text << "\n";
+                        job.expected.push_back(name + tag);
+                    };
+                    auto slew = [&](bool rising) {
+                        std::string low = number(0.2 * vout), high = number(0.8 * vout);
+                        return rising ? "TRIG " + out + " VAL=" + low + " RISE=1 TARG " + out + " VAL=" + high + " RISE=1"
+                                      : "TRIG " + out + " VAL=" + high + " FALL=1 TARG " + out + " VAL=" + low + " FALL=1";
+                    };
+                    deck << "alter cload " << number(axes.loads_pf[j] * 1e-12) << "\n";
+                    deck << "tran " << settings.print_step << " " << number(time.t3) << " 0 " << settings.max_step << "\n";
+                    measure("d1", "TRIG " + in + " VAL=" + number(vin / 2) + " RISE=1 TARG " + out + " VAL=" + number(vout / 2) + " " + first_edge);
+                    measure("d2", "TRIG " + in + " VAL=" + number(vin / 2) + " FALL=1 TARG " + out + " VAL=" + number(vout / 2) + " " + second_edge);
+                    measure("s1", slew(output_rises_first));
+                    measure("s2", slew(!output_rises_first));
+                    measure("y1", "FIND " + out + " AT=" + number(time.t2 - 1e-12));
+                    measure("y2", "FIND " + out + " AT=" + number(time.t3 - 1e-12));
+                    measure("qin1", "INTEG i(vin_" + arc.input + ") FROM=" + number(time.t1) + " TO=" + number(time.t2));
+                    measure("qin2", "INTEG i(vin_" + arc.input + ") FROM=" + number(time.t2) + " TO=" + number(time.t3));
+                    for (const auto& supply : powers) {
+                        std::string current = "i(vsup_" + supply + ")", name = lower(supply);
+                        measure("q1_" + name, "INTEG " + current + " FROM=" + number(time.t1) + " TO=" + number(time.t2));
+                        measure("q2_" + name, "INTEG " + current + " FROM=" + number(time.t2) + " TO=" + number(time.t3));
+                        measure("i1_" + name, "FIND " + current + " AT=" + number(time.t2 - 1e-12));
+                        measure("i2_" + name, "FIND " + current + " AT=" + number(time.t3 - 1e-12));
+                    }
+                    deck << "destroy all\n";
+                }
+                deck << "quit\n.endc\n.end\n";
+
+                char file[96];
+                std::snprintf(file, sizeof file, "%s_%s_state%zu_slew%zu.sp", arc.input.c_str(), arc.output.c_str(), s, i);
+                job.deck = (folder / file).string();
+                job.text = deck.str();
+                job.what = stick.name + " " + arc.input + " to " + arc.output + " at " + corner.name;
+                plan.jobs.push_back(job);
+                plan.points.push_back({a, s, i});
+            }
+        }
+    }
+
+    // Leakage in every input state, one operating point each
+    auto inputs = stick.inputs();
+    std::map<std::string, std::string> sources;
+    for (const auto& input : inputs) sources[input] = "dc 0";
+    std::ostringstream deck;
+    deck << testbench(source, corner, kit_root, stick.name + " leakage in every input state, corner " + corner.name, sources);
+    deck << ".control\n";
+    SpiceJob job;
+    for (unsigned code = 0; code < (1u << inputs.size()); ++code) {
+        std::vector<double> levels;
+        for (size_t i = 0; i < inputs.size(); ++i) {
+            levels.push_back((code >> i) & 1u ? corner.supply(port_of(stick, inputs[i]).supply) : 0);
+            deck << "alter vin_" << inputs[i] << " dc " << number(levels.back()) << "\n";
+        }
+        deck << "op\n";
+
+        // Gate leakage flows in from a high input and through the cell, so it counts with the supplies
+        std::string name = "leak_" + std::to_string(code);
+        deck << "let " << name << " = 0";
+        for (const auto& supply : powers) deck << " - " << number(corner.supply(supply)) << "*i(vsup_" << supply << ")";
+        for (size_t i = 0; i < inputs.size(); ++i)
+            if (levels[i] > 0) deck << " - " << number(levels[i]) << "*i(vin_" << inputs[i] << ")";
+        deck << "\necho \"" << name << " = $&" << name << "\"\n";
+        job.expected.push_back(name);
+    }
+    deck << "quit\n.endc\n.end\n";
+    job.deck = (folder / "leakage.sp").string();
+    job.text = deck.str();
+    job.what = stick.name + " leakage at " + corner.name;
+    plan.jobs.push_back(job);
+    return plan;
+}
+
+Table worst_of(const Table& first, const Table& second) {
+    if (first.empty()) return second;
+    if (first.size() != second.size()) throw InputError("tables of different shapes");
+    Table result = first;
+    for (size_t i = 0; i < first.size(); ++i) {
+        if (first[i].size() != second[i].size()) throw InputError("tables of different shapes");
+        for (size_t j = 0; j < first[i].size(); ++j) result[i][j] = std::max(first[i][j], second[i][j]);
+    }
+    return result;
+}
+
+CellResult assemble(const CellPlan& plan, const CharSettings& settings, const std::vector<Measurements>& results) {
+    const Stick& stick = plan.source->stick;
+    const Corner& corner = *plan.corner;
+    const auto& axes = settings.axes;
+    if (results.size() != plan.jobs.size()) throw InputError(stick.name + ": expected " + std::to_string(plan.jobs.size()) + " results");
+    CellResult cell;
+    cell.cell = stick.name;
+    cell.arcs = plan.arcs;
+    auto powers = supplies(stick);
+    size_t rows = axes.slews_ns.size(), columns = axes.loads_pf.size();
+
+    // Per side state, then the worst of the states
+    std::vector<std::vector<ArcTables>> per_state(plan.arcs.size());
+    for (size_t a = 0; a < plan.arcs.size(); ++a) {
+        ArcTables blank;
+        for (Table* table : {&blank.cell_rise, &blank.cell_fall, &blank.rise_transition, &blank.fall_transition, &blank.rise_energy,
+                             &blank.fall_energy})
+            table->assign(rows, std::vector<double>(columns, 0));
+        per_state[a].assign(plan.arcs[a].side_states.size(), blank);
+    }
+
+    for (size_t k = 0; k < plan.points.size(); ++k) {
+        const auto& point = plan.points[k];
+        const Arc& arc = plan.arcs[point.arc];
+        const Measurements& values = results[k];
+        const std::string& deck = plan.jobs[k].deck;
+        double vin = corner.supply(port_of(stick, arc.input).supply);
+        double vout = corner.supply(port_of(stick, arc.output).supply);
+        bool rises_first = arc.sense == "positive_unate";
+        Timing time(axes.slews_ns[point.slew], settings.settle_ns);
+        ArcTables& tables = per_state[point.arc][point.state];
+
+        for (size_t j = 0; j < columns; ++j) {
+            auto get = [&](const std::string& name) { return values.at(name + "_" + std::to_string(j)); };
+            double load = axes.loads_pf[j] * 1e-12;
+
+            // The output must sit at its rail before the next edge
+            double settled1 = rises_first ? vout : 0, settled2 = rises_first ? 0 : vout;
+            for (auto [name, target] : {std::pair<std::string, double>{"y1", settled1}, {"y2", settled2}})
+                if (std::fabs(get(name) - target) > 0.02 * vout)
+                    throw SpiceError(deck + ": " + arc.output + " is at " + number(get(name)) + " V, not within 2 % of " + number(target) +
+                                     " V, " + number(settings.settle_ns) + " ns after the edge at load " + number(axes.loads_pf[j]) + " pF");
+
+            // Supply energy per window, less the static power and the load's charge
+            double energy1 = 0, energy2 = 0, static1 = 0, static2 = 0;
+            for (const auto& supply : powers) {
+                double volts = corner.supply(supply);
+                std::string name = lower(supply);
+                energy1 -= volts * get("q1_" + name);
+                energy2 -= volts * get("q2_" + name);
+                static1 -= volts * get("i1_" + name);
+                static2 -= volts * get("i2_" + name);
+            }
+            energy1 -= static1 * (time.t2 - time.t1);
+            energy2 -= static2 * (time.t3 - time.t2);
+            (rises_first ? energy1 : energy2) -= load * vout * vout;
+
+            double rise_delay = rises_first ? get("d1") : get("d2"), fall_delay = rises_first ? get("d2") : get("d1");
+            double rise_slew = rises_first ? get("s1") : get("s2"), fall_slew = rises_first ? get("s2") : get("s1");
+            // 20/80 slews are reported as they are measured, since slew_derate_from_library is 1
+            tables.cell_rise[point.slew][j] = rise_delay * 1e9;
+            tables.cell_fall[point.slew][j] = fall_delay * 1e9;
+            tables.rise_transition[point.slew][j] = rise_slew * 1e9;
+            tables.fall_transition[point.slew][j] = fall_slew * 1e9;
+            tables.rise_energy[point.slew][j] = (rises_first ? energy1 : energy2) * 1e12;
+            tables.fall_energy[point.slew][j] = (rises_first ? energy2 : energy1) * 1e12;
+
+            if (point.slew == axes.capacitance_slew && j == axes.capacitance_load) {
+                auto& pin = cell.pins[arc.input];
+                pin.rise = std::max(pin.rise, std::fabs(get("qin1")) / vin * 1e12);
+                pin.fall = std::max(pin.fall, std::fabs(get("qin2")) / vin * 1e12);
+            }
+        }
+    }
+
+    for (size_t a = 0; a < plan.arcs.size(); ++a) {
+        ArcTables worst;
+        for (const auto& state : per_state[a]) {
+            worst.cell_rise = worst_of(worst.cell_rise, state.cell_rise);
+            worst.cell_fall = worst_of(worst.cell_fall, state.cell_fall);
+            worst.rise_transition = worst_of(worst.rise_transition, state.rise_transition);
+            worst.fall_transition = worst_of(worst.fall_transition, state.fall_transition);
+            worst.rise_energy = worst_of(worst.rise_energy, state.rise_energy);
+            worst.fall_energy = worst_of(worst.fall_energy, state.fall_energy);
+        }
+        cell.tables.push_back(worst);
+    }
+
+    auto inputs = stick.inputs();
+    const Measurements& leakage = results.back();
+    for (unsigned code = 0; code < (1u << inputs.size()); ++code) {
+        LeakageState state;
+        for (size_t i = 0; i < inputs.size(); ++i) state.inputs[inputs[i]] = (code >> i) & 1u;
+        state.power_pw = leakage.at("leak_" + std::to_string(code)) * 1e12;
+        cell.leakage.push_back(state);
+    }
+    return cell;
+}
+
+}  // namespace hasp

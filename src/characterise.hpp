@@ -1,0 +1,85 @@
+// NLDM characterisation of a cell's extracted netlist in ngspice
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "corner.hpp"
+#include "spice.hpp"
+#include "stick.hpp"
+
+namespace hasp {
+
+using Table = std::vector<std::vector<double>>;  // [slew][load]
+
+struct TableAxes {
+    std::vector<double> slews_ns{0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074};
+    std::vector<double> loads_pf{0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3};
+    size_t capacitance_slew = 1, capacitance_load = 1;  // table point whose input charge gives pin capacitance
+};
+
+struct CharSettings {
+    TableAxes axes;
+    double settle_ns = 10;  // time after each input edge for the output to settle
+    std::string max_step = MAX_STEP;
+    std::string print_step = "10p";
+};
+
+// One input to one output, with the side inputs held in one of the states that let it through
+struct Arc {
+    std::string input, output;
+    std::string sense;                          // positive_unate or negative_unate
+    std::vector<std::map<std::string, bool>> side_states;
+};
+
+std::vector<Arc> find_arcs(const Stick& stick);
+
+struct ArcTables {
+    Table cell_rise, cell_fall, rise_transition, fall_transition, rise_energy, fall_energy;  // ns, ns, pJ
+};
+
+struct PinCapacitance {
+    double rise = 0, fall = 0;  // pF
+};
+
+struct LeakageState {
+    std::map<std::string, bool> inputs;
+    double power_pw = 0;
+};
+
+struct CellResult {
+    std::string cell;
+    std::vector<Arc> arcs;
+    std::vector<ArcTables> tables;  // one per arc
+    std::map<std::string, PinCapacitance> pins;
+    std::vector<LeakageState> leakage;
+};
+
+struct CellSource {
+    Stick stick;
+    std::string netlist;  // the netlist that signoff extract wrote
+};
+
+// Decks for one cell at one corner, and the step that turns their measurements into results
+struct CellPlan {
+    const CellSource* source = nullptr;
+    const Corner* corner = nullptr;
+    std::vector<Arc> arcs;
+    std::vector<SpiceJob> jobs;
+    struct Point {
+        size_t arc, state, slew;
+    };
+    std::vector<Point> points;  // job index -> what it measured; the leakage deck comes last
+};
+
+CellPlan plan_cell(const CellSource& source, const Corner& corner, const CharSettings& settings, const std::string& kit_root,
+                   const std::string& deck_folder);
+
+// Worst over side states for delays, slews, energies and capacitance; leakage in every state
+CellResult assemble(const CellPlan& plan, const CharSettings& settings, const std::vector<Measurements>& results);
+
+// Entry-by-entry worst of two tables of one shape
+Table worst_of(const Table& first, const Table& second);
+
+}  // namespace hasp

@@ -1,0 +1,107 @@
+#include "corner.hpp"
+
+#include <cctype>
+#include <fstream>
+#include <sstream>
+
+#include "template.hpp"
+
+namespace hasp {
+
+double Corner::supply(const std::string& port) const {
+    if (port == "VSS") return 0;
+    if (port == "VDD") return vdd;
+    std::string key;
+    for (char c : port) key += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    auto found = params.find(key);
+    if (found == params.end()) throw InputError("corner " + name + " gives no voltage for " + port);
+    return found->second;
+}
+
+namespace {
+
+std::string trim(const std::string& text) {
+    size_t begin = text.find_first_not_of(" \t\r");
+    size_t end = text.find_last_not_of(" \t\r");
+    return begin == std::string::npos ? "" : text.substr(begin, end - begin + 1);
+}
+
+struct LineReader {
+    std::string path;
+    int line = 0;
+
+    [[noreturn]] void fail(const std::string& message) const {
+        throw InputError(path + ":" + std::to_string(line) + ": " + message);
+    }
+
+    double number(const std::string& text) const {
+        try {
+            size_t used = 0;
+            double value = std::stod(text, &used);
+            if (used == text.size()) return value;
+        } catch (const std::exception&) {
+        }
+        fail("expected a number, found '" + text + "'");
+    }
+
+    std::string string(const std::string& text) const {
+        if (text.size() < 2 || text.front() != '"' || text.back() != '"') fail("expected a quoted string, found '" + text + "'");
+        return text.substr(1, text.size() - 2);
+    }
+};
+
+}  // namespace
+
+std::vector<Corner> read_corners(const std::string& path) {
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ": cannot read the file");
+    LineReader reader{path};
+    std::vector<Corner> corners;
+    bool inside = false;
+    std::string text;
+
+    while (std::getline(input, text)) {
+        ++reader.line;
+        if (auto hash = text.find('#'); hash != std::string::npos && text.find('"') > hash) text.erase(hash);
+        text = trim(text);
+        if (text.empty()) continue;
+        if (text.front() == '[') {
+            inside = text == "[[corner]]";
+            if (inside) corners.push_back({});
+            continue;
+        }
+        if (!inside) continue;
+
+        auto equals = text.find('=');
+        if (equals == std::string::npos) reader.fail("expected key = value");
+        std::string key = trim(text.substr(0, equals)), value = trim(text.substr(equals + 1));
+        Corner& corner = corners.back();
+        if (key == "name") corner.name = reader.string(value);
+        else if (key == "process") corner.process = reader.string(value);
+        else if (key == "vdd") corner.vdd = reader.number(value);
+        else if (key == "temp") corner.temp = reader.number(value);
+        else if (key == "params") {
+            if (value.size() < 2 || value.front() != '{' || value.back() != '}') reader.fail("params takes an inline table");
+            std::istringstream items(value.substr(1, value.size() - 2));
+            for (std::string item; std::getline(items, item, ',');) {
+                auto inner = item.find('=');
+                if (inner == std::string::npos) reader.fail("expected name = number in params");
+                corner.params[trim(item.substr(0, inner))] = reader.number(trim(item.substr(inner + 1)));
+            }
+        }
+    }
+
+    for (const auto& corner : corners)
+        if (corner.name.empty() || corner.process.empty() || corner.vdd <= 0)
+            throw InputError(path + ": a corner lacks its name, process or vdd");
+    if (corners.empty()) throw InputError(path + ": no [[corner]] table");
+    return corners;
+}
+
+const Corner& find_corner(const std::vector<Corner>& corners, const std::string& name) {
+    for (const auto& corner : corners)
+        if (corner.name == name) return corner;
+    throw InputError("no corner named " + name);
+}
+
+}  // namespace hasp

@@ -1,0 +1,169 @@
+// hasp-char: Liberty at every corner from the netlists that signoff extract writes
+#include <chrono>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <thread>
+
+#include "kit.hpp"
+#include "liberty.hpp"
+#include "template.hpp"
+
+namespace {
+
+using namespace hasp;
+namespace fs = std::filesystem;
+
+void usage() {
+    std::cerr << "usage: hasp-char [--limits FILE] [--netlists DIR] [--lef DIR] [--out DIR] [--work DIR] [--jobs N]\n"
+                 "                 [--corner NAME]... [--slews LIST] [--loads LIST] [--max-step TIME] [--print-step TIME]\n"
+                 "                 [--settle NS] [--kit NAME] [--pdk-root DIR] STICK...\n";
+}
+
+std::vector<double> number_list(const std::string& text) {
+    std::vector<double> values;
+    std::istringstream items(text);
+    for (std::string item; std::getline(items, item, ',');) {
+        size_t used = 0;
+        double value = 0;
+        try {
+            value = std::stod(item, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || used != item.size() || value <= 0) throw InputError("'" + text + "' is not a list of positive numbers");
+        values.push_back(value);
+    }
+    if (values.empty()) throw InputError("empty list");
+    return values;
+}
+
+// Cell area from the SIZE line of its LEF
+double lef_area(const std::string& path) {
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ": cannot read the file");
+    for (std::string line; std::getline(input, line);) {
+        std::istringstream words(line);
+        std::string keyword, by, end;
+        double width = 0, height = 0;
+        if (words >> keyword && keyword == "SIZE") {
+            if (!(words >> width >> by >> height >> end) || by != "BY" || end != ";" || width <= 0 || height <= 0)
+                throw InputError(path + ": cannot read the SIZE line");
+            return width * height;
+        }
+    }
+    throw InputError(path + ": no SIZE line");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string limits = "signoff/hasp.limits.toml", netlists = "build/extracted", lef_folder = "build/views/lef";
+    std::string out_folder = "build/views/lib", work = "build/char", kit_name = DEFAULT_KIT;
+    std::string pdk_root = std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "";
+    int jobs = static_cast<int>(std::thread::hardware_concurrency());
+    std::vector<std::string> only_corners, sticks;
+    CharSettings settings;
+
+    try {
+        for (int i = 1; i < argc; ++i) {
+            std::string word = argv[i];
+            auto value = [&]() -> std::string {
+                if (i + 1 >= argc) {
+                    usage();
+                    std::exit(2);
+                }
+                return argv[++i];
+            };
+            if (word == "--limits") limits = value();
+            else if (word == "--netlists") netlists = value();
+            else if (word == "--lef") lef_folder = value();
+            else if (word == "--out") out_folder = value();
+            else if (word == "--work") work = value();
+            else if (word == "--jobs") jobs = static_cast<int>(number_list(value()).at(0));
+            else if (word == "--corner") only_corners.push_back(value());
+            else if (word == "--slews") settings.axes.slews_ns = number_list(value());
+            else if (word == "--loads") settings.axes.loads_pf = number_list(value());
+            else if (word == "--max-step") settings.max_step = value();
+            else if (word == "--print-step") settings.print_step = value();
+            else if (word == "--settle") settings.settle_ns = number_list(value()).at(0);
+            else if (word == "--kit") kit_name = value();
+            else if (word == "--pdk-root") pdk_root = value();
+            else if (!word.empty() && word[0] != '-') sticks.push_back(word);
+            else {
+                usage();
+                return 2;
+            }
+        }
+        if (sticks.empty()) {
+            usage();
+            return 2;
+        }
+        if (jobs < 1) jobs = 1;
+        auto& axes = settings.axes;
+        axes.capacitance_slew = std::min(axes.capacitance_slew, axes.slews_ns.size() - 1);
+        axes.capacitance_load = std::min(axes.capacitance_load, axes.loads_pf.size() - 1);
+
+        Kit kit = read_kit(pdk_root, kit_name);
+        std::vector<Corner> corners = read_corners(limits);
+        if (!only_corners.empty()) {
+            std::vector<Corner> chosen;
+            for (const auto& name : only_corners) chosen.push_back(find_corner(corners, name));
+            corners = chosen;
+        }
+
+        // Cells and their extracted netlists
+        std::vector<CellSource> sources;
+        std::vector<double> areas;
+        for (const auto& path : sticks) {
+            CellSource source{read_stick(path), ""};
+            source.netlist = (fs::path(netlists) / (source.stick.name + ".spice")).string();
+            if (!fs::exists(source.netlist))
+                throw InputError(source.netlist + ": no extracted netlist; run signoff extract on " + source.stick.name);
+            areas.push_back(lef_area((fs::path(lef_folder) / (source.stick.name + ".lef")).string()));
+            sources.push_back(std::move(source));
+        }
+
+        // Every deck of every cell and corner in one pool
+        std::vector<CellPlan> plans;
+        std::vector<SpiceJob> all_jobs;
+        for (const auto& corner : corners)
+            for (const auto& source : sources) {
+                plans.push_back(plan_cell(source, corner, settings, kit.root, (fs::path(work) / "decks").string()));
+                all_jobs.insert(all_jobs.end(), plans.back().jobs.begin(), plans.back().jobs.end());
+            }
+        auto start = std::chrono::steady_clock::now();
+        auto results = run_spice(all_jobs, jobs, (fs::path(work) / "run").string(), kit.root);
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+        // One Liberty file per corner
+        size_t next = 0, plan_index = 0;
+        std::string netlist_names;
+        for (const auto& source : sources) netlist_names += (netlist_names.empty() ? "" : ", ") + source.netlist;
+        for (const auto& corner : corners) {
+            std::vector<LibertyCell> cells;
+            for (size_t c = 0; c < sources.size(); ++c, ++plan_index) {
+                const CellPlan& plan = plans[plan_index];
+                std::vector<Measurements> own(results.begin() + next, results.begin() + next + plan.jobs.size());
+                next += plan.jobs.size();
+                cells.push_back({&sources[c].stick, areas[c], assemble(plan, settings, own)});
+            }
+            std::string comment = "Generated by hasp-char, do not edit. Made with ngspice and the kit's mos_" + corner.process +
+                                  " models at corner " + corner.name + " (" + SPICE_OPTIONS + ", steps of at most " +
+                                  settings.max_step + ") from the netlists that signoff extract wrote: " + netlist_names + ".";
+            fs::create_directories(out_folder);
+            std::string path = (fs::path(out_folder) / ("hasp_" + corner.name + ".lib")).string();
+            std::ofstream out(path);
+            out << write_liberty(corner, settings.axes, cells, comment);
+            if (!out) throw InputError(path + ": cannot write");
+        }
+        std::cout << "hasp-char: " << all_jobs.size() << " decks for " << sources.size() << " cells at " << corners.size()
+                  << " corners, " << jobs << " jobs, " << static_cast<int>(seconds + 0.5) << " s\n";
+    } catch (const std::exception& error) {
+        std::cerr << "hasp-char: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,162 @@
+#include "liberty.hpp"
+
+#include <cstdio>
+#include <sstream>
+
+#include "template.hpp"
+
+namespace hasp {
+
+namespace {
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string index_list(const std::vector<double>& values) {
+    std::string text;
+    for (double value : values) text += (text.empty() ? "" : ", ") + number(value);
+    return "\"" + text + "\"";
+}
+
+std::string when_text(const std::map<std::string, bool>& state) {
+    std::string text;
+    for (const auto& [name, high] : state) text += (text.empty() ? "" : " & ") + std::string(high ? "" : "!") + name;
+    return text;
+}
+
+void table(std::ostringstream& out, const std::string& group, const std::string& template_name, const Table& values) {
+    out << "        " << group << " (" << template_name << ") {\n";
+    out << "          values ( \\\n";
+    for (size_t i = 0; i < values.size(); ++i) {
+        std::string row;
+        for (double value : values[i]) row += (row.empty() ? "" : ", ") + number(value);
+        out << "            \"" << row << "\"" << (i + 1 < values.size() ? ", \\\n" : " \\\n");
+    }
+    out << "          );\n        }\n";
+}
+
+}  // namespace
+
+double worst_leakage(const std::vector<LeakageState>& states) {
+    if (states.empty()) throw InputError("no leakage state was measured");
+    double worst = states.front().power_pw;
+    for (const auto& state : states) worst = std::max(worst, state.power_pw);
+    return worst;
+}
+
+std::string write_liberty(const Corner& corner, const TableAxes& axes, const std::vector<LibertyCell>& cells,
+                          const std::string& comment) {
+    std::ostringstream out;
+    std::string name = "hasp_" + corner.name;
+    out << "/* " << comment << " */\n\n";
+    out << "library (" << name << ") {\n";
+    out << "  comment : \"HASP dual-supply boundary cells, corner " << corner.name << "\";\n";
+    out << "  delay_model : table_lookup;\n";
+    out << "  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n  current_unit : \"1uA\";\n";
+    out << "  leakage_power_unit : \"1pW\";\n  capacitive_load_unit (1, pf);\n  pulling_resistance_unit : \"1kohm\";\n";
+    for (const char* edge : {"rise", "fall"}) {
+        out << "  input_threshold_pct_" << edge << " : 50;\n";
+        out << "  output_threshold_pct_" << edge << " : 50;\n";
+        out << "  slew_lower_threshold_pct_" << edge << " : 20;\n";
+        out << "  slew_upper_threshold_pct_" << edge << " : 80;\n";
+    }
+    out << "  slew_derate_from_library : 1;\n";
+    out << "  default_max_transition : " << number(axes.slews_ns.back()) << ";\n";
+    out << "  default_max_capacitance : " << number(axes.loads_pf.back()) << ";\n";
+    out << "  default_input_pin_cap : 0;\n  default_output_pin_cap : 0;\n  default_inout_pin_cap : 0;\n";
+    out << "  default_cell_leakage_power : 0;\n  default_leakage_power_density : 0;\n";
+    out << "  nom_process : 1;\n";
+    out << "  nom_temperature : " << number(corner.temp) << ";\n";
+    out << "  nom_voltage : " << number(corner.vdd) << ";\n";
+    out << "  voltage_map (VDD, " << number(corner.supply("VDD")) << ");\n";
+    out << "  voltage_map (VDDH, " << number(corner.supply("VDDH")) << ");\n";
+    out << "  voltage_map (VSS, 0);\n";
+    out << "  operating_conditions (" << corner.name << ") {\n";
+    out << "    process : 1;\n    temperature : " << number(corner.temp) << ";\n    voltage : " << number(corner.vdd) << ";\n  }\n";
+    out << "  default_operating_conditions : " << corner.name << ";\n";
+    out << "  lu_table_template (delay_7x7) {\n";
+    out << "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n";
+    out << "    index_1 (" << index_list(axes.slews_ns) << ");\n    index_2 (" << index_list(axes.loads_pf) << ");\n  }\n";
+    out << "  power_lut_template (energy_7x7) {\n";
+    out << "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n";
+    out << "    index_1 (" << index_list(axes.slews_ns) << ");\n    index_2 (" << index_list(axes.loads_pf) << ");\n  }\n";
+
+    for (const auto& cell : cells) {
+        const Stick& stick = *cell.stick;
+        const CellResult& result = cell.result;
+        out << "\n  cell (" << stick.name << ") {\n";
+        out << "    area : " << number(cell.area_um2) << ";\n";
+        out << "    cell_leakage_power : " << number(worst_leakage(result.leakage)) << ";\n";
+        if (result.leakage.size() > 1)
+            for (const auto& state : result.leakage)
+                out << "    leakage_power () {\n      when : \"" << when_text(state.inputs) << "\";\n      value : "
+                    << number(state.power_pw) << ";\n    }\n";
+
+        for (const auto& port : stick.ports) {
+            if (port.use != "power" && port.use != "ground") continue;
+            out << "    pg_pin (" << port.name << ") {\n";
+            out << "      pg_type : " << (port.use == "power" ? "primary_power" : "primary_ground") << ";\n";
+            out << "      voltage_name : " << port.name << ";\n    }\n";
+        }
+        const Port* ground = nullptr;
+        for (const auto& port : stick.ports)
+            if (port.use == "ground" && !ground) ground = &port;
+
+        for (const auto& port : stick.ports) {
+            if (port.use != "input" && port.use != "output") continue;
+            out << "    pin (" << port.name << ") {\n";
+            out << "      direction : " << port.use << ";\n";
+            out << "      related_power_pin : " << port.supply << ";\n";
+            if (ground) out << "      related_ground_pin : " << ground->name << ";\n";
+            if (port.use == "input") {
+                auto found = result.pins.find(port.name);
+                if (found == result.pins.end()) throw InputError(stick.name + ": input " + port.name + " has no measured capacitance");
+                const PinCapacitance& pin = found->second;
+                out << "      capacitance : " << number((pin.rise + pin.fall) / 2) << ";\n";
+                out << "      rise_capacitance : " << number(pin.rise) << ";\n";
+                out << "      fall_capacitance : " << number(pin.fall) << ";\n";
+                out << "      max_transition : " << number(axes.slews_ns.back()) << ";\n";
+            } else {
+                const Function* function = stick.function(port.name);
+                if (!function) throw InputError(stick.name + ": output " + port.name + " has no function");
+                out << "      function : \"" << liberty_text(*function->expression) << "\";\n";
+                out << "      max_capacitance : " << number(axes.loads_pf.back()) << ";\n";
+                std::vector<std::string> inputs;
+                function->expression->inputs(inputs);
+                for (const auto& input : inputs) {
+                    const ArcTables* tables = nullptr;
+                    const Arc* arc = nullptr;
+                    for (size_t a = 0; a < result.arcs.size(); ++a)
+                        if (result.arcs[a].input == input && result.arcs[a].output == port.name && a < result.tables.size()) {
+                            tables = &result.tables[a];
+                            arc = &result.arcs[a];
+                        }
+                    if (!tables) throw InputError(stick.name + ": no arc from " + input + " to " + port.name + " was characterised");
+                    out << "      timing () {\n";
+                    out << "        related_pin : \"" << input << "\";\n";
+                    out << "        timing_sense : " << arc->sense << ";\n";
+                    out << "        timing_type : combinational;\n";
+                    table(out, "cell_rise", "delay_7x7", tables->cell_rise);
+                    table(out, "rise_transition", "delay_7x7", tables->rise_transition);
+                    table(out, "cell_fall", "delay_7x7", tables->cell_fall);
+                    table(out, "fall_transition", "delay_7x7", tables->fall_transition);
+                    out << "      }\n";
+                    out << "      internal_power () {\n";
+                    out << "        related_pin : \"" << input << "\";\n";
+                    table(out, "rise_power", "energy_7x7", tables->rise_energy);
+                    table(out, "fall_power", "energy_7x7", tables->fall_energy);
+                    out << "      }\n";
+                }
+            }
+            out << "    }\n";
+        }
+        out << "  }\n";
+    }
+    out << "}\n";
+    return out.str();
+}
+
+}  // namespace hasp

@@ -1,0 +1,119 @@
+#include "spice.hpp"
+
+#include <atomic>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <regex>
+#include <sstream>
+#include <thread>
+
+namespace hasp {
+
+namespace fs = std::filesystem;
+
+std::string model_header(const std::string& kit_root, const Corner& corner) {
+    std::ostringstream out;
+    std::string models = kit_root + "/libs.tech/ngspice/models/";
+    out << "* corner " << corner.name << "\n";
+    out << ".lib " << models << "cornerMOSlv.lib mos_" << corner.process << "\n";
+    out << ".lib " << models << "cornerMOShv.lib mos_" << corner.process << "\n";
+    out << ".temp " << corner.temp << "\n";
+    out << ".param vdd=" << corner.vdd << "\n";
+    for (const auto& [name, value] : corner.params) out << ".param " << name << "=" << value << "\n";
+    out << SPICE_OPTIONS << "\n";
+    return out.str();
+}
+
+std::string spiceinit_text(const std::string& kit_root) {
+    std::ostringstream out;
+    for (const char* model : {"psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"})
+        out << "osdi '" << kit_root << "/libs.tech/ngspice/osdi/" << model << "'\n";
+    out << "set num_threads=1\n";
+    return out.str();
+}
+
+Measurements read_measurements(const std::string& log, const std::vector<std::string>& expected, const std::string& deck) {
+    static const std::regex line_form(R"(^\s*([A-Za-z_][A-Za-z0-9_.\[\]]*)\s*=\s*(\S+))");
+    static const std::regex error_form(R"((^|\s)(Error|ERROR|error)\b)");
+    Measurements found;
+    std::map<std::string, std::string> garbled;
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+        if (std::regex_search(line, error_form)) throw SpiceError(deck + ": ngspice reports: " + line);
+        std::smatch match;
+        if (!std::regex_search(line, match, line_form)) continue;
+        std::string name = match[1], value = match[2];
+        try {
+            size_t used = 0;
+            double number = std::stod(value, &used);
+            if (used == value.size() && std::isfinite(number)) {
+                found[name] = number;
+                garbled.erase(name);
+                continue;
+            }
+        } catch (const std::exception&) {
+        }
+        garbled[name] = value;
+        found.erase(name);
+    }
+    for (const auto& name : expected) {
+        if (garbled.count(name)) throw SpiceError(deck + ": measurement " + name + " is '" + garbled[name] + "', not a number");
+        if (!found.count(name)) throw SpiceError(deck + ": measurement " + name + " is missing");
+    }
+    return found;
+}
+
+std::vector<Measurements> run_spice(const std::vector<SpiceJob>& jobs, int workers, const std::string& run_root,
+                                    const std::string& kit_root) {
+    std::vector<Measurements> results(jobs.size());
+    std::atomic<size_t> next{0};
+    std::atomic<bool> stop{false};
+    std::mutex lock;
+    std::string first_error;
+    if (workers < 1) workers = 1;
+
+    auto work = [&](int worker) {
+        fs::path folder = fs::absolute(fs::path(run_root) / ("worker" + std::to_string(worker)));
+        try {
+            fs::create_directories(folder);
+            std::ofstream(folder / ".spiceinit") << spiceinit_text(kit_root);
+        } catch (const std::exception& error) {
+            std::lock_guard<std::mutex> guard(lock);
+            if (first_error.empty()) first_error = folder.string() + ": " + error.what();
+            stop = true;
+            return;
+        }
+        for (size_t index; !stop && (index = next++) < jobs.size();) {
+            const SpiceJob& job = jobs[index];
+            fs::path deck = fs::absolute(job.deck);
+            fs::path log = fs::path(deck).replace_extension(".log");
+            try {
+                fs::create_directories(deck.parent_path());
+                std::ofstream(deck) << job.text;
+                std::string command = "cd '" + folder.string() + "' && ngspice -b '" + deck.string() + "' > '" + log.string() + "' 2>&1";
+                int status = std::system(command.c_str());
+                std::ifstream input(log);
+                std::stringstream text;
+                text << input.rdbuf();
+                if (status != 0)
+                    throw SpiceError(deck.string() + ": ngspice failed (status " + std::to_string(status) + "), see " + log.string());
+                results[index] = read_measurements(text.str(), job.expected, deck.string());
+            } catch (const std::exception& error) {
+                std::lock_guard<std::mutex> guard(lock);
+                if (first_error.empty()) first_error = job.what + ": " + error.what();
+                stop = true;
+            }
+        }
+    };
+
+    std::vector<std::thread> threads;
+    for (int w = 0; w < workers; ++w) threads.emplace_back(work, w);
+    for (auto& thread : threads) thread.join();
+    if (!first_error.empty()) throw SpiceError(first_error);
+    return results;
+}
+
+}  // namespace hasp

@@ -1,0 +1,46 @@
+// ngspice decks: model header, parallel runs and the measurement reader
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "corner.hpp"
+
+namespace hasp {
+
+struct SpiceError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Transient settings of every characterisation deck. chgtol is 1e-16 C because ngspice's default
+// of 1e-14 C is ten times the charge of a 1 fF node at 1 V, which put 20/80 slews 6 % high.
+const char* const SPICE_OPTIONS = ".options method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16";
+const char* const MAX_STEP = "50p";
+
+// .lib lines for the kit's MOS models at the corner's process, its temperature and its parameters
+std::string model_header(const std::string& kit_root, const Corner& corner);
+
+// .spiceinit for a run folder: the kit's compiled models and one thread
+std::string spiceinit_text(const std::string& kit_root);
+
+struct SpiceJob {
+    std::string deck;                   // path of the deck to write and run; the log goes beside it
+    std::string text;                   // the deck
+    std::vector<std::string> expected;  // every name the deck must print as "name = number"
+    std::string what;                   // cell, arc and corner, for messages
+};
+
+using Measurements = std::map<std::string, double>;
+
+// Reads "name = number" lines. A name in expected that is missing, printed as anything but a
+// number, or an ngspice error in the log fails with the deck named.
+Measurements read_measurements(const std::string& log, const std::vector<std::string>& expected, const std::string& deck);
+
+// Runs every job with at most jobs ngspice processes at once, each worker in its own folder
+// under run_root, and returns the measurements in job order. The first failure stops the run.
+std::vector<Measurements> run_spice(const std::vector<SpiceJob>& jobs, int workers, const std::string& run_root,
+                                    const std::string& kit_root);
+
+}  // namespace hasp

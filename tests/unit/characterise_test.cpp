@@ -1,0 +1,124 @@
+// Unit checks of the characteriser, one per name, run by tests/test_characterise.py
+#include <functional>
+#include <iostream>
+#include <map>
+#include <string>
+
+#include "characterise.hpp"
+#include "liberty.hpp"
+#include "template.hpp"
+
+using namespace hasp;
+
+namespace {
+
+void expect(bool condition, const std::string& what) {
+    if (!condition) throw std::runtime_error("expected " + what);
+}
+
+// Runs body and expects it to throw with text in its message
+void expect_throw(const std::function<void()>& body, const std::string& text) {
+    try {
+        body();
+    } catch (const std::exception& error) {
+        std::string message = error.what();
+        if (message.find(text) == std::string::npos) throw std::runtime_error("message '" + message + "' lacks '" + text + "'");
+        return;
+    }
+    throw std::runtime_error("expected a failure naming '" + text + "'");
+}
+
+Stick cell_with(const std::vector<std::string>& inputs, const std::string& function_text) {
+    Stick stick;
+    stick.path = "unit.stick";
+    stick.name = "tc_cell";
+    for (const auto& input : inputs) stick.ports.push_back({input, "input", "VDD"});
+    stick.ports.push_back({"Y", "output", "VDD"});
+    stick.ports.push_back({"VDD", "power", ""});
+    stick.ports.push_back({"VSS", "ground", ""});
+    stick.ports.push_back({"VDDH", "power", ""});
+    stick.functions.push_back({"Y", function_text, parse_expression(function_text), 1});
+    return stick;
+}
+
+const std::map<std::string, std::function<void()>> CHECKS{
+    {"worst_of_first_larger",
+     [] {
+         Table result = worst_of({{3, 1}, {5, 2}}, {{2, 1.5}, {4, 2}});
+         expect(result == Table{{3, 1.5}, {5, 2}}, "the entry-wise worst");
+     }},
+    {"worst_of_second_larger",
+     [] {
+         Table result = worst_of({{2, 1.5}, {4, 2}}, {{3, 1}, {5, 2}});
+         expect(result == Table{{3, 1.5}, {5, 2}}, "the entry-wise worst");
+     }},
+    {"worst_of_shapes_differ", [] { expect_throw([] { worst_of({{1, 2}}, {{1, 2, 3}}); }, "different shapes"); }},
+    {"worst_leakage_first_larger",
+     [] { expect(worst_leakage({{{{"A", false}}, 80}, {{{"A", true}}, 40}}) == 80, "80 pW, the larger state"); }},
+    {"worst_leakage_second_larger",
+     [] { expect(worst_leakage({{{{"A", false}}, 40}, {{{"A", true}}, 80}}) == 80, "80 pW, the larger state"); }},
+    {"worst_leakage_no_state", [] { expect_throw([] { worst_leakage({}); }, "no leakage state"); }},
+    {"arcs_of_inverter",
+     [] {
+         auto arcs = find_arcs(cell_with({"A"}, "!A"));
+         expect(arcs.size() == 1 && arcs[0].sense == "negative_unate" && arcs[0].side_states.size() == 1, "one negative arc");
+     }},
+    {"arcs_of_and_or",
+     [] {
+         auto arcs = find_arcs(cell_with({"A", "B", "C"}, "A & (B | C)"));
+         expect(arcs.size() == 3, "three arcs");
+         expect(arcs[0].input == "A" && arcs[0].side_states.size() == 3, "A through three side states");
+         expect(arcs[1].input == "B" && arcs[1].side_states.size() == 1 && arcs[1].sense == "positive_unate", "B through one");
+     }},
+    {"arcs_not_unate", [] { expect_throw([] { find_arcs(cell_with({"A", "B"}, "A ^ B")); }, "not unate"); }},
+    {"measurement_read",
+     [] {
+         auto values = read_measurements("d1_0               =  1.5e-11 targ= 2e-10 trig= 1e-10\nleak_0 = 4.4E-11\n", {"d1_0", "leak_0"}, "x.sp");
+         expect(values.at("d1_0") == 1.5e-11 && values.at("leak_0") == 4.4e-11, "both values");
+     }},
+    {"measurement_missing", [] { expect_throw([] { read_measurements("d1_0 = 1e-11\n", {"d1_0", "d2_0"}, "deck.sp"); }, "deck.sp: measurement d2_0 is missing"); }},
+    {"measurement_garbled", [] { expect_throw([] { read_measurements("d1_0 = 1.2e-1x1\n", {"d1_0"}, "deck.sp"); }, "deck.sp: measurement d1_0 is '1.2e-1x1'"); }},
+    {"measurement_failed_word", [] { expect_throw([] { read_measurements("d1_0 = failed\n", {"d1_0"}, "deck.sp"); }, "deck.sp"); }},
+    {"measurement_error_line",
+     [] {
+         expect_throw([] { read_measurements("Error: measure  d1_0  trig(TRIG) : out of interval\n", {"d1_0"}, "deck.sp"); },
+                      "deck.sp: ngspice reports");
+     }},
+    {"liberty_missing_arc",
+     [] {
+         Stick stick = cell_with({"A"}, "!A");
+         LibertyCell cell{&stick, 10, {}};
+         cell.result.pins["A"] = {0.003, 0.003};
+         cell.result.leakage = {{{{"A", false}}, 1}, {{{"A", true}}, 2}};
+         Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
+         expect_throw([&] { write_liberty(corner, TableAxes{}, {cell}, "unit"); }, "no arc from A to Y");
+     }},
+    {"liberty_missing_capacitance",
+     [] {
+         Stick stick = cell_with({"A"}, "!A");
+         LibertyCell cell{&stick, 10, {}};
+         cell.result.leakage = {{{{"A", false}}, 1}};
+         Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
+         expect_throw([&] { write_liberty(corner, TableAxes{}, {cell}, "unit"); }, "input A has no measured capacitance");
+     }},
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc == 2 && std::string(argv[1]) == "--list") {
+        for (const auto& [name, check] : CHECKS) std::cout << name << "\n";
+        return 0;
+    }
+    if (argc != 2 || !CHECKS.count(argv[1])) {
+        std::cerr << "usage: hasp-unit --list | CHECK\n";
+        return 2;
+    }
+    try {
+        CHECKS.at(argv[1])();
+    } catch (const std::exception& error) {
+        std::cerr << argv[1] << ": " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}
