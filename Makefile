@@ -13,11 +13,14 @@ LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hs_site.lef
 DESCRIPTIONS := $(CELLS:%=build/cells/%.json)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/views/lib/hasp_%.lib)
+TYPICAL_LIB := build/views/lib/hasp_$(TYPICAL).lib
+VERILOG := $(CELLS:%=build/views/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/views/datasheets/%.rst) $(CELLS:%=build/views/datasheets/%.svg)
 
-.PHONY: all tools cells extract characterise views test clean
+.PHONY: all tools cells extract characterise generated views test clean
 .DELETE_ON_ERROR:
 
-all: tools cells characterise
+all: tools cells characterise generated
 
 # C++ tools
 tools: $(TOOLS)
@@ -47,11 +50,23 @@ characterise: $(LIBERTY)
 $(LIBERTY) &: $(NETLISTS) $(LEF) $(CELLS:%=cells/%.stick) signoff/hasp.limits.toml build/tools/hasp-char
 	build/tools/hasp-char --jobs $(JOBS) $(CELLS:%=cells/%.stick)
 
+# Verilog and datasheets from the Liberty
+generated: $(VERILOG) $(DATASHEETS)
+
+build/views/verilog/%.v: build/cells/%.json $(TYPICAL_LIB) scripts/verilog_view.py scripts/liberty.py
+	$(PYTHON) scripts/verilog_view.py $< $(TYPICAL_LIB) $@
+
+build/views/datasheets/%.rst build/views/datasheets/%.svg &: build/cells/%.json build/gds/%.gds $(LIBERTY) \
+		signoff/hasp.limits.toml template/hs_template.json scripts/datasheet.py scripts/verilog_view.py scripts/liberty.py
+	$(PYTHON) scripts/datasheet.py $< build/gds/$*.gds --out-dir $(@D)
+
 # Committed copies of the built views
 views: all
-	mkdir -p views/lef views/lib
+	mkdir -p views/lef views/lib views/verilog doc/datasheets
 	cp $(LEF) views/lef/
 	cp $(LIBERTY) views/lib/
+	cp $(VERILOG) views/verilog/
+	cp $(DATASHEETS) doc/datasheets/
 
 test: all
 	$(PYTHON) -m pytest -q tests

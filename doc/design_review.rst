@@ -43,8 +43,8 @@ only faults it could show. Every finding below was accepted, and the architectur
      - medium
      - A fourth locked corner, slow_1p08V_3p00V_m40C, at which every cell is characterised
        (the architecture, section Supplies and corners).
-     - The arcs at the cold slow corner in signoff. They need Liberty, which is not built yet,
-       pending row ``project:characterisation``.
+     - signoff's arcs check at the cold slow corner, which runs now on hs_inv_1. hs_lsdn_2 is
+       not built yet (pending row ``project:cell:hs_lsdn_2``).
    * - 4
      - The rail and pin faults cannot be planted in a stick file. It holds no rail, and a pin
        bar off the track grid stops the router, which is a crash and not a catch. A rail moved
@@ -147,8 +147,9 @@ only faults it could show. Every finding below was accepted, and the architectur
      - Drain nets cross the strip on short Metal2 bridges, whose Via1 are extracted with
        parasitics = "rc". Gates cross in GatPoly (the architecture, section Template).
      - ``hasp-compile`` draws the bridges now (the output Y of hs_inv_1 crosses on one), and
-       signoff pex runs with parasitics = "rc". The arcs that would show the effect need
-       Liberty, pending row ``project:characterisation``.
+       signoff pex runs with parasitics = "rc". signoff's arcs check simulates hs_inv_1's
+       Liberty on that netlist at all four corners. No drive-8 cell exists yet (pending row
+       ``project:cell:hs_buf_8``).
 
 The review also checked the following points and found them sound: the side insets and the
 island clearance against Act.b, Gat.b, TGO.e and NW.d1, the Metal1 spacing around the rails and
@@ -156,3 +157,68 @@ the VDDH strip, the flipped row's VDDH strip landing on a track at 11.76 um, k n
 at tt, ss and ff, the in/inb swap turning hs_lsup_1 into an inverter that LVS and the
 switch-level simulation can both catch, and a 0.3/1.0 um PMOS against a 2 um NMOS flipping at
 VDD = 0.85 V at sf.
+
+The second review
+-----------------
+
+Before the characteriser, hs_lsup_1, hs_isolo_1, hs_isohi_1 and hs_lsdn_2 were designed, the
+plan was reviewed once more in the same way, by a reviewer with no part in it who worked those
+parts through the template, the kit's rules and ngspice. Its three findings were accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Thick-oxide devices on the thin rows. An HV NMOS with Activ at 0.48 um and ThickGateOx
+       from 0.43 um, and an HV PMOS at 4.93 um in the VDD band, fail the kit's DRC on TGO.a,
+       pSD.j1 (0.30 um from the flipped row's tap pSD against 0.40 um) and NW.c1 (0.31 um
+       against 0.62 um). hs_lsup_1, hs_lsup_4 and hs_lsdn_2 would all fail DRC.
+     - high
+     - Thick oxide gets rows of its own: hv_nmos_bottom 0.77 um, hv_pmos_bottom 5.24 um and
+       tgo_top_inset 0.43 um, with thick PMOS fingers in the band at most 1.55 um wide (the
+       architecture, section Template).
+     - signoff drc and abutment on the three cells, and template deck cases on each side of
+       each new value. Not built yet, pending rows ``project:cell:hs_lsup_1``,
+       ``project:cell:hs_lsdn_2`` and ``project:deck:template``.
+   * - 15
+     - ngspice's default integration with only the 50 ps step cap, on an inverter the size of
+       hs_inv_1 at fast_1p32V_3p60V_m40C: the 1 fF fall slew is 36.1 ps against 20.8 ps, the
+       fall delay 23.9 ps against 30.4 ps, and the 1 fF column is off by 37 to 101 %.
+       signoff's arcs check would fail thin-cell tables at every corner.
+     - high
+     - Every characterisation deck uses signoff's integration settings (gear, trtol 0.15,
+       reltol 1e-3) and keeps the step cap. We also set chgtol to 1e-16 C, because the default
+       left the smallest slews 6 to 7 % high (see the characterisation notes).
+     - ``test_smallest_point_matches_a_fine_step_run``, which compares hs_inv_1's delays and
+       slews at fast_1p32V_3p60V_m40C, 18.6 ps and 1 fF with a 0.1 ps step run within 2 %,
+       and signoff's arcs check at the fast corner, which passes for hs_inv_1. hs_buf_8 is not
+       built yet (pending row ``project:cell:hs_buf_8``).
+   * - 16
+     - hs_lsup_1 with a 0.3/1.0 um HV PMOS and a 2/0.45 um HV NMOS, VDDH 3.6 V: at sf and -40 C
+       it flips at VDD = 0.85 V but not at 0.84 V, and the flip at 0.85 V takes 110 ns. A
+       bench that waits less reports a failure, and no margin is left for mismatch or
+       extraction.
+     - medium
+     - HV PMOS 0.3/2.0 um, which flips at 0.80 V, with a fall delay of 2.8 to 5.1 ns at ss and
+       125 C. The contention bench waits at least 500 ns at each VDD step and counts a step
+       that has not settled as a failure.
+     - The locked row lsup_1_flip_vdd of the stress configuration at all five stress corners.
+       Not built yet, pending rows ``project:cell:hs_lsup_1``, ``project:bench:contention``
+       and ``project:stress``.
+
+The second review also found that the k of hs_lsdn_2's HV-on-VDD input pair moves with the
+corner (about 24 at ff, 30 at tt, 31 at ss and 125 C, 90 at ss and -40 C), so classes are taken
+at the typical corner and the other corners are reported beside them.
+
+It also checked and found sound the characterisation budget (3,136 transients, 3 to 4 minutes
+on 2 cores with the fix of row 15), Y referred to VDDH through related_power_pin and signoff's
+bias, A of hs_lsdn_2 driven to VDDH through levels, the 50 % and 20/80 % thresholds, the
+island's NW.b1, NW.d1 and P+ width, OpenSTA and Yosys reading the level-shifter and isolation
+attributes without a warning, Icarus accepting a negative specify delay, and the stress
+configuration's corners for kind analog.

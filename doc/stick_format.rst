@@ -47,7 +47,7 @@ Keywords
        An input or output names the power port that sets its level (VDD, or VDDH for a 3.3 V pin),
        which becomes its Liberty related_power_pin. Every cell has VDD, VSS and VDDH.
    * - ``function OUT = EXPR``
-     - the logic of output OUT in Liberty's operators (``!``, ``&``, ``^``, ``|`` in that order of
+     - the logic of output OUT in Liberty's operators (``!``, ``^``, ``&``, ``|`` in Liberty's order of
        precedence, and parentheses); every output has one
    * - ``sites N``
      - width in 0.48 um sites; without it the cell is as narrow as its devices allow

@@ -62,9 +62,10 @@ struct Parser {
         return node;
     }
 
-    std::shared_ptr<Expression> any() { return binary('|', &Parser::exclusive); }
-    std::shared_ptr<Expression> exclusive() { return binary('^', &Parser::product); }
-    std::shared_ptr<Expression> product() { return binary('&', &Parser::unary); }
+    // Liberty's order: ^ binds tighter than &, and & tighter than |
+    std::shared_ptr<Expression> any() { return binary('|', &Parser::product); }
+    std::shared_ptr<Expression> product() { return binary('&', &Parser::exclusive); }
+    std::shared_ptr<Expression> exclusive() { return binary('^', &Parser::unary); }
 
     std::shared_ptr<Expression> unary() {
         char next = peek();

@@ -17,7 +17,7 @@ struct Expression {
     void inputs(std::vector<std::string>& found) const;
 };
 
-// Operators by precedence: ! before & before ^ before |, with parentheses
+// Operators by precedence as in Liberty: ! before ^ before & before |, with parentheses
 std::shared_ptr<Expression> parse_expression(const std::string& text);
 
 // The Liberty text: operators and names separated as written, fully parenthesised where needed

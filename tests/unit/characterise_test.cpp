@@ -71,6 +71,12 @@ const std::map<std::string, std::function<void()>> CHECKS{
          expect(arcs[1].input == "B" && arcs[1].side_states.size() == 1 && arcs[1].sense == "positive_unate", "B through one");
      }},
     {"arcs_not_unate", [] { expect_throw([] { find_arcs(cell_with({"A", "B"}, "A ^ B")); }, "not unate"); }},
+    {"function_precedence",
+     [] {
+         std::string text = liberty_text(*parse_expression("!A & B ^ C | D"));
+         expect(text == "(!A & (B ^ C)) | D", "Liberty's precedence, not '" + text + "'");
+     }},
+    {"function_garbled", [] { expect_throw([] { parse_expression("A & | B"); }, "unexpected '|'"); }},
     {"measurement_read",
      [] {
          auto values = read_measurements("d1_0               =  1.5e-11 targ= 2e-10 trig= 1e-10\nleak_0 = 4.4E-11\n", {"d1_0", "leak_0"}, "x.sp");

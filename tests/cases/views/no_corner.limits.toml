@@ -1,0 +1,3 @@
+# Test case: no corner at all
+kind = "cells"
+kit = "ihp-sg13g2"

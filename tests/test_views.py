@@ -1,0 +1,357 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import datasheet  # noqa: E402
+import liberty  # noqa: E402
+import verilog_view  # noqa: E402
+
+POINT = {"slew": verilog_view.SLEW_NS, "load": verilog_view.LOAD_PF}
+KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+@pytest.fixture(scope="session")
+def libs(cases):
+    return cases / "liberty"
+
+
+@pytest.fixture(scope="session")
+def typical(libs):
+    return libs / "hasp_typ_1p20V_3p30V_25C.lib"
+
+
+@pytest.fixture(scope="session")
+def corners(repo):
+    names, _ = datasheet.read_corners(repo / "signoff" / "hasp.limits.toml")
+    return names
+
+
+def generate_verilog(cases, cell, lib, folder):
+    output = folder / f"{cell}.v"
+    status = verilog_view.main([str(cases / "views" / f"{cell}.json"), str(lib), str(output)])
+    return status, output
+
+
+def specify_paths(text):
+    return re.findall(r"\((\w+) => (\w+)\) = \((\S+), (\S+)\);", text)
+
+
+# Liberty reader
+def test_reader_follows_continuations_and_comments(typical):
+    library = liberty.read(typical)
+    cell = liberty.cell(library, "hs_inv_1")
+    timing = liberty.arc(cell, "Y", "A")
+    rise = liberty.table(library, timing, "cell_rise")
+    assert rise.text_at(**POINT) == "0.14255"
+    assert rise.text_at(slew=2.5074, load=0.3) == "2.12439"
+    assert library.lists("voltage_map") == [["VDD", "1.2"], ["VDDH", "3.3"], ["VSS", "0"]]
+
+
+def test_reader_reads_the_kit_stdcell_library():
+    path = Path(os.environ["PDK_ROOT"]) / KIT_LIB
+    library = liberty.read(path)
+    assert len(library.groups("cell")) == len(re.findall(r"^\s*cell\s*\(", path.read_text(), re.M))
+    cell = liberty.cell(library, "sg13g2_inv_1")
+    assert liberty.table(library, liberty.arc(cell, "Y", "A"), "cell_rise").at(**POINT) == 0.127379
+
+
+@pytest.mark.parametrize(
+    "case, line, words",
+    [
+        ("missing_semicolon", 5, "expected ';'"),
+        ("unclosed_group", 2, "library (tc_garbled) is never closed"),
+        ("stray_character", 5, "unexpected character '`'"),
+        ("unterminated_string", 6, "unexpected character '\"'"),
+        ("text_after_library", 5, "end of the file"),
+    ],
+)
+def test_garbled_liberty_fails_at_its_line(libs, case, line, words):
+    path = libs / f"{case}.lib"
+    with pytest.raises(liberty.LibertyError) as caught:
+        liberty.read(path)
+    assert str(caught.value).startswith(f"{path}:{line}: ")
+    assert words in str(caught.value)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        liberty.read(tmp_path / "hasp_typ_1p20V_3p30V_25C.lib")
+
+
+@pytest.mark.parametrize("kind, words", [("cell_rise", "'fast' is not a number"),
+                                         ("cell_fall", "3 values for a table of 4")])
+def test_garbled_table_fails(libs, kind, words):
+    library = liberty.read(libs / "bad_table.lib")
+    timing = liberty.arc(liberty.cell(library, "tc_inv"), "Y", "A")
+    with pytest.raises(liberty.LibertyError, match=words):
+        liberty.table(library, timing, kind)
+
+
+def test_table_index_overrides_template(libs):
+    library = liberty.read(libs / "own_index.lib")
+    timing = liberty.arc(liberty.cell(library, "tc_inv"), "Y", "A")
+    rise = liberty.table(library, timing, "cell_rise")
+    assert rise.text_at(slew=0.0966, load=0.05) == "0.022"
+    with pytest.raises(liberty.LibertyError, match="not one of the indices"):
+        rise.at(slew=0.0966, load=0.0234)
+
+    # Load first in this template, so rows run over the load
+    fall = liberty.table(library, timing, "cell_fall")
+    assert fall.text_at(slew=0.0966, load=0.001) == "0.012"
+
+
+def test_interpolation_between_table_points():
+    library = liberty.read(Path(os.environ["PDK_ROOT"]) / KIT_LIB)
+    timing = liberty.arc(liberty.cell(library, "sg13g2_inv_1"), "Y", "A")
+    rise = liberty.table(library, timing, "cell_rise")
+    halfway = (0.0966 + 0.174) / 2
+    assert rise.interpolate(halfway, 0.0234) == pytest.approx((0.127379 + 0.16103) / 2, rel=1e-12)
+    assert rise.interpolate(0.0966, 0.0234) == 0.127379
+    with pytest.raises(liberty.LibertyError, match="outside"):
+        rise.interpolate(0.0966, 0.31)
+
+
+@pytest.mark.parametrize(
+    "cell, worst",
+    [("tc_worst_first", "81.2"), ("tc_worst_last", "81.2"), ("tc_split_supplies", "55"),
+     ("tc_no_states", "12.5")],
+)
+def test_worst_leakage(libs, cell, worst):
+    library = liberty.read(libs / "leakage_order.lib")
+    assert liberty.worst_leakage(liberty.cell(library, cell)) == Decimal(worst)
+
+
+# Verilog view
+def test_specify_delay_is_the_table_value(cases, typical, tmp_path):
+    status, output = generate_verilog(cases, "hs_inv_1", typical, tmp_path)
+    assert status == 0
+    text = output.read_text()
+    assert text.startswith("// Generated by scripts/verilog_view.py")
+    assert "0.0966 ns" in text.splitlines()[1] and "0.0234 pF" in text.splitlines()[1]
+    assert "`timescale 1ns/1ps" in text
+    assert "assign Y = ~A;" in text
+
+    library = liberty.read(typical)
+    timing = liberty.arc(liberty.cell(library, "hs_inv_1"), "Y", "A")
+    rise = liberty.table(library, timing, "cell_rise").text_at(**POINT)
+    fall = liberty.table(library, timing, "cell_fall").text_at(**POINT)
+    assert rise != fall
+    assert specify_paths(text) == [("A", "Y", rise, fall)]
+
+
+def test_negative_delay_stays_negative(cases, libs, tmp_path):
+    status, output = generate_verilog(cases, "hs_inv_1", libs / "negative_delay.lib", tmp_path)
+    assert status == 0
+    assert specify_paths(output.read_text()) == [("A", "Y", "-0.0123", "0.11466")]
+
+
+@pytest.mark.parametrize(
+    "lib, words",
+    [("port_order.lib", "has no cell hs_inv_1"), ("no_cell_fall.lib", "no cell_fall table")],
+)
+def test_missing_cell_or_table_fails(cases, libs, tmp_path, capsys, lib, words):
+    status, output = generate_verilog(cases, "hs_inv_1", libs / lib, tmp_path)
+    assert status == 1
+    assert words in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_tap_has_only_supply_ports(cases, typical, tmp_path):
+    status, output = generate_verilog(cases, "hs_tap", typical, tmp_path)
+    assert status == 0
+    text = output.read_text()
+    header = text[text.index("module hs_tap (") : text.index(");")]
+    assert re.findall(r"^\s+(\w+),?$", header, re.M) == ["VDD", "VSS", "VDDH"]
+    assert "specify" not in text and "assign" not in text
+
+
+@pytest.mark.parametrize(
+    "cell, lib",
+    [("hs_inv_1", "hasp_typ_1p20V_3p30V_25C.lib"), ("hs_tap", "hasp_typ_1p20V_3p30V_25C.lib"),
+     ("port_order", "port_order.lib")],
+)
+def test_icarus_and_yosys_read_the_view(cases, libs, tmp_path, cell, lib):
+    status, output = generate_verilog(cases, cell, libs / lib, tmp_path)
+    assert status == 0
+    for defines in ([], ["-DUSE_POWER_PINS"]):
+        result = subprocess.run(
+            ["iverilog", "-g2005", *defines, "-o", str(tmp_path / "model.vvp"), str(output)],
+            capture_output=True, text=True,
+        )
+        assert result.returncode == 0, result.stderr
+    result = subprocess.run(
+        ["yosys", "-q", "-p", f"read_verilog -specify {output}"], capture_output=True, text=True
+    )
+    assert result.returncode == 0, result.stderr
+
+
+def test_supply_ports_keep_the_cdl_order(cases, libs, tmp_path):
+    status, output = generate_verilog(cases, "port_order", libs / "port_order.lib", tmp_path)
+    assert status == 0
+    text = output.read_text()
+    header = text[text.index("module tc_ports (") : text.index(");")]
+    assert re.findall(r"^\s*,?\s*(\w+),?$", header, re.M) == ["VDD", "A", "VSS", "B", "VDDH"]
+
+
+@pytest.mark.parametrize("cell", ["hs_inv_1", "hs_tap"])
+def test_view_of_the_compiler_description(repo, run, typical, tmp_path, cell):
+    description = tmp_path / f"{cell}.json"
+    result = run("hasp-compile", "--describe", description, repo / "cells" / f"{cell}.stick")
+    assert result.returncode == 0, result.stderr
+    output = tmp_path / f"{cell}.v"
+    assert verilog_view.main([str(description), str(typical), str(output)]) == 0
+    result = subprocess.run(
+        ["iverilog", "-g2005", "-DUSE_POWER_PINS", "-o", str(tmp_path / "model.vvp"), str(output)],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize(
+    "function, expected",
+    [
+        ("!A", "~A"),
+        ("!(A)", "~A"),
+        ("A'", "~A"),
+        ("A ^ B & C", "(A ^ B) & C"),
+        ("A & B ^ C", "A & (B ^ C)"),
+        ("A | B & C", "A | (B & C)"),
+        ("!(A | B)", "~(A | B)"),
+        ("A * B + C", "(A & B) | C"),
+        ("1", "1'b1"),
+        ("0", "1'b0"),
+    ],
+)
+def test_liberty_function_to_verilog(function, expected):
+    assert verilog_view.verilog_function(function, {"A", "B", "C"}) == expected
+
+
+@pytest.mark.parametrize("function", ["A B", "A &", "(A | B", "A | B)", "A % B", "D", ""])
+def test_garbled_function_fails(function):
+    with pytest.raises(verilog_view.ViewError):
+        verilog_view.verilog_function(function, {"A", "B", "C"})
+
+
+# Datasheet
+def datasheet_rows(text, header_word):
+    """Rows of the list-table whose header holds header_word."""
+    for block in text.split("\n\n"):
+        if block.lstrip().startswith("* -") and header_word in block:
+            rows = []
+            for line in block.splitlines():
+                item = line.strip()
+                if item.startswith("* -"):
+                    rows.append([item[3:].strip()])
+                else:
+                    rows[-1].append(item[1:].strip())
+            return rows[1:]
+    raise AssertionError(f"no table with {header_word}")
+
+
+def write_datasheet(cell, cases, libs, gds, folder):
+    return datasheet.main(
+        [str(cases / "views" / f"{cell}.json"), str(gds), "--lib", f"{libs}/hasp_{{corner}}.lib",
+         "--out-dir", str(folder)]
+    )
+
+
+def test_datasheet_figures_equal_the_liberty(repo, cases, libs, built, corners, tmp_path):
+    assert write_datasheet("hs_inv_1", cases, libs, built["hs_inv_1"]["gds"], tmp_path) == 0
+    text = (tmp_path / "hs_inv_1.rst").read_text()
+    assert text.startswith(".. Generated by scripts/datasheet.py")
+    assert ".. image:: hs_inv_1.svg" in text
+
+    rows = {row[0]: row for row in datasheet_rows(text, "Delay rise (ps)")}
+    assert list(rows) == corners
+
+    # The slow hot corner: ns to ps, pJ to fJ, pW as it is
+    corner = "slow_1p08V_3p00V_125C"
+    library = liberty.read(libs / f"hasp_{corner}.lib")
+    cell = liberty.cell(library, "hs_inv_1")
+    timing = liberty.arc(cell, "Y", "A")
+    expected = [
+        round(liberty.table(library, timing, kind).at(**POINT) * 1000, 1)
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    ]
+    energy = float(liberty.internal_energy(library, cell, "Y", "A", **POINT)) * 1000
+    row = rows[corner]
+    assert row[1] == "A to Y"
+    assert [float(item) for item in row[2:6]] == pytest.approx(expected, abs=0.051)
+    assert float(row[6]) == pytest.approx(energy, abs=0.0051)
+    assert float(row[7]) == pytest.approx(float(liberty.worst_leakage(cell)), abs=0.051)
+
+    pins = {row[0]: row for row in datasheet_rows(text, "Direction")}
+    typical_cell = liberty.cell(liberty.read(libs / "hasp_typ_1p20V_3p30V_25C.lib"), "hs_inv_1")
+    capacitance = liberty.pin(typical_cell, "A").number("capacitance") * 1000
+    assert float(pins["A"][3]) == pytest.approx(capacitance, abs=0.0051)
+    assert "3 sites (1.44 um)" in text and "10.8864 um2" in text
+
+
+def test_datasheet_of_the_tap(cases, libs, built, tmp_path):
+    assert write_datasheet("hs_tap", cases, libs, built["hs_tap"]["gds"], tmp_path) == 0
+    text = " ".join((tmp_path / "hs_tap.rst").read_text().split())
+    assert "a substrate tie under VSS and an NWell tie under VDD" in text
+    assert "a tap every 36 um" in text
+    assert "Delay rise" not in text
+
+
+def test_datasheet_fails_without_a_corner(cases, libs, built, corners, tmp_path, capsys):
+    for corner in corners[:-1]:
+        shutil.copy(libs / f"hasp_{corner}.lib", tmp_path)
+    gds = built["hs_inv_1"]["gds"]
+    status = write_datasheet("hs_inv_1", cases, tmp_path, gds, tmp_path / "out")
+    assert status == 1
+    assert f"hasp_{corners[-1]}.lib: cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_layout_picture_is_deterministic(cases, libs, built, tmp_path):
+    pictures = []
+    for run in ("first", "second"):
+        gds = built["hs_inv_1"]["gds"]
+        assert write_datasheet("hs_inv_1", cases, libs, gds, tmp_path / run) == 0
+        pictures.append((tmp_path / run / "hs_inv_1.svg").read_bytes())
+    assert pictures[0] == pictures[1]
+    assert len(pictures[0]) < 100_000
+
+    # The boundary is 1.44 by 7.56 um, drawn 0.24 um in from the picture's corner
+    text = pictures[0].decode()
+    boundary = re.search(r'class="boundary"[^>]* d="([^"]+)"', text).group(1)
+    numbers = [int(number) for number in re.findall(r"\d+", boundary)]
+    xs, ys = numbers[0::2], numbers[1::2]
+    assert (max(xs) - min(xs), max(ys) - min(ys)) == (1440, 7560)
+    for layer in ("NWell", "Activ", "GatPoly", "Metal1"):
+        assert f'class="{layer}"' in text
+
+
+def test_layout_picture_needs_a_boundary(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    cell = layout.create_cell("tc_no_boundary")
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1440, 440))
+    gds = tmp_path / "tc_no_boundary.gds"
+    layout.write(str(gds))
+    lyp = Path(os.environ["PDK_ROOT"]) / datasheet.LYP
+    with pytest.raises(verilog_view.ViewError, match="no prBoundary.boundary"):
+        datasheet.layout_svg(gds, lyp)
+    with pytest.raises(verilog_view.ViewError, match="cannot read the layer properties"):
+        datasheet.layout_svg(gds, tmp_path / "sg13g2.lyp")
+
+
+@pytest.mark.parametrize(
+    "case, words",
+    [("two_typical", "2 corners of process tt"), ("no_corner", "no [[corner]]"),
+     ("nokit", "cannot read")],
+)
+def test_corner_list_must_name_one_typical(cases, case, words):
+    with pytest.raises(verilog_view.ViewError, match=re.escape(words)):
+        datasheet.read_corners(cases / "views" / f"{case}.limits.toml")
