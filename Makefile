@@ -7,7 +7,7 @@ CELLS := hs_inv_1 hs_tap
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p00V_m40C fast_1p32V_3p60V_m40C
 TYPICAL := typ_1p20V_3p30V_25C
 
-TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char
+TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char build/tools/hasp-unit
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hs_site.lef
 DESCRIPTIONS := $(CELLS:%=build/cells/%.json)
@@ -25,7 +25,7 @@ all: tools cells characterise generated
 # C++ tools
 tools: $(TOOLS)
 
-$(TOOLS) &: CMakeLists.txt $(wildcard src/*.cpp src/*.hpp)
+$(TOOLS) &: CMakeLists.txt $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp)
 	cmake -S . -B build/tools -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/tools -j $(JOBS)
 

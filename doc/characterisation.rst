@@ -10,6 +10,14 @@ more than the 5 % that the check allows, so we never characterise anything else.
 ``signoff/hasp.limits.toml`` and writes ``build/views/lib/hasp_CORNER.lib``. ``make views``
 copies the four files into ``views/lib`` for a commit.
 
+Magic does not write the same netlist twice. The coupling capacitance between two nets comes
+out split into a different set of parallel capacitors from one extraction to the next (for
+hs_inv_1, 16 capacitors in one run and 12 in another, with equal sums), and that moved some
+energy entries by 1.5 % and every Verilog delay in its last digits. ``hasp-char`` therefore
+merges the parallel capacitors of each pair of nets and rounds the sum to four digits before it
+simulates, and keeps the merged copy in ``build/char/netlists``. Both extractions then give the
+same Liberty to the last digit, so the views are the same on every build.
+
 What is measured
 ----------------
 
@@ -31,7 +39,9 @@ stops the run, because no cell needs that yet.
      - 20 % to 80 % of the output swing, written as measured (slew_derate_from_library is 1)
    * - rise_power, fall_power
      - energy from every supply in the window of that output edge, less the static power of the
-       settled state over the window and, for a rising output, less the load's C V\ :sup:`2`
+       settled state over the window and, for a rising output, less the energy that went into
+       the load (its integrated current times the output swing, which is C V\ :sup:`2` once the
+       output has settled)
    * - capacitance
      - input charge over the input swing, at 0.0966 ns and 23.4 fF, the worst side state for each
        edge, and the mean of the two edges
@@ -41,6 +51,11 @@ stops the run, because no cell needs that yet.
        cell_leakage_power is the worst state
    * - area
      - the SIZE of the cell's LEF
+
+The load's own charge is used rather than C V\ :sup:`2` because at 300 fF the internal energy is
+only 2 % of what the supply delivers, and the two integrals then share their step errors. With
+C V\ :sup:`2` the two extractions above gave energies up to 1.5 % apart, and with the load's
+charge 0.1 %, before the merge made them equal.
 
 Pins swing between VSS and their own supply, so an output on VDDH is measured against VDDH and
 an input on VDDH is driven to VDDH. The tables are 7 by 7, on the slew and load indices of the

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <map>
 #include <sstream>
 
 #include "template.hpp"
@@ -76,6 +77,54 @@ std::string testbench(const CellSource& source, const Corner& corner, const std:
 
 }  // namespace
 
+std::string merge_capacitors(const std::string& netlist, const std::string& path) {
+    std::vector<std::string> kept;
+    std::map<std::pair<std::string, std::string>, double> capacitance;
+    std::istringstream lines(netlist);
+    int number_of_line = 0;
+    bool ended = false;
+    for (std::string line; std::getline(lines, line);) {
+        ++number_of_line;
+        std::istringstream split(line);
+        std::vector<std::string> words;
+        for (std::string word; split >> word;) words.push_back(word);
+        if (!words.empty() && lower(words[0]) == ".ends") {
+            if (ended) throw InputError(path + ":" + std::to_string(number_of_line) + ": a second .ends");
+            int index = 0;
+            for (const auto& [nets, farads] : capacitance) {
+                char value[32];
+                std::snprintf(value, sizeof value, "%.4g", farads);
+                kept.push_back("Cm" + std::to_string(index++) + " " + nets.first + " " + nets.second + " " + value);
+            }
+            ended = true;
+        }
+        if (words.empty() || (words[0][0] != 'C' && words[0][0] != 'c')) {
+            if (!words.empty() && words[0][0] == '+' && !kept.empty() && kept.back().empty())
+                throw InputError(path + ":" + std::to_string(number_of_line) + ": a continued capacitor line");
+            kept.push_back(line);
+            continue;
+        }
+        size_t used = 0;
+        double farads = 0;
+        try {
+            farads = std::stod(words.size() == 4 ? words[3] : "", &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (words.size() != 4 || used != words[3].size() || !(farads >= 0))
+            throw InputError(path + ":" + std::to_string(number_of_line) + ": cannot read the capacitor '" + line + "'");
+        auto nets = std::minmax(words[1], words[2]);
+        capacitance[{nets.first, nets.second}] += farads;
+        kept.push_back("");
+    }
+    if (!ended) throw InputError(path + ": no .ends line");
+
+    std::string result;
+    for (const auto& line : kept)
+        if (!line.empty()) result += line + "\n";
+    return result;
+}
+
 std::vector<Arc> find_arcs(const Stick& stick) {
     std::vector<Arc> arcs;
     auto inputs = stick.inputs();
@@ -139,7 +188,9 @@ CellPlan plan_cell(const CellSource& source, const Corner& corner, const CharSet
                                     ", slew " + number(axes.slews_ns[i]) + " ns, corner " + corner.name;
                 std::ostringstream deck;
                 deck << testbench(source, corner, kit_root, title, sources);
-                deck << "cload " << arc.output << " 0 " << number(axes.loads_pf.front() * 1e-12) << "\n";
+                // A 0 V source in series gives the load's own current
+                deck << "vload " << arc.output << " load 0\n";
+                deck << "cload load 0 " << number(axes.loads_pf.front() * 1e-12) << "\n";
                 deck << ".control\n";
 
                 SpiceJob job;
@@ -167,6 +218,8 @@ CellPlan plan_cell(const CellSource& source, const Corner& corner, const CharSet
                     measure("y2", "FIND " + out + " AT=" + number(time.t3 - 1e-12));
                     measure("qin1", "INTEG i(vin_" + arc.input + ") FROM=" + number(time.t1) + " TO=" + number(time.t2));
                     measure("qin2", "INTEG i(vin_" + arc.input + ") FROM=" + number(time.t2) + " TO=" + number(time.t3));
+                    measure("qload1", "INTEG i(vload) FROM=" + number(time.t1) + " TO=" + number(time.t2));
+                    measure("qload2", "INTEG i(vload) FROM=" + number(time.t2) + " TO=" + number(time.t3));
                     for (const auto& supply : powers) {
                         std::string current = "i(vsup_" + supply + ")", name = lower(supply);
                         measure("q1_" + name, "INTEG " + current + " FROM=" + number(time.t1) + " TO=" + number(time.t2));
@@ -267,7 +320,6 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
 
         for (size_t j = 0; j < columns; ++j) {
             auto get = [&](const std::string& name) { return values.at(name + "_" + std::to_string(j)); };
-            double load = axes.loads_pf[j] * 1e-12;
 
             // The output must sit at its rail before the next edge
             double settled1 = rises_first ? vout : 0, settled2 = rises_first ? 0 : vout;
@@ -276,7 +328,9 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
                     throw SpiceError(deck + ": " + arc.output + " is at " + number(get(name)) + " V, not within 2 % of " + number(target) +
                                      " V, " + number(settings.settle_ns) + " ns after the edge at load " + number(axes.loads_pf[j]) + " pF");
 
-            // Supply energy per window, less the static power and the load's charge
+            // Supply energy per window, less the static power and the load's charge. The charge is
+            // the load's own integrated current rather than C V2, because at 300 fF the internal
+            // energy is 2 % of the total and the two integrals' step errors then cancel.
             double energy1 = 0, energy2 = 0, static1 = 0, static2 = 0;
             for (const auto& supply : powers) {
                 double volts = corner.supply(supply);
@@ -288,7 +342,7 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
             }
             energy1 -= static1 * (time.t2 - time.t1);
             energy2 -= static2 * (time.t3 - time.t2);
-            (rises_first ? energy1 : energy2) -= load * vout * vout;
+            (rises_first ? energy1 : energy2) -= vout * std::fabs(get(rises_first ? "qload1" : "qload2"));
 
             double rise_delay = rises_first ? get("d1") : get("d2"), fall_delay = rises_first ? get("d2") : get("d1");
             double rise_slew = rises_first ? get("s1") : get("s2"), fall_slew = rises_first ? get("s2") : get("s1");

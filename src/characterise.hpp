@@ -58,8 +58,13 @@ struct CellResult {
 
 struct CellSource {
     Stick stick;
-    std::string netlist;  // the netlist that signoff extract wrote
+    std::string netlist;  // the netlist that signoff extract wrote, with its capacitors merged
 };
+
+// Magic splits the coupling capacitance between two nets into a different set of parallel
+// capacitors from run to run. Merging them per pair of nets, rounded to four digits, gives the
+// same circuit every time, so the views are the same on every build.
+std::string merge_capacitors(const std::string& netlist, const std::string& path);
 
 // Decks for one cell at one corner, and the step that turns their measurements into results
 struct CellPlan {

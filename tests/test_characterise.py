@@ -7,6 +7,7 @@ import pytest
 UNIT_CHECKS = [
     "arcs_not_unate", "arcs_of_and_or", "arcs_of_inverter", "function_garbled", "function_precedence",
     "liberty_missing_arc", "liberty_missing_capacitance",
+    "merge_garbled_capacitor", "merge_parallel_capacitors", "merge_without_ends",
     "measurement_error_line", "measurement_failed_word", "measurement_garbled", "measurement_missing", "measurement_read",
     "worst_leakage_first_larger", "worst_leakage_no_state", "worst_leakage_second_larger",
     "worst_of_first_larger", "worst_of_second_larger", "worst_of_shapes_differ",

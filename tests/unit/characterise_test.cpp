@@ -77,6 +77,14 @@ const std::map<std::string, std::function<void()>> CHECKS{
          expect(text == "(!A & (B ^ C)) | D", "Liberty's precedence, not '" + text + "'");
      }},
     {"function_garbled", [] { expect_throw([] { parse_expression("A & | B"); }, "unexpected '|'"); }},
+    {"merge_parallel_capacitors",
+     [] {
+         std::string text = merge_capacitors(".subckt x A B\nR1 A n 10\nC1 A B 1e-17\nC2 B A 2.00004e-17\nC3 n B 5e-18\n.ends x\n", "x.spice");
+         expect(text == ".subckt x A B\nR1 A n 10\nCm0 A B 3e-17\nCm1 B n 5e-18\n.ends x\n", "one capacitor per pair, not '" + text + "'");
+     }},
+    {"merge_garbled_capacitor",
+     [] { expect_throw([] { merge_capacitors(".subckt x A B\nC1 A B 1e-17f\n.ends x\n", "x.spice"); }, "x.spice:2: cannot read the capacitor"); }},
+    {"merge_without_ends", [] { expect_throw([] { merge_capacitors(".subckt x A B\nC1 A B 1e-17\n", "x.spice"); }, "x.spice: no .ends line"); }},
     {"measurement_read",
      [] {
          auto values = read_measurements("d1_0               =  1.5e-11 targ= 2e-10 trig= 1e-10\nleak_0 = 4.4E-11\n", {"d1_0", "leak_0"}, "x.sp");

@@ -5,26 +5,30 @@ cross between 1.2 V core logic (VDD) and 3.3 V I/O logic (VDDH), and HASP gives 
 shifters, isolation cells, drivers, ties, a tap and fill on one 7.56 um template whose pins sit
 on the Metal1/Metal2 track grid. Every cell is drawn as a stick diagram in `cells/` and compiled
 to GDS and LEF by our own C++ compiler and grid router (`hasp-compile`). Schematics in
-`cells/*.cdl` are written directly and never derived from the layout.
+`cells/*.cdl` are written directly and never derived from the layout. `hasp-char` characterises
+every cell in ngspice on the netlist that `signoff extract` writes and produces Liberty at the
+four locked corners, from which the Verilog models and the datasheets are generated.
 
 ## Set-up on a fresh machine
 
 | Command | What it does |
 |---|---|
-| `make` | builds the C++ tools, every cell (GDS under `build/gds`) and its views (under `build/views`) |
+| `make` | builds the C++ tools, every cell (GDS under `build/gds`), its extracted netlist, its Liberty at every corner and its other views (under `build/views`) |
 | `make test` | runs pytest, then `signoff run signoff/hasp.toml` whole |
 
-`make views` copies the built LEF into `views/lef` for a commit. `.ci/run` installs the Debian
-packages and the Python packages that the build and tests use, then runs both commands.
+`make views` copies the built LEF, Liberty and Verilog into `views/` and the datasheets into
+`doc/datasheets` for a commit. `.ci/run` installs the Debian packages and the Python packages
+that the build and tests use, then runs both commands and prints the time of each step.
 
 ## Tools the project needs
 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
-| KLayout 0.30, Magic, netgen, ngspice 45 | run by `signoff` on the kit's decks and models |
+| KLayout 0.30, Magic, netgen, ngspice 45 | run by `signoff` on the kit's decks and models, and ngspice by `hasp-char` |
 | CMake, g++ (C++17), Boost.Polygon, Boost.Graph, Boost.PropertyTree | the compiler and router |
-| Python with pytest and the `klayout` module | the tests |
+| Python with pytest and the `klayout` module | the view generators in `scripts/` and the tests |
+| Icarus Verilog, Yosys | read the generated Verilog in the tests |
 
 The process kit is read from `$PDK_ROOT/ihp-sg13g2` at run time.
 
@@ -36,4 +40,6 @@ each with its reason. CI prints that list.
 
 - `doc/template.rst`: the cell template and why its numbers are what they are
 - `doc/stick_format.rst`: the stick diagram format, with hs_inv_1 as the example
+- `doc/characterisation.rst`: how `hasp-char` measures each Liberty figure, and its run time
+- `doc/datasheets/`: one page per cell, generated from the Liberty and the layout
 - `doc/design_review.rst`: the design review's findings and what covers each one
