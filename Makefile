@@ -7,17 +7,18 @@ CELLS := hs_inv_1 hs_tap
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p00V_m40C fast_1p32V_3p60V_m40C
 TYPICAL := typ_1p20V_3p30V_25C
 
-TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char build/tools/hasp-unit
+TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char build/tools/hasp-ksweep build/tools/hasp-unit
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hs_site.lef
 DESCRIPTIONS := $(CELLS:%=build/cells/%.json)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/views/lib/hasp_%.lib)
 TYPICAL_LIB := build/views/lib/hasp_$(TYPICAL).lib
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/views/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/views/datasheets/%.rst) $(CELLS:%=build/views/datasheets/%.svg)
 
-.PHONY: all tools cells extract characterise generated views test clean
+.PHONY: all tools cells extract characterise generated reports views test clean
 .DELETE_ON_ERROR:
 
 all: tools cells characterise generated
@@ -59,6 +60,13 @@ build/views/verilog/%.v: build/cells/%.json $(TYPICAL_LIB) scripts/verilog_view.
 build/views/datasheets/%.rst build/views/datasheets/%.svg &: build/cells/%.json build/gds/%.gds $(LIBERTY) \
 		signoff/hasp.limits.toml template/hs_template.json scripts/datasheet.py scripts/verilog_view.py scripts/liberty.py
 	$(PYTHON) scripts/datasheet.py $< build/gds/$*.gds --out-dir $(@D)
+
+# The k sweep report and the kit comparison, from the figures of a whole signoff run
+reports: $(TYPICAL_LIB)
+	test -f build/signoff/hasp/report.json || { echo "reports need a whole run of signoff/hasp.toml first"; exit 1; }
+	$(PYTHON) scripts/k_report.py --run build/signoff/hasp --out build/doc/k_sweep.rst
+	$(PYTHON) scripts/comparison.py $(TYPICAL_LIB) $(KIT_LIB) -o build/doc/comparison.rst --run build/signoff/hasp
+	cp build/doc/k_sweep.rst build/doc/comparison.rst doc/
 
 # Committed copies of the built views
 views: all

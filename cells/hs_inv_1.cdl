@@ -1,5 +1,5 @@
 * hs_inv_1: Y = !A
 .SUBCKT hs_inv_1 A Y VDD VSS VDDH
 MN0 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
-MP0 Y A VDD VDD sg13_lv_pmos W=1.48u L=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos W=1.42u L=0.13u
 .ENDS hs_inv_1

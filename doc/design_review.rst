@@ -126,10 +126,10 @@ only faults it could show. Every finding below was accepted, and the architectur
      - high
      - Thin static stages are sized at P/N = k. The sqrt(k) comparison is still reported (the
        architecture, section Circuits).
-     - The sizing QA classes and the halved-PMOS fault. Not built yet, pending rows
-       ``project:study:sizing`` and ``project:fault:halved_pmos``. Note that hs_inv_1 is sized
-       at P/N = 2 for now, until the k sweep measures k (pending row
-       ``project:study:k_sweep``).
+     - The k sweep (``benches/k_sweep`` in signoff, report in doc/k_sweep.rst) measures k =
+       1.92 for sg13_lv on VDD at typ_1p20V_3p30V_25C, and hs_inv_1 is drawn at that ratio
+       (1.42/0.74 um). The sizing QA classes and the halved-PMOS fault are not built yet,
+       pending rows ``project:study:sizing`` and ``project:fault:halved_pmos``.
    * - 12
      - The first stage of hs_lsdn_2 (HV PMOS on VDD, HV NMOS driven at 3.3 V) has a current
        ratio near 20. At P/N = 2 it is classified as normal skew, yet it simulates 0.37 ns
@@ -137,8 +137,9 @@ only faults it could show. Every finding below was accepted, and the architectur
      - medium
      - k is measured for each device and supply pairing, and each stage is classified against
        the k of its pairing (the architecture, section QA tools).
-     - The k sweep per pairing and the sizing QA report. Not built yet, pending rows
-       ``project:study:k_sweep`` and ``project:study:sizing``.
+     - The k sweep per pairing, which runs in signoff at every corner and gives k = 49.5 for
+       the HV pair on VDD at typ_1p20V_3p30V_25C (doc/k_sweep.rst). The sizing QA report is
+       not built yet, pending row ``project:study:sizing``.
    * - 13
      - A poly crossunder under the VDDH strip adds about 58 ohm that Magic's IHP extraction
        rules leave out. The rise slew of a drive-8 stage then grows 7 % beyond what the
@@ -214,7 +215,10 @@ parts through the template, the kit's rules and ngspice. Its three findings were
 
 The second review also found that the k of hs_lsdn_2's HV-on-VDD input pair moves with the
 corner (about 24 at ff, 30 at tt, 31 at ss and 125 C, 90 at ss and -40 C), so classes are taken
-at the typical corner and the other corners are reported beside them.
+at the typical corner and the other corners are reported beside them. Our k sweep, with four
+copies of the stage as its load, measures 40.5, 49.5, 50.5 and 92.4 at those corners. The loads'
+HV PMOS gates take more charge on a rising output than on a falling one, which raises k above the
+review's figures except at ss and -40 C (doc/k_sweep.rst).
 
 It also checked and found sound the characterisation budget (3,136 transients, 3 to 4 minutes
 on 2 cores with the fix of row 15), Y referred to VDDH through related_power_pin and signoff's

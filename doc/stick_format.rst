@@ -11,7 +11,7 @@ Here is hs_inv_1:
 
 .. code-block:: text
 
-   # Y = !A, normal skew at the provisional k = 2
+   # Y = !A, normal skew: P/N = 1.92, the k of sg13_lv on VDD at typ_1p20V_3p30V_25C from benches/k_sweep
    cell hs_inv_1
    about Inverter of drive 1, the reference inverter of the library's sizing study
    port A input VDD
@@ -23,7 +23,7 @@ Here is hs_inv_1:
    sites 3
 
    nrow sg13_lv_nmos w=0.74 l=0.13 : VSS A Y
-   prow sg13_lv_pmos w=1.48 l=0.13 : VDD A Y
+   prow sg13_lv_pmos w=1.42 l=0.13 : VDD A Y
 
    contact A track 4
    pin A track 4 columns 0 1

@@ -115,7 +115,9 @@ Area beside the kit
      - 7.26
 
 hs_inv_1 is as wide as the kit's inverter and twice as tall, so it takes twice the area. Its
-PMOS is 1.48 um wide against the kit's 1.12 um, at the provisional P/N = 2.
+PMOS is 1.42 um wide against the kit's 1.12 um, at P/N = 1.92, the k that ``benches/k_sweep``
+measures for sg13_lv devices on VDD at typ_1p20V_3p30V_25C (doc/k_sweep.rst). 0.74 um times
+1.917 is 1.419 um, which the 5 nm grid rounds to 1.42 um.
 
 Sign-off time
 -------------

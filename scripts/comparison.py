@@ -10,6 +10,7 @@ import textwrap
 from pathlib import Path
 
 import liberty
+import signoff_run
 
 # Our cell, the kit's cell of the same function and drive, and our pin to the kit's pin
 COUNTERPARTS = (
@@ -321,7 +322,9 @@ def document(ours_library, kit_library, fo4=None, fo4_missing=None, counterparts
         path, run, figures = fo4
         timed = [entry for entry in built if output_arcs(liberty.cell(kit_library, entry[1]))]
         lines += paragraph(
-            f"The delays below are the fo4 bench's figures from {run}."
+            f"The delays below are the fo4 bench's figures from {run}. Each cell drives four copies of "
+            "itself, so a larger input capacitance counts against it here, where the table point above "
+            "gives both cells the same load."
         )
         bench_rows = []
         for our_name, kit_name, _ in timed:
@@ -346,8 +349,10 @@ def main(arguments=None):
     parser.add_argument("-o", "--output", type=Path, required=True)
     results = parser.add_mutually_exclusive_group(required=True)
     results.add_argument("--fo4", type=Path, help="fo4 bench results, CSV or JSON")
+    results.add_argument("--run", type=Path, help="signoff's output folder of a run with the fo4 bench")
     results.add_argument("--fo4-missing", metavar="REASON",
                          help="why there are no fo4 bench results yet")
+    parser.add_argument("--corner", default="typ_1p20V_3p30V_25C", help="the corner of the fo4 figures in --run")
     options = parser.parse_args(arguments)
 
     try:
@@ -355,8 +360,12 @@ def main(arguments=None):
         fo4 = None
         if options.fo4 is not None:
             fo4 = (options.fo4, *read_fo4(options.fo4))
+        if options.run is not None:
+            run, values = signoff_run.read_run(options.run)
+            figures = {f"fo4.{row}": value for (row, where), value in values.items() if where == options.corner}
+            fo4 = (options.run, f"the {run}, corner {options.corner}", figures)
         text = document(ours, kit, fo4=fo4, fo4_missing=options.fo4_missing)
-    except (ComparisonError, liberty.LibertyError) as error:
+    except (ComparisonError, liberty.LibertyError, signoff_run.RunError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1
 

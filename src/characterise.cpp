@@ -104,17 +104,11 @@ std::string merge_capacitors(const std::string& netlist, const std::string& path
             kept.push_back(line);
             continue;
         }
-        size_t used = 0;
-        double farads = 0;
-        try {
-            farads = std::stod(words.size() == 4 ? words[3] : "", &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (words.size() != 4 || used != words[3].size() || !(farads >= 0))
+        auto farads = words.size() == 4 ? parse_number(words[3]) : std::nullopt;
+        if (!farads || *farads < 0)
             throw InputError(path + ":" + std::to_string(number_of_line) + ": cannot read the capacitor '" + line + "'");
         auto nets = std::minmax(words[1], words[2]);
-        capacitance[{nets.first, nets.second}] += farads;
+        capacitance[{nets.first, nets.second}] += *farads;
         kept.push_back("");
     }
     if (!ended) throw InputError(path + ": no .ends line");

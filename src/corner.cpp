@@ -35,12 +35,7 @@ struct LineReader {
     }
 
     double number(const std::string& text) const {
-        try {
-            size_t used = 0;
-            double value = std::stod(text, &used);
-            if (used == text.size()) return value;
-        } catch (const std::exception&) {
-        }
+        if (auto value = parse_number(text)) return *value;
         fail("expected a number, found '" + text + "'");
     }
 

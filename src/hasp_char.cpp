@@ -26,15 +26,9 @@ std::vector<double> number_list(const std::string& text) {
     std::vector<double> values;
     std::istringstream items(text);
     for (std::string item; std::getline(items, item, ',');) {
-        size_t used = 0;
-        double value = 0;
-        try {
-            value = std::stod(item, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used == 0 || used != item.size() || value <= 0) throw InputError("'" + text + "' is not a list of positive numbers");
-        values.push_back(value);
+        auto value = parse_number(item);
+        if (!value || *value <= 0) throw InputError("'" + text + "' is not a list of positive numbers");
+        values.push_back(*value);
     }
     if (values.empty()) throw InputError("empty list");
     return values;

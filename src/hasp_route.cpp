@@ -15,12 +15,7 @@ namespace {
 }
 
 Coord length(const std::string& path, int line, const std::string& word) {
-    try {
-        size_t used = 0;
-        double value = std::stod(word, &used);
-        if (used == word.size()) return nm(value);
-    } catch (const std::exception&) {
-    }
+    if (auto value = parse_number(word)) return nm(*value);
     fail(path, line, "expected a length in um, found '" + word + "'");
 }
 

@@ -10,6 +10,8 @@
 #include <sstream>
 #include <thread>
 
+#include "template.hpp"
+
 namespace hasp {
 
 namespace fs = std::filesystem;
@@ -46,15 +48,10 @@ Measurements read_measurements(const std::string& log, const std::vector<std::st
         std::smatch match;
         if (!std::regex_search(line, match, line_form)) continue;
         std::string name = match[1], value = match[2];
-        try {
-            size_t used = 0;
-            double number = std::stod(value, &used);
-            if (used == value.size() && std::isfinite(number)) {
-                found[name] = number;
-                garbled.erase(name);
-                continue;
-            }
-        } catch (const std::exception&) {
+        if (auto number = parse_number(value)) {
+            found[name] = *number;
+            garbled.erase(name);
+            continue;
         }
         garbled[name] = value;
         found.erase(name);

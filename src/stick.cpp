@@ -63,12 +63,7 @@ struct Reader {
     }
 
     double real(const std::string& word) const {
-        try {
-            size_t used = 0;
-            double value = std::stod(word, &used);
-            if (used == word.size() && value > 0) return value;
-        } catch (const std::exception&) {
-        }
+        if (auto value = parse_number(word); value && *value > 0) return *value;
         fail("expected a positive number, found '" + word + "'");
     }
 

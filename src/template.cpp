@@ -1,11 +1,23 @@
 #include "template.hpp"
 
+#include <cmath>
+
 #include <boost/property_tree/json_parser.hpp>
 #include <boost/property_tree/ptree.hpp>
 
 namespace hasp {
 
 namespace pt = boost::property_tree;
+
+std::optional<double> parse_number(const std::string& text) {
+    try {
+        size_t used = 0;
+        double value = std::stod(text, &used);
+        if (used == text.size() && std::isfinite(value)) return value;
+    } catch (const std::exception&) {
+    }
+    return std::nullopt;
+}
 
 Coord Template::inset(const std::string& layer) const {
     auto found = side_insets.find(layer);

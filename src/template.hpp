@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 
@@ -31,6 +32,9 @@ struct InputError : std::runtime_error {
 };
 
 const char* const DEFAULT_TEMPLATE = "template/hs_template.json";
+
+// The whole text as a finite number, or nothing
+std::optional<double> parse_number(const std::string& text);
 
 Template read_template(const std::string& path);
 

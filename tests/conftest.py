@@ -21,6 +21,16 @@ def cases():
 
 
 @pytest.fixture(scope="session")
+def extracted(repo):
+    def netlist(cell):
+        path = repo / "build" / "extracted" / f"{cell}.spice"
+        assert path.exists(), f"run make first: {path} is the netlist that signoff extract writes"
+        return path
+
+    return netlist
+
+
+@pytest.fixture(scope="session")
 def tools():
     build = subprocess.run(["make", "tools"], cwd=REPO, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr

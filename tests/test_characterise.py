@@ -32,10 +32,8 @@ def test_unit(unit, check):
 
 
 @pytest.fixture(scope="module")
-def netlist(repo):
-    path = repo / "build" / "extracted" / "hs_inv_1.spice"
-    assert path.exists(), "run make first: the characteriser needs the netlist that signoff extract writes"
-    return path
+def netlist(extracted):
+    return extracted("hs_inv_1")
 
 
 @pytest.fixture(scope="module")

@@ -28,7 +28,7 @@ MACRO hs_inv_1
         RECT 1.12 0.945 1.28 2.835 ;
         RECT 1.055 2.835 1.345 3.045 ;
         RECT 0.685 3.675 1.345 3.885 ;
-        RECT 0.685 3.885 0.845 6.31 ;
+        RECT 0.685 3.885 0.845 6.28 ;
     END
   END Y
   PIN VDD
@@ -38,7 +38,7 @@ MACRO hs_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0 7.34 1.44 7.78 ;
-        RECT 0.175 5.03 0.335 7.34 ;
+        RECT 0.175 5 0.335 7.34 ;
     END
   END VDD
   PIN VSS

@@ -24,7 +24,7 @@ module hs_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.100376, 0.105671);
+        (A => Y) = (0.102639, 0.105537);
     endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,8 @@ four locked corners, from which the Verilog models and the datasheets are genera
 | `make test` | runs pytest, then `signoff run signoff/hasp.toml` whole |
 
 `make views` copies the built LEF, Liberty and Verilog into `views/` and the datasheets into
-`doc/datasheets` for a commit. `.ci/run` installs the Debian packages and the Python packages
+`doc/datasheets` for a commit. After a whole `signoff run signoff/hasp.toml`, `make reports`
+writes the k sweep report and the comparison with the kit's cells from the run's figures. `.ci/run` installs the Debian packages and the Python packages
 that the build and tests use, then runs both commands and prints the time of each step.
 
 ## Tools the project needs
@@ -42,4 +43,6 @@ each with its reason. CI prints that list.
 - `doc/stick_format.rst`: the stick diagram format, with hs_inv_1 as the example
 - `doc/characterisation.rst`: how `hasp-char` measures each Liberty figure, and its run time
 - `doc/datasheets/`: one page per cell, generated from the Liberty and the layout
+- `doc/k_sweep.rst`: k for each device and supply pairing at every corner, generated from a signoff run
+- `doc/comparison.rst`: our cells beside the kit's, generated from the Liberty and a signoff run
 - `doc/design_review.rst`: the design review's findings and what covers each one
