@@ -124,6 +124,9 @@ hs_inv_1 alone, measured with ``/usr/bin/time`` on the 8-core development machin
      - 7.8 s
      - 15.6 s
 
+In ``.ci/run`` on 2 cores (``taskset -c 0,1``) the characterise step, which also runs hs_tap's
+leakage, took 7 s.
+
 The library will have 16 arcs over its 19 cells, against one for hs_inv_1. Larger cells and the
 thick-oxide shifters simulate more slowly, so we allow half as much again per arc: 16 x 15.6 s x
 1.5 is about 375 s of CPU, a little over 3 minutes on 2 cores. The architecture's budget for

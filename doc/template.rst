@@ -122,6 +122,8 @@ measures for sg13_lv devices on VDD at typ_1p20V_3p30V_25C (doc/k_sweep.rst). 0.
 Sign-off time
 -------------
 
-The run ``signoff run signoff/hasp.toml`` on hs_inv_1 and hs_tap took 25.6 s of wall time on
-2 cores (``taskset -c 0,1``), with drc at 25 s, abutment at 24 s and lvs at 1 s, which run side
-by side. The same run on 8 cores took 13.3 s.
+With hs_inv_1 and hs_tap, their Liberty, the k sweep and the fo4 bench, ``.ci/run`` in a clean
+clone on 2 cores (``taskset -c 0,1``) took 233 s. Of that, ``signoff run signoff/hasp.toml``
+took about 150 s, with arcs at 125 s, drc at 79 s and abutment at 68 s running side by side
+beside the two benches. The same signoff run on 8 cores took 73 s of wall time and 5 min 21 s of
+CPU time, most of it in the k sweep.

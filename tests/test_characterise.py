@@ -11,6 +11,7 @@ UNIT_CHECKS = [
     "measurement_error_line", "measurement_failed_word", "measurement_garbled", "measurement_missing", "measurement_read",
     "worst_leakage_first_larger", "worst_leakage_no_state", "worst_leakage_second_larger",
     "worst_of_first_larger", "worst_of_second_larger", "worst_of_shapes_differ",
+    "worst_state_first", "worst_state_last",
 ]
 FAST = "fast_1p32V_3p60V_m40C"
 

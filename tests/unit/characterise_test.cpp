@@ -1,4 +1,6 @@
 // Unit checks of the characteriser, one per name, run by tests/test_characterise.py
+#include <algorithm>
+#include <cmath>
 #include <functional>
 #include <iostream>
 #include <map>
@@ -41,7 +43,46 @@ Stick cell_with(const std::vector<std::string>& inputs, const std::string& funct
     return stick;
 }
 
+// Made-up results for every deck of a plan: each delay and input charge of arc A grows with
+// the side state's number in the given order, everything else is small and settled
+std::vector<Measurements> fake_results(const CellPlan& plan, const std::vector<double>& state_delays) {
+    std::vector<Measurements> results;
+    for (size_t k = 0; k < plan.jobs.size(); ++k) {
+        Measurements values;
+        for (const auto& name : plan.jobs[k].expected) {
+            double value = 1e-13;
+            if (name.rfind("y1_", 0) == 0) value = plan.corner->vdd;
+            if (name.rfind("y2_", 0) == 0 || name.rfind("i", 0) == 0) value = 0;
+            if (k < plan.points.size() && plan.arcs[plan.points[k].arc].input == "A") {
+                double scale = state_delays.at(plan.points[k].state);
+                if (name.rfind("d1_", 0) == 0) value = scale;
+                if (name.rfind("qin1_", 0) == 0) value = -scale * 1e-3;
+            }
+            values[name] = value;
+        }
+        results.push_back(values);
+    }
+    return results;
+}
+
+void check_worst_state(const std::vector<double>& state_delays) {
+    static Stick stick = cell_with({"A", "B", "C"}, "A & (B | C)");
+    static Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
+    static CellSource source{stick, "unit.spice"};
+    CharSettings settings;
+    settings.axes.slews_ns = {0.1};
+    settings.axes.loads_pf = {0.01};
+    settings.axes.capacitance_slew = settings.axes.capacitance_load = 0;
+    CellPlan plan = plan_cell(source, corner, settings, "/nokit", "/tmp/unit_decks");
+    CellResult result = assemble(plan, settings, fake_results(plan, state_delays));
+    double worst = *std::max_element(state_delays.begin(), state_delays.end());
+    expect(std::fabs(result.tables[0].cell_rise[0][0] - worst * 1e9) < 1e-9, "the slowest side state's delay");
+    expect(std::fabs(result.pins["A"].rise - worst * 1e-3 / 1.2 * 1e12) < 1e-9, "the largest side state's charge");
+}
+
 const std::map<std::string, std::function<void()>> CHECKS{
+    {"worst_state_first", [] { check_worst_state({3e-11, 1e-11, 2e-11}); }},
+    {"worst_state_last", [] { check_worst_state({1e-11, 2e-11, 3e-11}); }},
     {"worst_of_first_larger",
      [] {
          Table result = worst_of({{3, 1}, {5, 2}}, {{2, 1.5}, {4, 2}});
