@@ -6,10 +6,10 @@ import csv
 import json
 import math
 import sys
-import textwrap
 from pathlib import Path
 
 import liberty
+from rst import heading, list_table, paragraph
 import signoff_run
 
 # Our cell, the kit's cell of the same function and drive, and our pin to the kit's pin
@@ -229,23 +229,6 @@ def fo4_figure(figures, path, cell, edge):
 
 
 # Document
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        for position, item in enumerate(row):
-            bullet = "* -" if position == 0 else "  -"
-            lines.append(f"   {bullet} {item}".rstrip())
-    return lines + [""]
-
-
-def paragraph(text):
-    return [textwrap.fill(text, 100, break_long_words=False, break_on_hyphens=False), ""]
-
-
-def heading(text, mark):
-    return [text, mark * len(text), ""]
-
-
 def document(ours_library, kit_library, fo4=None, fo4_missing=None, counterparts=COUNTERPARTS):
     our_cells = [group.name for group in ours_library.groups("cell")]
     built = [entry for entry in counterparts if entry[0] in our_cells]

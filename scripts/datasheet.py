@@ -4,15 +4,14 @@
 import argparse
 import json
 import os
-import re
 import sys
-import textwrap
 import tomllib
 import xml.etree.ElementTree as ElementTree
 from decimal import Decimal
 from pathlib import Path
 
 import liberty
+from rst import list_table, paragraph
 from verilog_view import LOAD_PF, POINT_REFERENCE, SLEW_NS, SUPPLY_USES, ViewError, read_cell
 
 LYP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
@@ -192,23 +191,6 @@ def cell_arcs(cell_group, description):
 
 
 # Page
-def paragraph(*sentences):
-    # Inline literals are kept on one line, so spaces in them are hidden from the wrapping
-    text = " ".join(sentence for sentence in sentences if sentence)
-    text = re.sub(r"``[^`]*``", lambda literal: literal.group().replace(" ", "\0"), text)
-    text = textwrap.fill(text, 100, break_long_words=False, break_on_hyphens=False)
-    return [text.replace("\0", " "), ""]
-
-
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        for position, item in enumerate(row):
-            bullet = "* -" if position == 0 else "  -"
-            lines.append(f"   {bullet} {item}".rstrip())
-    return lines + [""]
-
-
 def what_it_does(description, cell_group):
     name = description["cell"]
     ports = {port["name"]: port for port in description["ports"]}
