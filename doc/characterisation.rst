@@ -127,8 +127,9 @@ hs_inv_1 alone, measured with ``/usr/bin/time`` on the 8-core development machin
 In ``.ci/run`` on 2 cores (``taskset -c 0,1``) the characterise step, which also runs hs_tap's
 leakage, took 7 s.
 
-The library will have 16 arcs over its 19 cells, against one for hs_inv_1. Larger cells and the
-thick-oxide shifters simulate more slowly, so we allow half as much again per arc: 16 x 15.6 s x
-1.5 is about 375 s of CPU, a little over 3 minutes on 2 cores. The architecture's budget for
-characterisation is 8 minutes on 2 cores. ``.ci/run`` prints the measured time of the step on
-every run.
+The library will have 16 arcs over its 19 cells, against one for hs_inv_1. We allow half as much
+again per arc for the larger thin cells, and 2.8 times as much for the three shifter arcs, which
+is what a trial hs_lsup_1 netlist took in the review of the characteriser as built (see the
+design review). 13 x 15.6 s x 1.5 plus 3 x 15.6 s x 2.8 is about 435 s of CPU, under 4 minutes
+on 2 cores, against the architecture's budget of 8 minutes on 2 cores for characterisation.
+``.ci/run`` prints the measured time of the step on every run.

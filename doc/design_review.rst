@@ -226,3 +226,81 @@ bias, A of hs_lsdn_2 driven to VDDH through levels, the 50 % and 20/80 % thresho
 island's NW.b1, NW.d1 and P+ width, OpenSTA and Yosys reading the level-shifter and isolation
 attributes without a warning, Icarus accepting a negative specify delay, and the stress
 configuration's corners for kind analog.
+
+Review of the characteriser as built
+------------------------------------
+
+The characteriser, the k sweep and the sizing of hs_inv_1 changed the plan in several places
+(chgtol, the merged capacitors, the load's own charge in the energy, the k sweep's fixed driver
+edge and the measured HV-on-VDD k). They were given, with the requirements and the architecture,
+to one more reviewer with no part in them, who worked trial shifter netlists, hs_inv_1 and the
+k sweep through them in ngspice and signoff. Its six findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - rise_power and fall_power swapped in ``assemble``: hs_inv_1's rise_power at 18.6 ps and
+       1 fF drops from 4.38 fJ to 0.072 fJ, yet signoff's arcs check (which judges only their
+       sum) and the whole pytest suite still passed.
+     - high
+     - Each edge's energy is held against a second simulation, and ``assemble``'s mapping of
+       windows to edges is checked for both senses.
+     - ``test_energy_of_each_edge_against_a_second_simulation`` (one input edge per transient,
+       1 ps step, C V\ :sup:`2` taken away directly: 4.70 against 4.71 fJ and 0.43 against
+       0.43 fJ at typ_1p20V_3p30V_25C, 18.6 ps and 23.4 fF), and the unit checks
+       ``energy_edges_negative`` and ``energy_edges_positive``.
+   * - 18
+     - ``function Y = 1`` stops the compiler with "1 is not an input port", so hs_tiehi and
+       hs_tielo could get no Liberty.
+     - medium
+     - The function grammar takes the constants 0 and 1, which give no arc and only the
+       leakage deck. Any other number fails.
+     - Unit checks ``function_constant`` and ``function_bad_constant``. The tie cells
+       themselves are not built yet, pending rows ``project:cell:hs_tiehi`` and
+       ``project:cell:hs_tielo``.
+   * - 19
+     - The Liberty writer has no is_level_shifter, level_shifter_type, input_signal_level,
+       is_isolation_cell or isolation_cell_enable_pin, and no stick keyword supplies them, so a
+       shifter's Liberty would lack what the dual-supply deck seeds its domains from.
+     - medium
+     - Shifter attributes follow from the pins' supplies (VDD to VDDH is LH, VDDH to VDD is HL),
+       and the isolation enable pin gets a stick keyword. Built with those cells.
+     - Pending rows ``project:cell:hs_lsup_1``, ``project:cell:hs_lsdn_2``,
+       ``project:cell:hs_isolo_1`` and ``project:cell:hs_isohi_1``, then signoff's liberty check
+       on them.
+   * - 20
+     - The HV-on-VDD k depends on the bench: 49.5 at typ with the driver's edge of about 160 ps,
+       37.4 and 48.3 with straight ramps of 20 and 200 ps, 35.3 with linear load capacitors
+       and 63.7 with hs_lsdn_2's real load, a thin inverter of drive 2. A stage at P/N = 30 is
+       low skew against one and normal against another.
+     - medium
+     - doc/k_sweep.rst names the driver edge and gives this dependence. The sizing study
+       classes hs_lsdn_2's HV stage at its own input slew and load.
+     - Pending row ``project:study:sizing``.
+   * - 21
+     - ``make`` and ``hasp-char`` default to one ngspice process per core, eight on the
+       development machine.
+     - low
+     - None. Each run has one thread and its own folder, which is the project's rule, and CI
+       on 2 cores runs two at a time.
+     - The characterise step's time in ``.ci/run``.
+   * - 22
+     - A capacitor after ``.ends`` was dropped by the capacitor merge without an error (a
+       500 fF input capacitor vanished from a trial netlist), and one before ``.subckt`` would
+       have moved into the cell.
+     - low
+     - A capacitor outside the subcircuit stops the run with the file and line.
+     - Unit checks ``merge_capacitor_after_ends`` and ``merge_capacitor_before_subckt``.
+
+The reviewer also checked and found sound the fractional PMOS multiplier of the k sweep, negative
+delays passing through the measurement and the Liberty, the 10 ns settle time (a trial shifter at
+ss and 125 C gave the same delays and slews with 40 ns), the run time of a shifter (about 2.8
+times hs_inv_1's arc), the agreement with signoff's leakage, energy and capacitance for hs_inv_1
+at all four corners, the worst side state, and the capacitor merge itself.

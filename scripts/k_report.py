@@ -100,6 +100,13 @@ currents. Half of VDD lies under the HV PMOS threshold, so while the stage outpu
 VDD/2 the loads' PMOS gates start in inversion, and while it falls from VDD to VDD/2 they never
 reach it. The loads take more gate charge on the rising edge than on the falling one.
 
+This k also depends on the bench as much as on the devices. The driver's falling edge here is
+about 160 ps (20 to 80 %). In the runs of the design review's row 20 at the typical corner, a
+straight ramp of 20 ps in its place gave k = 37.4 and one of 200 ps gave 48.3, linear capacitors
+as the load gave 35.3, and a thin inverter of drive 2 as the load, which is what hs_lsdn_2's
+first stage drives, gave 63.7. The sizing study must therefore class that stage at the input
+slew and load it really has.
+
 hs_inv_1 as extracted is put in the lv_vdd bench in place of the swept inverter, with the same
 input edges and four copies of itself as load. Its rise over fall delay shows where its
 drawn P/N sits against k (1 at P/N = k):

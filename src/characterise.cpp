@@ -82,14 +82,18 @@ std::string merge_capacitors(const std::string& netlist, const std::string& path
     std::map<std::pair<std::string, std::string>, double> capacitance;
     std::istringstream lines(netlist);
     int number_of_line = 0;
-    bool ended = false;
+    bool started = false, ended = false;
     for (std::string line; std::getline(lines, line);) {
         ++number_of_line;
         std::istringstream split(line);
         std::vector<std::string> words;
         for (std::string word; split >> word;) words.push_back(word);
+        if (!words.empty() && lower(words[0]) == ".subckt") {
+            if (started) throw InputError(path + ":" + std::to_string(number_of_line) + ": a second .subckt");
+            started = true;
+        }
         if (!words.empty() && lower(words[0]) == ".ends") {
-            if (ended) throw InputError(path + ":" + std::to_string(number_of_line) + ": a second .ends");
+            if (ended || !started) throw InputError(path + ":" + std::to_string(number_of_line) + ": an .ends without its .subckt");
             int index = 0;
             for (const auto& [nets, farads] : capacitance) {
                 char value[32];
@@ -104,6 +108,9 @@ std::string merge_capacitors(const std::string& netlist, const std::string& path
             kept.push_back(line);
             continue;
         }
+        // Merged capacitors go in before .ends, so one outside the cell would move into it
+        if (!started || ended)
+            throw InputError(path + ":" + std::to_string(number_of_line) + ": a capacitor outside the subcircuit");
         auto farads = words.size() == 4 ? parse_number(words[3]) : std::nullopt;
         if (!farads || *farads < 0)
             throw InputError(path + ":" + std::to_string(number_of_line) + ": cannot read the capacitor '" + line + "'");

@@ -10,6 +10,10 @@ namespace hasp {
 
 bool Expression::evaluate(const std::map<std::string, bool>& values) const {
     switch (op) {
+        case '0':
+            return false;
+        case '1':
+            return true;
         case 0: {
             auto found = values.find(input);
             if (found == values.end()) throw InputError("no value for input " + input);
@@ -87,7 +91,10 @@ struct Parser {
         while (at < text.size() && (std::isalnum(static_cast<unsigned char>(text[at])) || text[at] == '_')) ++at;
         if (at == begin) fail(next ? std::string("unexpected '") + next + "'" : "expression ends early");
         auto node = std::make_shared<Expression>();
-        node->input = text.substr(begin, at - begin);
+        std::string word = text.substr(begin, at - begin);
+        if (word == "0" || word == "1") node->op = word[0];
+        else if (std::isdigit(static_cast<unsigned char>(word[0]))) fail("'" + word + "' is neither a pin nor 0 or 1");
+        else node->input = word;
         return node;
     }
 };
@@ -103,15 +110,16 @@ std::shared_ptr<Expression> parse_expression(const std::string& text) {
 
 std::string liberty_text(const Expression& expression) {
     if (expression.op == 0) return expression.input;
+    if (expression.op == '0' || expression.op == '1') return std::string(1, expression.op);
     if (expression.op == '!') {
         const Expression& inner = *expression.operands[0];
         std::string text = liberty_text(inner);
-        return inner.op == 0 || inner.op == '!' ? "!" + text : "!(" + text + ")";
+        return inner.operands.empty() || inner.op == '!' ? "!" + text : "!(" + text + ")";
     }
     std::string result;
     for (const auto& one : expression.operands) {
         std::string text = liberty_text(*one);
-        if (one->op != 0 && one->op != '!') text = "(" + text + ")";
+        if (!one->operands.empty() && one->op != '!') text = "(" + text + ")";
         if (!result.empty()) result += std::string(" ") + expression.op + " ";
         result += text;
     }

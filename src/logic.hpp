@@ -9,7 +9,7 @@
 namespace hasp {
 
 struct Expression {
-    char op = 0;  // 0 input, '!' not, '&' and, '|' or, '^' xor
+    char op = 0;  // 0 input, '0' or '1' constant, '!' not, '&' and, '|' or, '^' xor
     std::string input;
     std::vector<std::shared_ptr<Expression>> operands;
 

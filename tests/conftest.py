@@ -2,12 +2,15 @@
 
 import os
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
 TOOLS = ("hasp-compile", "hasp-route", "hasp-gds")
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 @pytest.fixture(scope="session")
@@ -71,3 +74,24 @@ def built(compile_cell, run, tmp_path_factory):
     assert result.returncode == 0, result.stderr
     views["hs_site"] = {"lef": site}
     return views
+
+
+def corner_header(name):
+    # The lines that signoff puts before a deck: models at the corner's process, temperature, supplies
+    with open(REPO / "signoff" / "hasp.limits.toml", "rb") as limits:
+        corner = next(entry for entry in tomllib.load(limits)["corner"] if entry["name"] == name)
+    models = KIT / "libs.tech" / "ngspice" / "models"
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}", f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, deck):
+    # One ngspice run in its own folder with the kit's compiled models and one thread
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) + "set num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout

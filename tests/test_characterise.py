@@ -1,12 +1,17 @@
 import os
 import re
 import subprocess
+import sys
 
 import pytest
+from conftest import corner_header, run_ngspice
 
 UNIT_CHECKS = [
-    "arcs_not_unate", "arcs_of_and_or", "arcs_of_inverter", "function_garbled", "function_precedence",
+    "arcs_not_unate", "arcs_of_and_or", "arcs_of_inverter",
+    "energy_edges_negative", "energy_edges_positive",
+    "function_bad_constant", "function_constant", "function_garbled", "function_precedence",
     "liberty_missing_arc", "liberty_missing_capacitance",
+    "merge_capacitor_after_ends", "merge_capacitor_before_subckt",
     "merge_garbled_capacitor", "merge_parallel_capacitors", "merge_without_ends",
     "measurement_error_line", "measurement_failed_word", "measurement_garbled", "measurement_missing", "measurement_read",
     "worst_leakage_first_larger", "worst_leakage_no_state", "worst_leakage_second_larger",
@@ -120,3 +125,47 @@ def test_unknown_corner_fails(characterise, tmp_path):
     result = characterise(tmp_path, "--corner", "nocorner")
     assert result.returncode == 1
     assert "no corner named nocorner" in result.stderr
+
+
+def single_edge_energy(netlist, folder, input_falls):
+    # Energy from the supplies over one output edge and the 10 ns after it, less the static power,
+    # at 18.6 ps and 23.4 fF with a 1 ps step. The load's C V2 is taken away by the caller.
+    start, end = 1e-10, 10.1e-9
+    ramp = 0.0186e-9 / 0.6
+    before, after = ("1.2", "0") if input_falls else ("0", "1.2")
+    deck = f"""* hs_inv_1, one input edge, for the energy hand check
+{corner_header("typ_1p20V_3p30V_25C")}.include {netlist}
+.options method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16
+vdd VDD 0 1.2
+vddh VDDH 0 3.3
+vss VSS 0 0
+vin A 0 pwl(0 {before} {start} {before} {start + ramp} {after})
+x0 A Y VDD VSS VDDH hs_inv_1
+cl Y 0 23.4f
+.tran 0.1p {end} 0 1p
+.meas tran qdd INTEG i(vdd) FROM={start} TO={end}
+.meas tran qddh INTEG i(vddh) FROM={start} TO={end}
+.meas tran idd FIND i(vdd) AT={end}
+.meas tran iddh FIND i(vddh) AT={end}
+.end
+"""
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", run_ngspice(folder, deck))}
+    supplied = -(1.2 * values["qdd"] + 3.3 * values["qddh"])
+    static = -(1.2 * values["idd"] + 3.3 * values["iddh"]) * (end - start)
+    return (supplied - static) * 1e15
+
+
+# Rise and fall energy are each checked here, because signoff judges only their sum
+def test_energy_of_each_edge_against_a_second_simulation(repo, netlist, tmp_path):
+    sys.path.insert(0, str(repo / "scripts"))
+    import liberty
+
+    library = liberty.read(repo / "build" / "views" / "lib" / "hasp_typ_1p20V_3p30V_25C.lib")
+    power = liberty.power_groups(liberty.cell(library, "hs_inv_1"), "Y", "A")[0]
+    rise_power = liberty.table(library, power, "rise_power").at(slew=0.0186, load=0.0234) * 1e3
+    fall_power = liberty.table(library, power, "fall_power").at(slew=0.0186, load=0.0234) * 1e3
+
+    rise = single_edge_energy(netlist, tmp_path / "rise", input_falls=True) - 23.4e-15 * 1.2**2 * 1e15
+    fall = single_edge_energy(netlist, tmp_path / "fall", input_falls=False)
+    assert rise_power == pytest.approx(rise, rel=0.1)
+    assert abs(fall_power - fall) < 0.1 * rise

@@ -1,33 +1,20 @@
 import os
 import re
 import subprocess
-import tomllib
 from bisect import bisect_right
 
 import pytest
+from conftest import corner_header, run_ngspice
 
 TYPICAL = "typ_1p20V_3p30V_25C"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 KIT_LIBERTY = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 FIGURES = ("hs_inv_1_rise_ps", "hs_inv_1_fall_ps", "sg13g2_inv_1_rise_ps", "sg13g2_inv_1_fall_ps")
 
 
-def corner_header(repo, name):
-    # The lines that signoff puts before a deck: models at the corner's process, temperature, supplies
-    with open(repo / "signoff" / "hasp.limits.toml", "rb") as limits:
-        corner = next(entry for entry in tomllib.load(limits)["corner"] if entry["name"] == name)
-    models = os.path.join(KIT, "libs.tech", "ngspice", "models")
-    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}", f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
-    return "\n".join(lines) + "\n"
-
-
 @pytest.fixture(scope="module")
-def netlists(repo, tmp_path_factory):
-    own = repo / "build" / "extracted" / "hs_inv_1.spice"
-    assert own.exists(), "run make first: the bench needs the netlist that signoff extract writes"
+def netlists(repo, extracted, tmp_path_factory):
+    own = extracted("hs_inv_1")
     folder = tmp_path_factory.mktemp("extracted")
     result = subprocess.run(["signoff", "extract", "signoff/hasp.toml", "sg13g2_inv_1", "--out", folder / "log", "--to", folder],
                             cwd=repo, capture_output=True, text=True)
@@ -38,7 +25,6 @@ def netlists(repo, tmp_path_factory):
 @pytest.fixture(scope="module")
 def simulate(repo, netlists, tmp_path_factory):
     folder = tmp_path_factory.mktemp("fo4")
-    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) + "set num_threads=1\n")
     bench = (repo / "benches" / "fo4.sp").read_text()
 
     def run(name, extra_cells="", stage_cell=None):
@@ -47,13 +33,11 @@ def simulate(repo, netlists, tmp_path_factory):
             if stage_cell:
                 deck, count = re.subn(rf"(?m)^({instance} .*) {cell}$", rf"\1 {stage_cell[cell]}", deck)
                 assert count == 1, f"no {instance} line for {cell} in the bench"
-        text = f"* fo4 bench, {name}\n" + corner_header(repo, TYPICAL) + "\n".join(netlists) + extra_cells + deck
-        (folder / f"{name}.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-        values = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", result.stdout))
+        text = f"* fo4 bench, {name}\n" + corner_header(TYPICAL) + "\n".join(netlists) + extra_cells + deck
+        output = run_ngspice(folder / name, text)
+        values = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output))
         missing = [figure for figure in FIGURES if figure not in values]
-        assert not missing, f"{name}: no {missing} in\n{result.stdout}"
+        assert not missing, f"{name}: no {missing} in\n{output}"
         return {figure: float(values[figure]) for figure in FIGURES}
 
     return run

@@ -4,9 +4,9 @@ import re
 import subprocess
 
 import pytest
+from conftest import run_ngspice
 
 TYPICAL = "typ_1p20V_3p30V_25C"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 @pytest.fixture(scope="module")
@@ -156,11 +156,7 @@ def thin_sweep(ksweep, repo, netlist, tmp_path_factory):
 def saturation_currents(thin_sweep):
     # Drain current per micron at |Vgs| = |Vds| = VDD, from the header the sweep wrote
     folder, _ = thin_sweep
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-    run = folder / "dc"
-    run.mkdir()
-    (run / ".spiceinit").write_text("".join(f"osdi '{kit}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) + "set num_threads=1\n")
-    (run / "idsat.sp").write_text(f"""* saturation current of the thin pair, W = 1 um, L = 0.13 um
+    output = run_ngspice(folder / "dc", f"""* saturation current of the thin pair, W = 1 um, L = 0.13 um
 .include {folder / 'header.spice'}
 xn nd ng 0 0 sg13_lv_nmos w=1u l=0.13u
 xp pd 0 ps ps sg13_lv_pmos w=1u l=0.13u
@@ -175,9 +171,7 @@ print i(vpd)
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", "idsat.sp"], cwd=run, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = dict(re.findall(r"(?m)^(-?i\(v\w+\))\s*=\s*(\S+)", result.stdout))
+    values = dict(re.findall(r"(?m)^(-?i\(v\w+\))\s*=\s*(\S+)", output))
     return float(values["-i(vnd)"]), float(values["i(vpd)"])
 
 

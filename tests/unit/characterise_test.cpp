@@ -44,15 +44,21 @@ Stick cell_with(const std::vector<std::string>& inputs, const std::string& funct
 }
 
 // Made-up results for every deck of a plan: each delay and input charge of arc A grows with
-// the side state's number in the given order, everything else is small and settled
-std::vector<Measurements> fake_results(const CellPlan& plan, const std::vector<double>& state_delays) {
+// the side state's number in the given order, names with a prefix in fixed take that value,
+// and everything else is small and settled
+std::vector<Measurements> fake_results(const CellPlan& plan, const std::vector<double>& state_delays,
+                                       const std::map<std::string, double>& fixed = {}) {
     std::vector<Measurements> results;
     for (size_t k = 0; k < plan.jobs.size(); ++k) {
         Measurements values;
+        bool rises_first = k < plan.points.size() && plan.arcs[plan.points[k].arc].sense == "positive_unate";
         for (const auto& name : plan.jobs[k].expected) {
             double value = 1e-13;
-            if (name.rfind("y1_", 0) == 0) value = plan.corner->vdd;
-            if (name.rfind("y2_", 0) == 0 || name.rfind("i", 0) == 0) value = 0;
+            if (name.rfind("y1_", 0) == 0) value = rises_first ? plan.corner->vdd : 0;
+            if (name.rfind("y2_", 0) == 0) value = rises_first ? 0 : plan.corner->vdd;
+            if (name.rfind("i", 0) == 0) value = 0;
+            for (const auto& [prefix, fixed_value] : fixed)
+                if (name.rfind(prefix, 0) == 0) value = fixed_value;
             if (k < plan.points.size() && plan.arcs[plan.points[k].arc].input == "A") {
                 double scale = state_delays.at(plan.points[k].state);
                 if (name.rfind("d1_", 0) == 0) value = scale;
@@ -80,7 +86,39 @@ void check_worst_state(const std::vector<double>& state_delays) {
     expect(std::fabs(result.pins["A"].rise - worst * 1e-3 / 1.2 * 1e12) < 1e-9, "the largest side state's charge");
 }
 
+// Window 1 (input rising) draws 2 fC from VDD and window 2 draws 10 fC, with no load current,
+// so the edge whose output moves in window 1 must get 2.4 fJ
+void check_energy_edges(const std::string& function_text, bool rise_in_first_window) {
+    static Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
+    Stick stick = cell_with({"A"}, function_text);
+    CellSource source{stick, "unit.spice"};
+    CharSettings settings;
+    settings.axes.slews_ns = {0.1};
+    settings.axes.loads_pf = {0.01};
+    settings.axes.capacitance_slew = settings.axes.capacitance_load = 0;
+    CellPlan plan = plan_cell(source, corner, settings, "/nokit", "/tmp/unit_decks");
+    auto results = fake_results(plan, {1e-11}, {{"q1_vdd_", -2e-15}, {"q2_vdd_", -1e-14}, {"q1_vddh_", 0}, {"q2_vddh_", 0}, {"qload", 0}});
+    CellResult result = assemble(plan, settings, results);
+    double first = 1.2 * 2e-15 * 1e12, second = 1.2 * 1e-14 * 1e12;
+    double rise = result.tables[0].rise_energy[0][0], fall = result.tables[0].fall_energy[0][0];
+    expect(std::fabs(rise - (rise_in_first_window ? first : second)) < 1e-9, "rise energy from its own window");
+    expect(std::fabs(fall - (rise_in_first_window ? second : first)) < 1e-9, "fall energy from its own window");
+}
+
 const std::map<std::string, std::function<void()>> CHECKS{
+    {"energy_edges_negative", [] { check_energy_edges("!A", false); }},
+    {"energy_edges_positive", [] { check_energy_edges("A", true); }},
+    {"function_constant",
+     [] {
+         Stick stick = cell_with({}, "1");
+         expect(find_arcs(stick).empty(), "no arc from a constant");
+         expect(liberty_text(*stick.functions[0].expression) == "1", "the function 1");
+     }},
+    {"function_bad_constant", [] { expect_throw([] { parse_expression("2"); }, "'2' is neither a pin nor 0 or 1"); }},
+    {"merge_capacitor_after_ends",
+     [] { expect_throw([] { merge_capacitors(".subckt x A B\n.ends x\nC9 A B 5e-13\n", "x.spice"); }, "x.spice:3: a capacitor outside the subcircuit"); }},
+    {"merge_capacitor_before_subckt",
+     [] { expect_throw([] { merge_capacitors("C9 A B 5e-13\n.subckt x A B\n.ends x\n", "x.spice"); }, "x.spice:1: a capacitor outside the subcircuit"); }},
     {"worst_state_first", [] { check_worst_state({3e-11, 1e-11, 2e-11}); }},
     {"worst_state_last", [] { check_worst_state({1e-11, 2e-11, 3e-11}); }},
     {"worst_of_first_larger",
