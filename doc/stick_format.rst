@@ -48,7 +48,7 @@ Keywords
        which becomes its Liberty related_power_pin. Every cell has VDD, VSS and VDDH.
    * - ``function OUT = EXPR``
      - the logic of output OUT in Liberty's operators (``!``, ``^``, ``&``, ``|`` in Liberty's order of
-       precedence, and parentheses); every output has one
+       precedence, and parentheses), or the constant 0 or 1 of a tie cell; every output has one
    * - ``sites N``
      - width in 0.48 um sites; without it the cell is as narrow as its devices allow
    * - ``nrow MODEL w=W l=L : D G D ... D``
