@@ -4,8 +4,13 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
 CELLS := hs_inv_1 hs_tap
-CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p00V_m40C fast_1p32V_3p60V_m40C
-TYPICAL := typ_1p20V_3p30V_25C
+# Corners as the locked limits give them; the typical one has process tt
+LIMITS := signoff/hasp.limits.toml
+CORNERS := $(shell awk -F'"' '/^name = /{print $$2}' $(LIMITS))
+TYPICAL := $(shell awk -F'"' '/^name = /{name = $$2} /^process = "tt"/{print name}' $(LIMITS))
+ifneq ($(words $(TYPICAL)),1)
+$(error $(LIMITS) must hold exactly one corner of process tt)
+endif
 
 TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char build/tools/hasp-ksweep build/tools/hasp-unit
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -48,7 +53,7 @@ $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) signoff/hasp.toml
 # Liberty at every locked corner
 characterise: $(LIBERTY)
 
-$(LIBERTY) &: $(NETLISTS) $(LEF) $(CELLS:%=cells/%.stick) signoff/hasp.limits.toml build/tools/hasp-char
+$(LIBERTY) &: $(NETLISTS) $(LEF) $(CELLS:%=cells/%.stick) $(LIMITS) build/tools/hasp-char
 	build/tools/hasp-char --jobs $(JOBS) $(CELLS:%=cells/%.stick)
 
 # Verilog and datasheets from the Liberty
@@ -58,14 +63,14 @@ build/views/verilog/%.v: build/cells/%.json $(TYPICAL_LIB) scripts/verilog_view.
 	$(PYTHON) scripts/verilog_view.py $< $(TYPICAL_LIB) $@
 
 build/views/datasheets/%.rst build/views/datasheets/%.svg &: build/cells/%.json build/gds/%.gds $(LIBERTY) \
-		signoff/hasp.limits.toml template/hs_template.json scripts/datasheet.py scripts/verilog_view.py scripts/liberty.py
+		$(LIMITS) template/hs_template.json scripts/datasheet.py scripts/verilog_view.py scripts/liberty.py
 	$(PYTHON) scripts/datasheet.py $< build/gds/$*.gds --out-dir $(@D)
 
 # The k sweep report and the kit comparison, from the figures of a whole signoff run
 reports: $(TYPICAL_LIB)
 	test -f build/signoff/hasp/report.json || { echo "reports need a whole run of signoff/hasp.toml first"; exit 1; }
-	$(PYTHON) scripts/k_report.py --run build/signoff/hasp --out build/doc/k_sweep.rst
-	$(PYTHON) scripts/comparison.py $(TYPICAL_LIB) $(KIT_LIB) -o build/doc/comparison.rst --run build/signoff/hasp
+	$(PYTHON) scripts/k_report.py --run build/signoff/hasp --limits $(LIMITS) --out build/doc/k_sweep.rst
+	$(PYTHON) scripts/comparison.py $(TYPICAL_LIB) $(KIT_LIB) -o build/doc/comparison.rst --run build/signoff/hasp --corner $(TYPICAL)
 	cp build/doc/k_sweep.rst build/doc/comparison.rst doc/
 
 # Committed copies of the built views

@@ -292,7 +292,7 @@ def page(description, libraries, corners, typical, template, svg_name):
 
     lines += paragraph(
         "The figures come from the Liberty that hasp-char wrote for the corners "
-        f"{', '.join(corners)}, characterised on the netlist that ``signoff extract`` writes."
+        f"{', '.join(corners)}, characterised on the netlist that ``signoff extract`` writes, with its parallel capacitors merged."
     )
     return "\n".join(lines)
 

@@ -22,11 +22,16 @@ class ReportError(Exception):
 
 
 def read_corners(path):
+    """Every corner's name, the typical one (process tt) first."""
     try:
         with open(path, "rb") as limits:
-            return [corner["name"] for corner in tomllib.load(limits)["corner"]]
+            corners = [(corner["name"], corner["process"]) for corner in tomllib.load(limits)["corner"]]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{path}: cannot read the corners ({error})")
+    typical = [name for name, process in corners if process == "tt"]
+    if len(typical) != 1:
+        raise ReportError(f"{path}: {len(typical)} corners of process tt, expected one")
+    return typical + [name for name, process in corners if process != "tt"]
 
 
 def figure(values, row, corner):

@@ -239,3 +239,13 @@ def test_report_of_a_bad_run_fails(repo, cases, tmp_path, case, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert not out.exists()
+
+
+def test_report_needs_one_typical_corner(repo, cases, tmp_path):
+    out = tmp_path / "k_sweep.rst"
+    command = [os.environ.get("PYTHON_EXE", "python3"), repo / "scripts" / "k_report.py", "--run", cases / "ksweep" / "run_good",
+               "--limits", cases / "views" / "two_typical.limits.toml", "--out", out]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "2 corners of process tt, expected one" in result.stderr
+    assert not out.exists()
