@@ -1,8 +1,8 @@
 * hs_lsup_1: Y = A, level shifter from VDD to VDDH
 .SUBCKT hs_lsup_1 A Y VDD VSS VDDH
 * input inverter on VDD
-MN0 inb A VSS VSS sg13_lv_nmos W=0.5u L=0.13u
-MP0 inb A VDD VDD sg13_lv_pmos W=0.96u L=0.13u
+MN0 inb A VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP0 inb A VDD VDD sg13_lv_pmos W=1.23u L=0.13u
 * pull-downs, driven from VDD only
 MN1 outb A VSS VSS sg13_hv_nmos W=2.2u L=0.45u
 MN2 out inb VSS VSS sg13_hv_nmos W=2.2u L=0.45u

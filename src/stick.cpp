@@ -10,12 +10,6 @@
 
 namespace hasp {
 
-const DeviceRow* Stick::row(char kind) const {
-    for (const auto& one : rows)
-        if (one.kind == kind) return &one;
-    return nullptr;
-}
-
 const Port* Stick::port(const std::string& net) const {
     for (const auto& one : ports)
         if (one.name == net) return &one;
@@ -126,14 +120,30 @@ Stick read_stick(const std::string& path) {
             if (words.size() != 2) reader.fail("sites takes one number");
             stick.sites = reader.integer(words[1]);
             if (stick.sites <= 0) reader.fail("sites must be positive");
-        } else if (keyword == "nrow" || keyword == "prow") {
+        } else if (keyword == "group") {
+            if (words.size() != 2) reader.fail("group takes one name");
+            for (const auto& group : stick.groups)
+                if (group.name == words[1]) reader.fail("group " + words[1] + " is given twice");
+            if (!stick.groups.empty() && stick.groups.front().name.empty())
+                reader.fail("the rows above this line belong to no group");
+            stick.groups.push_back({words[1], reader.line});
+        } else if (keyword == "nrow" || keyword == "prow" || keyword == "irow") {
             DeviceRow row;
             row.kind = keyword[0];
             row.line = reader.line;
-            if (stick.row(row.kind)) reader.fail(keyword + " is given twice");
             size_t index = 1;
             if (words.size() < 2) reader.fail(keyword + " needs a device model");
             row.model = words[index++];
+            static const std::map<std::string, std::pair<char, bool>> models{
+                {"sg13_lv_nmos", {'n', false}}, {"sg13_hv_nmos", {'n', true}},
+                {"sg13_lv_pmos", {'p', false}}, {"sg13_hv_pmos", {'p', true}}};
+            auto model = models.find(row.model);
+            if (model == models.end()) reader.fail("unknown device model '" + row.model + "'");
+            row.thick = model->second.second;
+            char type = model->second.first;
+            if (row.kind == 'n' && type != 'n') reader.fail("nrow takes an NMOS model");
+            if (row.kind == 'p' && type != 'p') reader.fail("prow takes a PMOS model");
+            if (row.kind == 'i' && row.model != "sg13_hv_pmos") reader.fail("irow takes sg13_hv_pmos, the only device of the VDDH island");
             for (; index < words.size() && words[index] != ":"; ++index) {
                 auto equals = words[index].find('=');
                 if (equals == std::string::npos) reader.fail("expected key=value or ':', found '" + words[index] + "'");
@@ -148,11 +158,28 @@ Stick read_stick(const std::string& path) {
             if (row.tokens.size() < 3 || row.tokens.size() % 2 == 0)
                 reader.fail("a row alternates diffusion and gate nets and starts and ends on diffusion");
             if (row.width <= 0 || row.length <= 0) reader.fail(keyword + " needs w= and l=");
+
+            // Rows before any group line form the cell's only group
+            if (stick.groups.empty()) stick.groups.push_back({"", 0});
+            row.group = static_cast<int>(stick.groups.size()) - 1;
+            Group& group = stick.groups.back();
+            int& slot = row.lower() ? group.lower : group.upper;
+            if (slot >= 0)
+                reader.fail(std::string(row.lower() ? "a second row below the VDDH strip" : "a second row in the NWell band") +
+                            (group.name.empty() ? "" : " in group " + group.name) + "; start a new group");
+            slot = static_cast<int>(stick.rows.size());
             stick.rows.push_back(row);
         } else if (keyword == "contact") {
             reader.expect(words, 2, "track");
-            if (words.size() != 4) reader.fail("contact takes: NET track N");
-            stick.contacts.push_back({words[1], reader.integer(words[3]), reader.line});
+            if (words.size() != 4 && words.size() != 6) reader.fail("contact takes: NET track N [group NAME]");
+            GateContact contact{words[1], reader.integer(words[3]), -1, reader.line};
+            if (words.size() == 6) {
+                reader.expect(words, 4, "group");
+                for (size_t g = 0; g < stick.groups.size(); ++g)
+                    if (!stick.groups[g].name.empty() && stick.groups[g].name == words[5]) contact.group = static_cast<int>(g);
+                if (contact.group < 0) reader.fail("no group " + words[5] + " above this line");
+            }
+            stick.contacts.push_back(contact);
         } else if (keyword == "pin") {
             reader.expect(words, 2, "track");
             reader.expect(words, 4, "columns");
@@ -173,10 +200,13 @@ Stick read_stick(const std::string& path) {
     if (stick.name.empty()) throw InputError(path + ": no cell line");
     for (const char* supply : {"VDD", "VSS", "VDDH"})
         if (!stick.port(supply)) throw InputError(path + ": the cell has no port " + supply);
-    const DeviceRow* lower = stick.row('n');
-    const DeviceRow* upper = stick.row('p');
-    if (lower && upper && lower->gates() != upper->gates())
-        throw InputError(path + ":" + std::to_string(upper->line) + ": nrow and prow must have the same number of gates");
+    for (const auto& group : stick.groups) {
+        if (group.lower < 0 && group.upper < 0)
+            throw InputError(path + ":" + std::to_string(group.line) + ": group " + group.name + " has no rows");
+        if (group.lower >= 0 && group.upper >= 0 && stick.rows[group.lower].gates() != stick.rows[group.upper].gates())
+            throw InputError(path + ":" + std::to_string(stick.rows[group.upper].line) +
+                             ": the rows of a group must have the same number of gates");
+    }
     for (const auto& pin : stick.pins) {
         const Port* port = stick.port(pin.net);
         if (!port || port->use == "power" || port->use == "ground")

@@ -23,7 +23,9 @@ struct Function {
 };
 
 struct DeviceRow {
-    char kind = 'n';  // n below the VDDH strip, p in the NWell band
+    char kind = 'n';  // n: NMOS below the VDDH strip, i: PMOS in the VDDH island, p: PMOS in the NWell band
+    bool thick = false;  // sg13_hv devices, under ThickGateOx
+    int group = 0;
     std::string model;
     double width = 0, length = 0;  // um
     std::vector<std::string> tokens;  // diffusion, gate, diffusion, ...
@@ -32,11 +34,20 @@ struct DeviceRow {
     int gates() const { return static_cast<int>(tokens.size()) / 2; }
     const std::string& diffusion(int index) const { return tokens[2 * index]; }
     const std::string& gate(int index) const { return tokens[2 * index + 1]; }
+    bool lower() const { return kind != 'p'; }
+};
+
+// Rows that share gate columns: at most one below the VDDH strip and one in the NWell band
+struct Group {
+    std::string name;
+    int line = 0;
+    int lower = -1, upper = -1;  // indices into Stick::rows
 };
 
 struct GateContact {
     std::string net;
     int track = 0;
+    int group = -1;  // -1: every gate column of the net
     int line = 0;
 };
 
@@ -54,11 +65,11 @@ struct Stick {
     std::vector<Function> functions;
     int sites = 0;  // 0: as narrow as the devices allow
     std::vector<DeviceRow> rows;
+    std::vector<Group> groups;
     std::vector<GateContact> contacts;
     std::vector<PinBar> pins;
     std::vector<std::string> ties;  // VSS and/or VDD
 
-    const DeviceRow* row(char kind) const;
     const Port* port(const std::string& net) const;
     const Function* function(const std::string& output) const;
     std::vector<std::string> inputs() const;

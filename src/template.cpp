@@ -68,6 +68,9 @@ Template read_template(const std::string& path) {
     result.island_top = length("island_top");
     result.island_bottom = length("island_bottom");
     result.tgo_bottom_inset = length("tgo_bottom_inset");
+    result.tgo_top_inset = length("tgo_top_inset");
+    result.hv_nmos_bottom = length("hv_nmos_bottom");
+    result.hv_pmos_bottom = length("hv_pmos_bottom");
     result.pin_height = length("pin_height");
     result.tie_height = length("tie_height");
     result.tap_pitch = length("tap_pitch");

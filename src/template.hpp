@@ -17,7 +17,8 @@ struct Template {
     Coord nwell_bottom, nwell_overhang, nwell_side_overhang;
     Coord psd_bottom, psd_top, psd_side_overhang;
     Coord nmos_bottom, pmos_bottom;
-    Coord island_top, island_bottom, tgo_bottom_inset;
+    Coord island_top, island_bottom, tgo_bottom_inset, tgo_top_inset;
+    Coord hv_nmos_bottom, hv_pmos_bottom;
     std::map<std::string, Coord> side_insets;
     Coord pin_height, tie_height, tap_pitch;
 
