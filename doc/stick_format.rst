@@ -1,9 +1,8 @@
 Stick diagram format
 ====================
 
-A cell's source is ``cells/CELL.stick``. It names the ports, lists the transistors of the NMOS
-row (below the VDDH strip) and of the PMOS row (in the NWell band) from left to right, and marks
-where the gate contacts and the pin bars go. ``hasp-compile`` places the columns, draws every
+A cell's source is ``cells/CELL.stick``. It names the ports, lists the transistors of each row
+from left to right, and marks where the gate contacts and the pin bars go. ``hasp-compile`` places the columns, draws every
 layer, and hands the signal nets to the grid router. Nothing in a stick file is a coordinate in
 micrometres except device sizes, so a template change moves every cell with it.
 
@@ -52,17 +51,25 @@ Keywords
    * - ``sites N``
      - width in 0.48 um sites; without it the cell is as narrow as its devices allow
    * - ``nrow MODEL w=W l=L : D G D ... D``
-     - the NMOS row: diffusion and gate nets alternate, starting and ending on diffusion
+     - NMOS below the VDDH strip (sg13_lv_nmos or sg13_hv_nmos): diffusion and gate nets
+       alternate, starting and ending on diffusion
    * - ``prow MODEL w=W l=L : D G D ... D``
-     - the PMOS row, with the same number of gates as the NMOS row
-   * - ``contact NET track T``
-     - a poly contact on every gate column of NET, centred on Metal1 track T
+     - PMOS in the VDD NWell band (sg13_lv_pmos or sg13_hv_pmos), with as many gates as the
+       group's row below the strip
+   * - ``irow sg13_hv_pmos w=W l=L : D G D ... D``
+     - PMOS in a VDDH NWell island below the strip
+   * - ``group NAME``
+     - starts a group of at most one row below the strip and one in the band, sharing gate
+       columns; groups are placed left to right
+   * - ``contact NET track T [group NAME]``
+     - a poly contact on every gate column of NET, or only on those of one group, centred on
+       Metal1 track T
    * - ``pin NET track T columns C1 C2``
      - a pin bar on track T from Metal2 column C1 to C2, holding a Via1 landing at each column
    * - ``tie VSS`` or ``tie VDD``
      - a substrate tie under the VSS rail or an NWell tie under the VDD rail, across the whole cell
 
-Text after ``#`` is a comment. A line that cannot be read stops the compiler with the file and
+A cell without ``group`` lines has one group, as hs_inv_1 does. Text after ``#`` is a comment. A line that cannot be read stops the compiler with the file and
 line number.
 
 The stick file is the only place that holds a cell's function, pin directions and pin supplies.
@@ -92,3 +99,78 @@ the build with the cell and net named.
 
 Pin bars are 0.21 um tall, so they hold a Via1 with its endcap on any column they span, and the
 LEF lists each signal pin with its bars first and the rest of the net's Metal1 after them.
+
+Thick oxide and the VDDH island
+-------------------------------
+
+The model name decides the oxide. Every sg13_hv device is drawn under ThickGateOx on a row of its
+own, because the kit's rules for thick oxide (TGO.a, TGO.c, pSD.j1 and NW.c1) do not fit the thin
+rows. An sg13_hv_nmos row starts at ``hv_nmos_bottom`` (0.77 um) and an sg13_hv_pmos ``prow``,
+which runs on VDD, at ``hv_pmos_bottom`` (5.24 um) with fingers of at most 1.55 um. PMOS that
+run on VDDH go in an ``irow``. The compiler draws a VDDH NWell island around each run of
+neighbouring island groups, between ``island_bottom`` and ``island_top``, and puts an N+ tie to
+VDDH at its right end, strapped up to the VDDH strip. Island PMOS are at most 0.68 um wide,
+which is what fits inside the island's NW.c1 enclosure.
+
+Groups are packed from the left. Each row keeps the kit's distance to the row before it in its
+own half of the cell: Act.b between rows of one kind, TGO.a plus TGO.b between thin and thick
+devices, and NW.d1 plus NW.c1 (1.24 um) between thick NMOS and an island. A group that holds a
+row in each half, such as the input inverter below, keeps both distances. ThickGateOx covers each
+run of neighbouring thick devices with TGO.a to spare, from ``tgo_bottom_inset`` below the strip
+or up to ``tgo_top_inset`` under the top edge.
+
+hs_lsup_1 uses every kind of row except the thick ``prow``:
+
+.. code-block:: text
+
+   cell hs_lsup_1
+   about Level shifter from the 1.2 V core (VDD) to 3.3 V (VDDH), drive 1
+   port A input VDD
+   port Y output VDDH
+   port VDD power
+   port VSS ground
+   port VDDH power
+   function Y = A
+
+   group input
+   nrow sg13_lv_nmos w=0.64 l=0.13 : VSS A inb
+   prow sg13_lv_pmos w=1.23 l=0.13 : VDD A inb
+
+   group pulldown
+   nrow sg13_hv_nmos w=2.2 l=0.45 : out inb VSS A outb
+
+   group driver_n
+   nrow sg13_hv_nmos w=0.3 l=0.45 : VSS outb Y
+
+   group latch
+   irow sg13_hv_pmos w=0.3 l=2.0 : outb out VDDH outb out
+
+   group driver_p
+   irow sg13_hv_pmos w=0.68 l=0.40 : Y outb VDDH
+
+   contact A track 9
+   contact inb track 10 group pulldown
+   contact out track 2 group latch
+   contact outb track 6 group latch
+   contact outb track 6 group driver_p
+   contact outb track 6 group driver_n
+   pin A track 11 columns 0 1
+   pin Y track 3 columns 26 27
+
+The gates of the HV NMOS fill their Activ from track 2 to track 7, so their contacts sit above
+the strip on tracks 9 and 10, and their poly crosses the strip to reach them. The latch and the
+output PMOS share one island, which ends in the VDDH tie. A VDDH source in an ``irow`` is strapped
+up to the VDDH strip, as a VSS source runs down to the rail.
+
+Drawing details
+---------------
+
+Where two rows of one gate column have different lengths, the wider line ends inside its own
+row. If a contact pad or another line lies closer than Gat.b beyond that end, the neck between
+them is filled to the narrower of the two widths, so the kit's deck sees no notch. The same is
+done on Metal1 for each net (a closing by half of M1.b), because a wire that turns beside a
+contact strip of its own net can leave such a notch.
+
+A diffusion strip that covers no whole track, or holds less Metal1 than M1.d, is lengthened to
+the nearest free track of its half, and a piece that the router reaches only through a Via1 is
+lengthened along its track until it holds M1.d.

@@ -69,9 +69,21 @@ Wells, implant and devices
    * - tie_height
      - 0.30 um
      - the tie's Activ holds a contact with the 0.07 um enclosure of Cnt.c
-   * - island_top, island_bottom, tgo_bottom_inset
-     - 2.82, 0.90, 0.43 um
-     - for the VDDH islands of the level shifters, which are not drawn yet
+   * - island_top, island_bottom
+     - 2.82, 0.90 um
+     - a VDDH island stays NW.b1 (1.8 um) from the VDD band of its own row and from the mirrored
+       island of the row below
+   * - tgo_bottom_inset, tgo_top_inset
+     - 0.43, 0.43 um
+     - half of TGO.e, so ThickGateOx of two mirrored rows keeps 0.86 um apart at either edge
+   * - hv_nmos_bottom
+     - 0.77 um
+     - tgo_bottom_inset plus TGO.c. It also keeps an HV NMOS gate pSD.j1 (0.40 um) from the tie
+       pSD of a tap in the flipped row below.
+   * - hv_pmos_bottom
+     - 5.24 um
+     - NW.c1 (0.62 um) above the band's lower edge. The gate must end TGO.c below the top inset,
+       so a finger is at most 1.55 um wide.
    * - tap_pitch
      - 36 um
      - LU.a and LU.b allow 20 um to the nearest tie
@@ -81,6 +93,12 @@ signoff's abutment rows then showed pSD.j, because a tap of the flipped row belo
 pSD right under an NMOS gate, so ``nmos_bottom`` is 0.48 um. The keys ``psd_top``,
 ``psd_side_overhang``, ``nwell_side_overhang``, ``pmos_bottom``, ``nmos_bottom`` and
 ``tie_height`` are not in the architecture's template table and were set with the first cells.
+
+The thick-oxide rows were tried before they were drawn: an HV NMOS at the thin row's 0.48 um and
+an HV PMOS at 4.93 um in the band fail the kit's deck on TGO.a, pSD.j1 and NW.c1, so they have
+rows of their own (``hv_nmos_bottom``, ``hv_pmos_bottom``). Island PMOS need no key of their own.
+They sit NW.c1 inside the island, centred on track 4 where they fit, which leaves 0.68 um of
+Activ for each finger.
 
 Taps and ties
 -------------
@@ -113,8 +131,14 @@ Area beside the kit
      - 0.96 x 7.56
      - 2
      - 7.26
+   * - hs_lsup_1
+     - 14.40 x 7.56
+     - 30
+     - 108.86
 
-hs_inv_1 is as wide as the kit's inverter and twice as tall, so it takes twice the area. Its
+hs_inv_1 is as wide as the kit's inverter and twice as tall, so it takes twice the area.
+hs_lsup_1 is set by the lower half of the cell, where all of its PMOS on VDDH must sit in the
+island (its datasheet gives the reasons and the comparison with a shifter of another kit). Its
 PMOS is 1.42 um wide against the kit's 1.12 um, at P/N = 1.92, the k that ``benches/k_sweep``
 measures for sg13_lv devices on VDD at typ_1p20V_3p30V_25C (doc/k_sweep.rst). 0.74 um times
 1.917 is 1.419 um, which the 5 nm grid rounds to 1.42 um.

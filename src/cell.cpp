@@ -4,6 +4,7 @@
 #include <cmath>
 #include <map>
 #include <set>
+#include <sstream>
 
 #include <boost/polygon/polygon.hpp>
 
@@ -26,6 +27,12 @@ const char* const METAL2 = "Metal2.drawing";
 const char* const BOUNDARY = "prBoundary.boundary";
 
 bool supply(const std::string& net) { return net == "VDD" || net == "VSS" || net == "VDDH"; }
+
+std::string microns(Coord value) {
+    std::ostringstream text;
+    text << um(value);
+    return text.str() + " um";
+}
 
 struct Rules {
     Coord contact, contact_space, activ_around_contact, poly_around_contact, poly_contact_to_activ, contact_to_gate;
@@ -240,7 +247,7 @@ private:
         Coord least = row.kind == 'n' ? rules.thin_length : row.kind == 'p' ? rules.thin_length : rules.hv_pmos_length;
         if (row.thick) least = row.kind == 'n' ? rules.hv_nmos_length : rules.hv_pmos_length;
         if (nm(row.length) < least)
-            fail(row.line, "l is under the kit's least gate length for " + row.model + " (" + std::to_string(um(least)) + " um)");
+            fail(row.line, "l is under the kit's least gate length for " + row.model + " (" + microns(least) + ")");
         Coord below_strip = strip_y() - grid.vddh_width / 2 - rules.m1_space;
         switch (body_of(row)) {
             case Body::ThinN:
@@ -256,8 +263,7 @@ private:
             case Body::ThickP: {
                 Coord top = grid.height - grid.tgo_top_inset - rules.tgo_over_gate;
                 if (grid.hv_pmos_bottom + width > top)
-                    fail(row.line, "thick PMOS in the NWell band are at most " + std::to_string(um(top - grid.hv_pmos_bottom)).substr(0, 4) +
-                                       " um wide");
+                    fail(row.line, "thick PMOS in the NWell band are at most " + microns(top - grid.hv_pmos_bottom) + " wide");
                 return {grid.hv_pmos_bottom, grid.hv_pmos_bottom + width};
             }
             default: {
@@ -266,7 +272,7 @@ private:
                 Coord low = grid.island_bottom + rules.nwell_around_thick_p;
                 Coord high = grid.island_top - rules.nwell_around_thick_p;
                 if (width > high - low)
-                    fail(row.line, "island PMOS are at most " + std::to_string(um(high - low)).substr(0, 4) + " um wide");
+                    fail(row.line, "island PMOS are at most " + microns(high - low) + " wide");
                 int track = static_cast<int>((low + high) / 2 / grid.m1_pitch + 0.5);
                 Coord bottom = grid.track_y(track) - width / 2;
                 bottom -= bottom % 5;
@@ -675,8 +681,8 @@ private:
                     break;
                 }
                 if (!grown)
-                    throw InputError(stick.path + ": a piece of " + net + " near x = " + std::to_string(um(bounds.x0)) +
-                                     " um is under the least Metal1 area and has no room to grow");
+                    throw InputError(stick.path + ": a piece of " + net + " near x = " + microns(bounds.x0) +
+                                     " is under the least Metal1 area and has no room to grow");
             }
         }
     }
