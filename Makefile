@@ -3,7 +3,7 @@
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-CELLS := hs_inv_1 hs_tap
+CELLS := hs_inv_1 hs_tap hs_lsup_1
 # Corners as the locked limits give them; the typical one has process tt
 LIMITS := signoff/hasp.limits.toml
 CORNERS := $(shell awk -F'"' '/^name = /{print $$2}' $(LIMITS))
@@ -12,7 +12,7 @@ ifneq ($(words $(TYPICAL)),1)
 $(error $(LIMITS) must hold exactly one corner of process tt)
 endif
 
-TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char build/tools/hasp-ksweep build/tools/hasp-unit
+TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char build/tools/hasp-ksweep build/tools/hasp-unit build/tools/hasp-contention
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hs_site.lef
 DESCRIPTIONS := $(CELLS:%=build/cells/%.json)
@@ -20,6 +20,8 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/views/lib/hasp_%.lib)
 TYPICAL_LIB := build/views/lib/hasp_$(TYPICAL).lib
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SHIFTER_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RESULTS := doc/results/hasp_values.csv doc/results/hasp_stress_values.csv
 VERILOG := $(CELLS:%=build/views/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/views/datasheets/%.rst) $(CELLS:%=build/views/datasheets/%.svg)
 
@@ -63,15 +65,21 @@ build/views/verilog/%.v: build/cells/%.json $(TYPICAL_LIB) scripts/verilog_view.
 	$(PYTHON) scripts/verilog_view.py $< $(TYPICAL_LIB) $@
 
 build/views/datasheets/%.rst build/views/datasheets/%.svg &: build/cells/%.json build/gds/%.gds $(LIBERTY) \
-		$(LIMITS) template/hs_template.json scripts/datasheet.py scripts/verilog_view.py scripts/liberty.py
-	$(PYTHON) scripts/datasheet.py $< build/gds/$*.gds --out-dir $(@D)
+		$(LIMITS) signoff/hasp.toml signoff/hasp_stress.limits.toml $(wildcard $(RESULTS)) $(SHIFTER_LIB) \
+		template/hs_template.json scripts/datasheet.py scripts/comparison.py scripts/signoff_run.py scripts/verilog_view.py scripts/liberty.py
+	$(PYTHON) scripts/datasheet.py $< build/gds/$*.gds --shifter-lib $(SHIFTER_LIB) --out-dir $(@D)
 
-# The k sweep report and the kit comparison, from the figures of a whole signoff run
+# The k sweep report, the kit comparison and the recorded figures of whole signoff runs
 reports: $(TYPICAL_LIB)
 	test -f build/signoff/hasp/report.json || { echo "reports need a whole run of signoff/hasp.toml first"; exit 1; }
+	test -f build/signoff/hasp_stress/report.json || { echo "reports need a whole run of signoff/hasp_stress.toml first"; exit 1; }
 	$(PYTHON) scripts/k_report.py --run build/signoff/hasp --limits $(LIMITS) --out build/doc/k_sweep.rst
-	$(PYTHON) scripts/comparison.py $(TYPICAL_LIB) $(KIT_LIB) -o build/doc/comparison.rst --run build/signoff/hasp --corner $(TYPICAL)
+	$(PYTHON) scripts/comparison.py $(TYPICAL_LIB) $(KIT_LIB) -o build/doc/comparison.rst --run build/signoff/hasp --corner $(TYPICAL) --shifter-lib $(SHIFTER_LIB)
+	$(PYTHON) scripts/datasheet.py --record-run build/signoff/hasp build/doc/results/hasp_values.csv
+	$(PYTHON) scripts/datasheet.py --record-run build/signoff/hasp_stress build/doc/results/hasp_stress_values.csv
+	mkdir -p doc/results
 	cp build/doc/k_sweep.rst build/doc/comparison.rst doc/
+	cp build/doc/results/hasp_values.csv build/doc/results/hasp_stress_values.csv doc/results/
 
 # Committed copies of the built views
 views: all
@@ -84,6 +92,7 @@ views: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/hasp.toml
+	signoff run signoff/hasp_stress.toml
 
 clean:
 	rm -rf build

@@ -66,11 +66,43 @@ The decks
 
 There is one deck per cell, arc, side state, corner and input slew. The input is a straight
 ramp whose full length is the table slew divided by 0.6. It rises 0.1 ns into the run and falls
-again 10 ns after the end of its rise, so one transient gives both output edges of one table
-point. The seven loads of a table row run one after the other in the same ngspice process
-(``alter`` on the load), which saves the model loading for six of them. After each edge the
-output must have settled within 2 % of its rail before the next edge, or the run stops. Leakage
-has one more deck per cell and corner.
+again one window after the end of its rise, and the run ends one window after the end of the
+fall, so one transient gives both output edges of one table point. The seven loads of a table row
+run one after the other in the same ngspice process (``alter`` on the load), which saves the model
+loading for six of them. After each edge the output must have settled within 2 % of its rail
+before the next edge, or the run stops. Leakage has one more deck per cell and corner.
+
+The window is at least 10 ns, and an arc gets a longer one where its output is slow to settle. A
+settling probe runs first for every arc, side state and corner, at the smallest slew and the
+largest load, where the output settles last, with 100 ns after each edge. It measures when the
+output last enters the 2 % band after each edge. The arc's window at that corner is the longest of
+those times over its side states and edges, times 1.5, rounded up to a whole ns. A probe whose
+output is not within 2 % at the end of its 100 ns stops the run. The 2 % check on every table deck
+stays as it is, so a table point that settles later than its probe stops the run too.
+
+hs_lsup_1 needs this. Its falling input waits for the long latch PMOS, and at 300 fF its output
+settles 10.1 ns after the input edge at the typical corner, 16.5 ns at slow_1p08V_3p00V_125C,
+12.3 ns at slow_1p08V_3p00V_m40C and 7.2 ns at fast_1p32V_3p60V_m40C (hand-run probe decks on the
+schematic netlist at 18.6 ps). The fixed 10 ns of the earlier hasp-char is too short at three
+corners, and that version stopped at the first deck of the typical corner. In the hasp-char runs on
+hs_lsup_1's schematic netlist (see Run time) the windows are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window (ns)
+   * - typ_1p20V_3p30V_25C
+     - 16
+   * - slow_1p08V_3p00V_125C
+     - 25
+   * - slow_1p08V_3p00V_m40C
+     - 19
+   * - fast_1p32V_3p60V_m40C
+     - 11
+
+hs_inv_1's probes settle within 3.5 ns at every corner, so it keeps 10 ns, and its decks and its
+Liberty are the same as before the probe. ``hasp-char`` prints every window that is longer than 10 ns.
 
 Every deck uses the same transient settings:
 
@@ -92,15 +124,59 @@ requires 2 %.
 Runs and failures
 -----------------
 
-All decks of all cells and corners go into one pool. ``--jobs N`` sets how many ngspice
-processes run at once (the default is the number of cores), and each worker runs in its own
-folder under ``build/char/run`` with one thread (``set num_threads=1``). Decks and logs stay
-under ``build/char/decks/CELL/CORNER``. The same options always give the same files, which
-signoff's rebuilt check relies on.
+The probe decks of all cells and corners go into one pool, and then every table and leakage deck
+into another. ``--jobs N`` sets how many ngspice processes run at once (the default is the number
+of cores), and each worker runs in its own folder under ``build/char/run`` with one thread
+(``set num_threads=1``). Decks and logs stay under ``build/char/decks/CELL/CORNER``. The same
+options always give the same files, which signoff's rebuilt check relies on.
 
 A simulation that fails, an ngspice error line, or a measurement that is missing or not a number
 stops the whole run with the cell, arc, corner and deck named. Nothing becomes a zero or a
 skipped table entry.
+
+Level shifters
+--------------
+
+A cell with an output on another supply than an input of its function is a level shifter. The
+supplies come from the ``port`` lines of its stick file, so hs_lsup_1 (A on VDD, Y on VDDH) is one
+and hs_inv_1 is not. A shifter's Liberty carries these attributes, and a cell that is no shifter
+carries none of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Group
+     - Attribute
+     - Value
+   * - cell
+     - is_level_shifter
+     - true
+   * - cell
+     - level_shifter_type
+     - LH where the output's supply is the higher one at the corner, HL where it is the lower one
+   * - cell
+     - input_voltage_range, output_voltage_range
+     - the least and greatest voltage of the data inputs' and the outputs' supplies over the four
+       locked corners, so (1.08, 1.32) and (3, 3.6) for hs_lsup_1 in every corner's file
+   * - pin, every input
+     - input_signal_level
+     - the input's own supply (VDD on A of hs_lsup_1)
+   * - pin, data inputs
+     - level_shifter_data_pin
+     - true
+
+The Liberty Reference Manual puts the two voltage ranges in the cell group, as the sky130 kit's
+shifters have them. related_power_pin stays each pin's own supply, VDD on A and VDDH on Y.
+OpenSTA and Yosys read hs_lsup_1's Liberty with these attributes without a warning (tried by hand
+on the files of the schematic run under Run time, with ``read_liberty`` in sta and ``read_liberty -lib``
+in Yosys). signoff's liberty check is what judges that on every run.
+
+The energy of each edge is summed over every supply of the cell, and for hs_lsup_1 VDDH gives
+most of it. In the second simulation that ``test_shifter_energy_from_both_supplies`` runs on the
+schematic netlist (typical corner, 18.6 ps, 23.4 fF, one edge), VDDH delivers 363 fJ while Y rises,
+of which 255 fJ goes into the load, and VDD less than 1 fJ. While Y falls, VDDH delivers 142 fJ and
+VDD 12 fJ. The test requires each edge of the Liberty within 10 % of that simulation.
 
 Run time
 --------
@@ -124,12 +200,21 @@ hs_inv_1 alone, measured with ``/usr/bin/time`` on the 8-core development machin
      - 7.8 s
      - 15.6 s
 
+Those figures were taken before the settling probe. Its four extra decks for hs_inv_1 added 1 to
+2.5 s of CPU in runs side by side with the version without it (16.2 s without, 17.3 to 18.5 s
+with), under a heavier load than the figures above.
+
 In ``.ci/run`` on 2 cores (``taskset -c 0,1``) the characterise step, which also runs hs_tap's
 leakage, took 7 s.
 
+hs_lsup_1 has no layout yet, so it was characterised on a netlist made from its schematic (the
+CDL with its M lines as X lines, no parasitics), at the four corners with ``--jobs 2``: 4 probe
+and 32 table and leakage decks, 25 to 29 s of wall time and 50 to 57 s of CPU in four runs. That is
+3.2 to 3.7 times hs_inv_1's 15.6 s, because its windows are 11 to 25 ns and it has eight devices
+against two. The extracted netlist will add its parasitics to that.
+
 The library will have 16 arcs over its 19 cells, against one for hs_inv_1. We allow half as much
-again per arc for the larger thin cells, and 2.8 times as much for the three shifter arcs, which
-is what a trial hs_lsup_1 netlist took in the review of the characteriser as built (see the
-design review). 13 x 15.6 s x 1.5 plus 3 x 15.6 s x 2.8 is about 435 s of CPU, under 4 minutes
-on 2 cores, against the architecture's budget of 8 minutes on 2 cores for characterisation.
-``.ci/run`` prints the measured time of the step on every run.
+again per arc for the larger thin cells, plus a tenth for the probe, and 3.7 times hs_inv_1 for
+each of the three shifter arcs. 13 x 15.6 s x 1.5 x 1.1 plus 3 x 15.6 s x 3.7 is about 510 s of
+CPU, a little over 4 minutes on 2 cores, against the architecture's budget of 8 minutes on 2 cores
+for characterisation. ``.ci/run`` prints the measured time of the step on every run.

@@ -5,12 +5,15 @@ import argparse
 import csv
 import json
 import math
+import os
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import liberty
 from rst import heading, list_table, paragraph
 import signoff_run
+from verilog_view import SLEW_NS
 
 # Our cell, the kit's cell of the same function and drive, and our pin to the kit's pin
 COUNTERPARTS = (
@@ -27,6 +30,43 @@ COUNTERPARTS = (
     ("hs_fill_2", "sg13g2_fill_2", {}),
     ("hs_fill_4", "sg13g2_fill_4", {}),
 )
+
+
+
+@dataclass
+class Shifter:
+    """One of our level shifters, the nearest installed cell and our aims at typ with 10 fF."""
+
+    cell: str
+    kit_cell: str
+    pins: dict
+    area_um2: float
+    delay_ns: float
+    # Why a figure misses its aim, by figure name; a miss without a reason stops the generator
+    reasons: dict = field(default_factory=dict)
+
+
+# The nearest dual-supply standard cell installed under $PDK_ROOT is in the sky130 kit
+SHIFTER_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+AIM_LOAD_PF = 0.010
+SHIFTERS = (
+    Shifter(
+        "hs_lsup_1", "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1", {"A": "A", "Y": "X"}, area_um2=43, delay_ns=0.5,
+        reasons={
+            "area": "Every PMOS on VDDH must sit in a VDDH island below the strip. The island keeps NW.d1 plus NW.c1 "
+            "(1.24 um) from the HV NMOS and holds the two 2.0 um latch gates, so the lower half of the cell is 14 um "
+            "long, while the band above holds only the thin input PMOS.",
+            "delay fall": "A falling input waits for the long latch PMOS to pull the inner node up to VDDH. It is "
+            "that long so that the latch still flips at VDD = 0.85 V at sf -40 C (design review, row 16).",
+        },
+    ),
+)
+THICK_OXIDE = (
+    "A 3.3 V shifter is larger because every device that sees VDDH is a thick-oxide sg13_hv device, at least "
+    "0.40 um long and drawn in rows of its own under ThickGateOx with its wider spacings, where the sky130 cell "
+    "works between supplies of {low:g} to {high:g} V (its input_voltage_range) with thin-oxide devices 0.15 um long."
+)
+SHIFTER_EDGES = (("cell_rise", "delay rise"), ("cell_fall", "delay fall"))
 
 FO4_FIGURE = "fo4.{cell}_{edge}_ps"
 EDGES = ("rise", "fall")
@@ -162,6 +202,141 @@ def shown(value, unit):
     return f"{value * SCALE[unit]:.{PLACES[unit]}f}"
 
 
+# Level shifters beside the installed one
+def shifter_figures(ours_library, kit_library, shifter):
+    """Rows (figure, unit, ours, aim, kit, status) of one shifter at its aim's point.
+
+    Both cells are read at an input slew of SLEW_NS and a load of AIM_LOAD_PF, interpolated in their
+    own tables. Status is "met", or "missed" and the recorded reason.
+    """
+    ours = liberty.cell(ours_library, shifter.cell)
+    kit = liberty.cell(kit_library, shifter.kit_cell)
+    kit_pins = {kit_pin: our_pin for our_pin, kit_pin in shifter.pins.items()}
+    for our_pin, kit_pin in shifter.pins.items():
+        liberty.pin(ours, our_pin)
+        liberty.pin(kit, kit_pin)
+
+    rows = [("Area", "um2", ours.number("area"), shifter.area_um2, kit.number("area"))]
+    for related, output, kit_timing in output_arcs(kit):
+        if related not in kit_pins or output not in kit_pins:
+            raise ComparisonError(f"the pin map of {shifter.cell} has no pin for {shifter.kit_cell}/{related} or /{output}")
+        our_timing = liberty.arc(ours, kit_pins[output], kit_pins[related])
+        for kind, label in SHIFTER_EDGES:
+            our_value = liberty.table(ours_library, our_timing, kind).interpolate(SLEW_NS, AIM_LOAD_PF)
+            kit_value = liberty.table(kit_library, kit_timing, kind).interpolate(SLEW_NS, AIM_LOAD_PF)
+            rows.append((f"{kit_pins[related]} to {kit_pins[output]} {label}", "ps", our_value, shifter.delay_ns, kit_value))
+    if len(rows) == 1:
+        kit.fail("no timing arc to compare")
+
+    judged = []
+    for figure, unit, our_value, aim, kit_value in rows:
+        status = "met"
+        if our_value > aim:
+            reasons = [text for key, text in shifter.reasons.items() if figure.lower() == key or figure.endswith(" " + key)]
+            if not reasons:
+                raise ComparisonError(f"{shifter.cell} misses its aim of {aimed(aim, unit)} {unit} for {figure.lower()} "
+                                      f"({shown(our_value, unit)} {unit}) and comparison.py records no reason")
+            status = f"missed: {reasons[0]}"
+        judged.append((figure, unit, our_value, aim, kit_value, status))
+    return judged
+
+
+def supply_levels(library, cell_group):
+    """{pin: (supply, volts)} of a cell's signal pins, from related_power_pin and the voltage_map."""
+    voltages = {}
+    for arguments in library.lists("voltage_map"):
+        if len(arguments) != 2:
+            library.fail(f"voltage_map {arguments} is not a name and a voltage")
+        try:
+            voltages[arguments[0]] = float(arguments[1])
+        except ValueError:
+            library.fail(f"voltage_map {arguments[0]} is not a number: {arguments[1]}")
+    levels = {}
+    for pin_group in cell_group.groups("pin"):
+        supply = pin_group.value("related_power_pin")
+        if supply not in voltages:
+            pin_group.fail(f"supply {supply} has no voltage_map")
+        levels[pin_group.name] = (supply, voltages[supply])
+    return levels
+
+
+def aimed(aim, unit):
+    return f"{aim * SCALE[unit]:g}"
+
+
+def shifter_table(rows, cell, kit_cell):
+    table_rows = [
+        (f"{figure} ({unit})", shown(ours, unit), f"at most {aimed(aim, unit)}", status, shown(kit, unit),
+         f"{ratio(ours, kit):.2f}" if ratio(ours, kit) is not None else "n/a")
+        for figure, unit, ours, aim, kit, status in rows
+    ]
+    return list_table(("Figure", cell, "Our aim", "Status", kit_cell, "HASP/sky130"), table_rows)
+
+
+def shifter_conditions(kit_library, shifter):
+    """Sentences on where both cells are read, the kit's supplies there, and why ours is larger."""
+    kit = liberty.cell(kit_library, shifter.kit_cell)
+    levels = supply_levels(kit_library, kit)
+    inputs = [levels[pin.name] for pin in kit.groups("pin") if direction(pin) == "input"]
+    outputs = [levels[pin.name] for pin in kit.groups("pin") if direction(pin) in ("output", "inout")]
+    described = " and ".join(f"{supply} at {volts:g} V" for supply, volts in dict.fromkeys(inputs + outputs))
+    sentences = [
+        f"Both cells are read at an input slew of {SLEW_NS * 1000:g} ps and a load of {AIM_LOAD_PF * 1000:g} fF, "
+        "interpolated between their table points, ours at the typical corner.",
+        f"{shifter.kit_cell} is read from {shown_path(kit_library.path)}, library {kit_library.name} with operating "
+        f"conditions {kit_library.get('default_operating_conditions', '?')} "
+        f"({kit_library.number('nom_voltage'):g} V, {kit_library.number('nom_temperature'):g} C), whose "
+        f"voltage_map puts {described}.",
+    ]
+    if {volts for _, volts in inputs} == {volts for _, volts in outputs}:
+        sentences.append("Its input and output supplies are equal there, so its delays are those of the cell with both "
+                         "supplies at one voltage, not of a shift from a lower supply.")
+    ranges = kit.lists("input_voltage_range")
+    if len(ranges) != 1 or len(ranges[0]) != 2:
+        kit.fail("no input_voltage_range of two voltages")
+    try:
+        low, high = (float(value) for value in ranges[0])
+    except ValueError:
+        kit.fail(f"input_voltage_range {ranges[0]} is not two numbers")
+    sentences.append(THICK_OXIDE.format(low=low, high=high))
+    return sentences
+
+
+def shown_path(path):
+    root = os.environ.get("PDK_ROOT")
+    if root:
+        try:
+            return "$PDK_ROOT/" + str(Path(path).resolve().relative_to(Path(root).resolve()))
+        except ValueError:
+            pass
+    return str(path)
+
+
+def shifter_section(ours_library, kit_library, shifters=SHIFTERS):
+    our_cells = [group.name for group in ours_library.groups("cell")]
+    lines = heading("Level shifters", "-")
+    lines += paragraph(
+        "No Liberty of the IHP kit holds a level shifter, so our shifters are set beside the nearest dual-supply "
+        f"standard cell installed under $PDK_ROOT, from the sky130 kit's Liberty {kit_library.name}. Each shifter "
+        f"has aims of its own for area and for both edges at the typical corner with {AIM_LOAD_PF * 1000:g} fF. A "
+        "figure that misses its aim is marked so, with the reason."
+    )
+    status = []
+    for shifter in shifters:
+        liberty.cell(kit_library, shifter.kit_cell)
+        aims = f"at most {aimed(shifter.area_um2, 'um2')} um2, both edges at most {aimed(shifter.delay_ns, 'ps')} ps"
+        status.append((shifter.cell, shifter.kit_cell, aims, "compared" if shifter.cell in our_cells else "not built yet"))
+    lines += list_table(("HASP cell", "Installed cell", "Our aims", "Status"), status)
+
+    for shifter in shifters:
+        if shifter.cell not in our_cells:
+            continue
+        lines += heading(f"{shifter.cell} and {shifter.kit_cell}", "~")
+        lines += paragraph(*shifter_conditions(kit_library, shifter))
+        lines += shifter_table(shifter_figures(ours_library, kit_library, shifter), shifter.cell, shifter.kit_cell)
+    return lines
+
+
 # FO4 bench results
 def read_fo4(path):
     """(run, figures) from a CSV with a '# run:' line or a JSON object."""
@@ -229,7 +404,8 @@ def fo4_figure(figures, path, cell, edge):
 
 
 # Document
-def document(ours_library, kit_library, fo4=None, fo4_missing=None, counterparts=COUNTERPARTS):
+def document(ours_library, kit_library, shifter_library, fo4=None, fo4_missing=None, counterparts=COUNTERPARTS,
+             shifters=SHIFTERS):
     our_cells = [group.name for group in ours_library.groups("cell")]
     built = [entry for entry in counterparts if entry[0] in our_cells]
     listed = {entry[0] for entry in counterparts}
@@ -238,8 +414,8 @@ def document(ours_library, kit_library, fo4=None, fo4_missing=None, counterparts
         return f"{library.get('nom_voltage', '?')} V and {library.get('nom_temperature', '?')} C"
 
     lines = [
-        f".. Generated by scripts/comparison.py from Liberty libraries {ours_library.name} and "
-        f"{kit_library.name}; do not edit.",
+        f".. Generated by scripts/comparison.py from Liberty libraries {ours_library.name}, "
+        f"{kit_library.name} and {shifter_library.name}; do not edit.",
         "",
         *heading("Comparison with the kit", "="),
     ]
@@ -270,7 +446,7 @@ def document(ours_library, kit_library, fo4=None, fo4_missing=None, counterparts
         state = "compared" if our_name in our_cells else "not built yet"
         status.append((our_name, kit_name, state))
     lines += list_table(("HASP cell", "Kit cell", "Status"), status)
-    others = [name for name in our_cells if name not in listed]
+    others = [name for name in our_cells if name not in listed | {shifter.cell for shifter in shifters}]
     if others:
         lines += paragraph(f"HASP cells with no counterpart in the kit: {', '.join(others)}.")
 
@@ -297,6 +473,8 @@ def document(ours_library, kit_library, fo4=None, fo4_missing=None, counterparts
                 )
             )
         lines += list_table(("Figure", "HASP", "Kit", "HASP/kit"), table_rows)
+
+    lines += shifter_section(ours_library, shifter_library, shifters)
 
     lines += heading("FO4 bench", "-")
     if fo4 is None:
@@ -330,6 +508,7 @@ def main(arguments=None):
     parser.add_argument("typical_lib", type=Path, help="our typical Liberty")
     parser.add_argument("kit_lib", type=Path, help="the kit's typ_1p20V_25C stdcell Liberty")
     parser.add_argument("-o", "--output", type=Path, required=True)
+    parser.add_argument("--shifter-lib", type=Path, help=f"the Liberty of the installed shifters, by default $PDK_ROOT/{SHIFTER_LIB}")
     results = parser.add_mutually_exclusive_group(required=True)
     results.add_argument("--fo4", type=Path, help="fo4 bench results, CSV or JSON")
     results.add_argument("--run", type=Path, help="signoff's output folder of a run with the fo4 bench")
@@ -339,7 +518,13 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
+        shifter_lib = options.shifter_lib
+        if shifter_lib is None:
+            if "PDK_ROOT" not in os.environ:
+                raise ComparisonError("PDK_ROOT is not set and no --shifter-lib is given")
+            shifter_lib = Path(os.environ["PDK_ROOT"]) / SHIFTER_LIB
         ours, kit = liberty.read(options.typical_lib), liberty.read(options.kit_lib)
+        shifter_library = liberty.read(shifter_lib)
         fo4 = None
         if options.fo4 is not None:
             fo4 = (options.fo4, *read_fo4(options.fo4))
@@ -347,7 +532,7 @@ def main(arguments=None):
             run, values = signoff_run.read_run(options.run)
             figures = {f"fo4.{row}": value for (row, where), value in values.items() if where == options.corner}
             fo4 = (options.run, f"the {run}, corner {options.corner}", figures)
-        text = document(ours, kit, fo4=fo4, fo4_missing=options.fo4_missing)
+        text = document(ours, kit, shifter_library, fo4=fo4, fo4_missing=options.fo4_missing)
     except (ComparisonError, liberty.LibertyError, signoff_run.RunError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1

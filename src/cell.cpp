@@ -428,9 +428,16 @@ private:
             if (lower[i].body == Body::IslandP) {
                 const Rect& a = lower[i].activ;
                 add(PSD, {a.x0 - rules.psd_around_activ, a.y0 - psd_y, a.x1 + rules.psd_around_activ, a.y1 + psd_y});
+                size_t tie = i;
+                while (lower[tie].body != Body::IslandTie) ++tie;
+                if (lower[tie].activ.x0 - a.x0 > kit.rule("LU_a")) {
+                    int line = 0;
+                    for (const auto& group : groups)
+                        for (const auto& row : group.rows)
+                            if (row.activ == a) line = row.row->line;
+                    fail(line, "island PMOS reach farther than LU.a (" + microns(kit.rule("LU_a")) + ") from the island's tie");
+                }
                 if (i == 0 || lower[i - 1].body != Body::IslandP) {
-                    size_t tie = i;
-                    while (lower[tie].body != Body::IslandTie) ++tie;
                     add(NWELL, {a.x0 - rules.nwell_around_thick_p, grid.island_bottom,
                                 lower[tie].activ.x1 + rules.nwell_around_thick_tie, grid.island_top});
                 }
@@ -618,6 +625,9 @@ private:
             Coord end = kit.rule("V1_a") / 2 + kit.rule("V1_c1");
             Coord y = grid.track_y(pin.track);
             Rect bar{grid.column_x(pin.first_column) - end, y - grid.pin_height / 2, grid.column_x(pin.last_column) + end, y + grid.pin_height / 2};
+            for (const auto& piece : metal)
+                if (piece.net != pin.net && gap(bar, piece.rect) < rules.m1_space)
+                    fail(pin.line, "the pin bar comes closer than M1.b to Metal1 of " + (piece.net.empty() ? std::string("no net") : piece.net));
             add(METAL1, bar, pin.net);
             add(METAL1_PIN, bar, pin.net);
             std::vector<Node> nodes;

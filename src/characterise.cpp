@@ -75,6 +75,18 @@ std::string testbench(const CellSource& source, const Corner& corner, const std:
     return deck.str();
 }
 
+// Input ramp up at t1 and down at t2, with the side inputs held
+std::map<std::string, std::string> arc_sources(const Stick& stick, const Corner& corner, const Arc& arc, size_t state,
+                                               const Timing& time) {
+    double vin = corner.supply(port_of(stick, arc.input).supply);
+    std::map<std::string, std::string> sources;
+    sources[arc.input] = "pwl(0 0 " + number(time.t1) + " 0 " + number(time.t1 + time.ramp) + " " + number(vin) + " " +
+                         number(time.t2) + " " + number(vin) + " " + number(time.t2 + time.ramp) + " 0)";
+    for (const auto& [name, high] : arc.side_states[state])
+        sources[name] = "dc " + number(high ? corner.supply(port_of(stick, name).supply) : 0);
+    return sources;
+}
+
 }  // namespace
 
 std::string merge_capacitors(const std::string& netlist, const std::string& path) {
@@ -160,13 +172,97 @@ std::vector<Arc> find_arcs(const Stick& stick) {
     return arcs;
 }
 
+ProbePlan plan_probe(const CellSource& source, const Corner& corner, const CharSettings& settings, const std::string& kit_root,
+                     const std::string& deck_folder) {
+    const Stick& stick = source.stick;
+    ProbePlan plan;
+    plan.source = &source;
+    plan.corner = &corner;
+    plan.arcs = find_arcs(stick);
+    const auto& axes = settings.axes;
+    fs::path folder = fs::path(deck_folder) / stick.name / corner.name;
+
+    for (size_t a = 0; a < plan.arcs.size(); ++a) {
+        const Arc& arc = plan.arcs[a];
+        double vout = corner.supply(port_of(stick, arc.output).supply);
+        bool rises_first = arc.sense == "positive_unate";
+        std::string out = "v(" + arc.output + ")";
+
+        for (size_t s = 0; s < arc.side_states.size(); ++s) {
+            Timing time(axes.slews_ns.front(), settings.probe_ns);
+            std::string title = stick.name + " " + arc.input + " to " + arc.output + ", side " + state_text(arc.side_states[s]) +
+                                ", settling probe at slew " + number(axes.slews_ns.front()) + " ns and load " +
+                                number(axes.loads_pf.back()) + " pF, corner " + corner.name;
+            std::ostringstream deck;
+            deck << testbench(source, corner, kit_root, title, arc_sources(stick, corner, arc, s, time));
+            deck << "cload " << arc.output << " 0 " << number(axes.loads_pf.back() * 1e-12) << "\n";
+            deck << ".control\n";
+            deck << "tran " << settings.print_step << " " << number(time.t3) << " 0 " << settings.max_step << "\n";
+
+            // The last entry into the 2 % band before each next edge
+            SpiceJob job;
+            std::string near_high = number(0.98 * vout), near_low = number(0.02 * vout);
+            std::string first_band = rises_first ? near_high : near_low, second_band = rises_first ? near_low : near_high;
+            deck << "meas tran p1 WHEN " << out << "=" << first_band << " CROSS=LAST FROM=" << number(time.t1) << " TO=" << number(time.t2) << "\n";
+            deck << "meas tran p2 WHEN " << out << "=" << second_band << " CROSS=LAST FROM=" << number(time.t2) << " TO=" << number(time.t3) << "\n";
+            deck << "meas tran y1 FIND " << out << " AT=" << number(time.t2 - 1e-12) << "\n";
+            deck << "meas tran y2 FIND " << out << " AT=" << number(time.t3 - 1e-12) << "\n";
+            job.expected = {"p1", "p2", "y1", "y2"};
+            deck << "quit\n.endc\n.end\n";
+
+            char file[96];
+            std::snprintf(file, sizeof file, "%s_%s_state%zu_probe.sp", arc.input.c_str(), arc.output.c_str(), s);
+            job.deck = (folder / file).string();
+            job.text = deck.str();
+            job.what = stick.name + " " + arc.input + " to " + arc.output + " settling probe at " + corner.name;
+            plan.jobs.push_back(job);
+            plan.arc_of_job.push_back(a);
+        }
+    }
+    return plan;
+}
+
+std::vector<double> settling_times(const ProbePlan& plan, const CharSettings& settings, const std::vector<Measurements>& results) {
+    const Stick& stick = plan.source->stick;
+    const Corner& corner = *plan.corner;
+    if (results.size() != plan.jobs.size()) throw InputError(stick.name + ": expected " + std::to_string(plan.jobs.size()) + " probe results");
+    std::vector<double> longest(plan.arcs.size(), 0);
+    Timing time(settings.axes.slews_ns.front(), settings.probe_ns);
+
+    for (size_t k = 0; k < plan.jobs.size(); ++k) {
+        const Arc& arc = plan.arcs[plan.arc_of_job[k]];
+        const Measurements& values = results[k];
+        double vout = corner.supply(port_of(stick, arc.output).supply);
+        bool rises_first = arc.sense == "positive_unate";
+        double settled1 = rises_first ? vout : 0, settled2 = rises_first ? 0 : vout;
+        for (auto [name, target] : {std::pair<std::string, double>{"y1", settled1}, {"y2", settled2}})
+            if (std::fabs(values.at(name) - target) > 0.02 * vout)
+                throw SpiceError(plan.jobs[k].deck + ": " + arc.output + " is at " + number(values.at(name)) + " V, not within 2 % of " +
+                                 number(target) + " V, " + number(settings.probe_ns) + " ns after the edge in the settling probe");
+        double first = values.at("p1") - (time.t1 + time.ramp), second = values.at("p2") - (time.t2 + time.ramp);
+        double& arc_longest = longest[plan.arc_of_job[k]];
+        arc_longest = std::max({arc_longest, first * 1e9, second * 1e9});
+    }
+    return longest;
+}
+
+double settle_window(double settling_ns, const CharSettings& settings) {
+    if (!(settling_ns >= 0)) throw InputError("settling time " + number(settling_ns) + " ns is not a time");
+    // The product is rounded to 1e-9 ns first, so that 8 ns with its margin of 1.5 is exactly 12 ns
+    double wanted = std::ceil(std::round(settling_ns * settings.settle_margin * 1e9) / 1e9);
+    return std::max(settings.settle_ns, wanted);
+}
+
 CellPlan plan_cell(const CellSource& source, const Corner& corner, const CharSettings& settings, const std::string& kit_root,
-                   const std::string& deck_folder) {
+                   const std::string& deck_folder, const std::vector<double>& windows_ns) {
     const Stick& stick = source.stick;
     CellPlan plan;
     plan.source = &source;
     plan.corner = &corner;
     plan.arcs = find_arcs(stick);
+    plan.windows_ns = windows_ns.empty() ? std::vector<double>(plan.arcs.size(), settings.settle_ns) : windows_ns;
+    if (plan.windows_ns.size() != plan.arcs.size())
+        throw InputError(stick.name + ": " + std::to_string(plan.windows_ns.size()) + " windows for " + std::to_string(plan.arcs.size()) + " arcs");
     const auto& axes = settings.axes;
     fs::path folder = fs::path(deck_folder) / stick.name / corner.name;
     auto powers = supplies(stick);
@@ -179,12 +275,8 @@ CellPlan plan_cell(const CellSource& source, const Corner& corner, const CharSet
 
         for (size_t s = 0; s < arc.side_states.size(); ++s) {
             for (size_t i = 0; i < axes.slews_ns.size(); ++i) {
-                Timing time(axes.slews_ns[i], settings.settle_ns);
-                std::map<std::string, std::string> sources;
-                sources[arc.input] = "pwl(0 0 " + number(time.t1) + " 0 " + number(time.t1 + time.ramp) + " " + number(vin) + " " +
-                                     number(time.t2) + " " + number(vin) + " " + number(time.t2 + time.ramp) + " 0)";
-                for (const auto& [name, high] : arc.side_states[s])
-                    sources[name] = "dc " + number(high ? corner.supply(port_of(stick, name).supply) : 0);
+                Timing time(axes.slews_ns[i], plan.windows_ns[a]);
+                auto sources = arc_sources(stick, corner, arc, s, time);
                 std::string title = stick.name + " " + arc.input + " to " + arc.output + ", side " + state_text(arc.side_states[s]) +
                                     ", slew " + number(axes.slews_ns[i]) + " ns, corner " + corner.name;
                 std::ostringstream deck;
@@ -316,7 +408,7 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
         double vin = corner.supply(port_of(stick, arc.input).supply);
         double vout = corner.supply(port_of(stick, arc.output).supply);
         bool rises_first = arc.sense == "positive_unate";
-        Timing time(axes.slews_ns[point.slew], settings.settle_ns);
+        Timing time(axes.slews_ns[point.slew], plan.windows_ns[point.arc]);
         ArcTables& tables = per_state[point.arc][point.state];
 
         for (size_t j = 0; j < columns; ++j) {
@@ -327,7 +419,7 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
             for (auto [name, target] : {std::pair<std::string, double>{"y1", settled1}, {"y2", settled2}})
                 if (std::fabs(get(name) - target) > 0.02 * vout)
                     throw SpiceError(deck + ": " + arc.output + " is at " + number(get(name)) + " V, not within 2 % of " + number(target) +
-                                     " V, " + number(settings.settle_ns) + " ns after the edge at load " + number(axes.loads_pf[j]) + " pF");
+                                     " V, " + number(plan.windows_ns[point.arc]) + " ns after the edge at load " + number(axes.loads_pf[j]) + " pF");
 
             // Supply energy per window, less the static power and the load's charge. The charge is
             // the load's own integrated current rather than C V2, because at 300 fF the internal

@@ -21,7 +21,9 @@ struct TableAxes {
 
 struct CharSettings {
     TableAxes axes;
-    double settle_ns = 10;  // time after each input edge for the output to settle
+    double settle_ns = 10;       // least time after each input edge for the output to settle
+    double probe_ns = 100;       // time after each input edge in the settling probe
+    double settle_margin = 1.5;  // an arc's window over its probe's settling time
     std::string max_step = MAX_STEP;
     std::string print_step = "10p";
 };
@@ -66,11 +68,34 @@ struct CellSource {
 // same circuit every time, so the views are the same on every build.
 std::string merge_capacitors(const std::string& netlist, const std::string& path);
 
+// The settling probe: one deck per arc and side state at the smallest slew and the largest load,
+// where the output settles last, with probe_ns after each edge
+struct ProbePlan {
+    const CellSource* source = nullptr;
+    const Corner* corner = nullptr;
+    std::vector<Arc> arcs;
+    std::vector<SpiceJob> jobs;
+    std::vector<size_t> arc_of_job;
+};
+
+ProbePlan plan_probe(const CellSource& source, const Corner& corner, const CharSettings& settings, const std::string& kit_root,
+                     const std::string& deck_folder);
+
+// Longest time from the end of an input edge until the output is within 2 % of its rail, in ns,
+// for each arc over its side states and both edges. An output that is not within 2 % at the end
+// of the probe stops the run.
+std::vector<double> settling_times(const ProbePlan& plan, const CharSettings& settings, const std::vector<Measurements>& results);
+
+// The time after each input edge in an arc's table decks: the settling time with its margin,
+// rounded up to a whole ns, and never less than settle_ns
+double settle_window(double settling_ns, const CharSettings& settings);
+
 // Decks for one cell at one corner, and the step that turns their measurements into results
 struct CellPlan {
     const CellSource* source = nullptr;
     const Corner* corner = nullptr;
     std::vector<Arc> arcs;
+    std::vector<double> windows_ns;  // per arc, the time after each input edge
     std::vector<SpiceJob> jobs;
     struct Point {
         size_t arc, state, slew;
@@ -78,8 +103,9 @@ struct CellPlan {
     std::vector<Point> points;  // job index -> what it measured; the leakage deck comes last
 };
 
+// windows_ns gives each arc's time after an input edge; left empty, every arc gets settle_ns
 CellPlan plan_cell(const CellSource& source, const Corner& corner, const CharSettings& settings, const std::string& kit_root,
-                   const std::string& deck_folder);
+                   const std::string& deck_folder, const std::vector<double>& windows_ns = {});
 
 // Worst over side states for delays, slews, energies and capacitance; leakage in every state
 CellResult assemble(const CellPlan& plan, const CharSettings& settings, const std::vector<Measurements>& results);

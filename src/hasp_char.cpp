@@ -19,7 +19,7 @@ namespace fs = std::filesystem;
 void usage() {
     std::cerr << "usage: hasp-char [--limits FILE] [--netlists DIR] [--lef DIR] [--out DIR] [--work DIR] [--jobs N]\n"
                  "                 [--corner NAME]... [--slews LIST] [--loads LIST] [--max-step TIME] [--print-step TIME]\n"
-                 "                 [--settle NS] [--kit NAME] [--pdk-root DIR] STICK...\n";
+                 "                 [--settle NS] [--probe NS] [--kit NAME] [--pdk-root DIR] STICK...\n";
 }
 
 std::vector<double> number_list(const std::string& text) {
@@ -83,6 +83,7 @@ int main(int argc, char** argv) {
             else if (word == "--max-step") settings.max_step = value();
             else if (word == "--print-step") settings.print_step = value();
             else if (word == "--settle") settings.settle_ns = number_list(value()).at(0);
+            else if (word == "--probe") settings.probe_ns = number_list(value()).at(0);
             else if (word == "--kit") kit_name = value();
             else if (word == "--pdk-root") pdk_root = value();
             else if (!word.empty() && word[0] != '-') sticks.push_back(word);
@@ -101,10 +102,11 @@ int main(int argc, char** argv) {
         axes.capacitance_load = std::min(axes.capacitance_load, axes.loads_pf.size() - 1);
 
         Kit kit = read_kit(pdk_root, kit_name);
-        std::vector<Corner> corners = read_corners(limits);
+        const std::vector<Corner> library_corners = read_corners(limits);
+        std::vector<Corner> corners = library_corners;
         if (!only_corners.empty()) {
             std::vector<Corner> chosen;
-            for (const auto& name : only_corners) chosen.push_back(find_corner(corners, name));
+            for (const auto& name : only_corners) chosen.push_back(find_corner(library_corners, name));
             corners = chosen;
         }
 
@@ -127,16 +129,31 @@ int main(int argc, char** argv) {
             sources.push_back(std::move(source));
         }
 
-        // Every deck of every cell and corner in one pool
-        std::vector<CellPlan> plans;
-        std::vector<SpiceJob> all_jobs;
+        // Settling probes first, since they set each arc's window in the table decks
+        std::string decks = (fs::path(work) / "decks").string(), runs = (fs::path(work) / "run").string();
+        auto start = std::chrono::steady_clock::now();
+        std::vector<ProbePlan> probes;
+        std::vector<SpiceJob> probe_jobs;
         for (const auto& corner : corners)
             for (const auto& source : sources) {
-                plans.push_back(plan_cell(source, corner, settings, kit.root, (fs::path(work) / "decks").string()));
-                all_jobs.insert(all_jobs.end(), plans.back().jobs.begin(), plans.back().jobs.end());
+                probes.push_back(plan_probe(source, corner, settings, kit.root, decks));
+                probe_jobs.insert(probe_jobs.end(), probes.back().jobs.begin(), probes.back().jobs.end());
             }
-        auto start = std::chrono::steady_clock::now();
-        auto results = run_spice(all_jobs, jobs, (fs::path(work) / "run").string(), kit.root);
+        auto probe_results = run_spice(probe_jobs, jobs, runs, kit.root);
+
+        // Every table and leakage deck of every cell and corner in one pool
+        std::vector<CellPlan> plans;
+        std::vector<SpiceJob> all_jobs;
+        size_t next_probe = 0;
+        for (const auto& probe : probes) {
+            std::vector<Measurements> own(probe_results.begin() + next_probe, probe_results.begin() + next_probe + probe.jobs.size());
+            next_probe += probe.jobs.size();
+            std::vector<double> windows;
+            for (double settling : settling_times(probe, settings, own)) windows.push_back(settle_window(settling, settings));
+            plans.push_back(plan_cell(*probe.source, *probe.corner, settings, kit.root, decks, windows));
+            all_jobs.insert(all_jobs.end(), plans.back().jobs.begin(), plans.back().jobs.end());
+        }
+        auto results = run_spice(all_jobs, jobs, runs, kit.root);
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
         // One Liberty file per corner
@@ -155,11 +172,17 @@ int main(int argc, char** argv) {
             fs::create_directories(out_folder);
             std::string path = (fs::path(out_folder) / ("hasp_" + corner.name + ".lib")).string();
             std::ofstream out(path);
-            out << write_liberty(corner, settings.axes, cells, comment);
+            out << write_liberty(corner, library_corners, settings.axes, cells, comment);
             if (!out) throw InputError(path + ": cannot write");
         }
-        std::cout << "hasp-char: " << all_jobs.size() << " decks for " << sources.size() << " cells at " << corners.size()
-                  << " corners, " << jobs << " jobs, " << static_cast<int>(seconds + 0.5) << " s\n";
+        std::cout << "hasp-char: " << probe_jobs.size() << " probe and " << all_jobs.size() << " table and leakage decks for "
+                  << sources.size() << " cells at " << corners.size() << " corners, " << jobs << " jobs, "
+                  << static_cast<int>(seconds + 0.5) << " s\n";
+        for (const auto& plan : plans)
+            for (size_t a = 0; a < plan.arcs.size(); ++a)
+                if (plan.windows_ns[a] != settings.settle_ns)
+                    std::cout << "hasp-char: " << plan.source->stick.name << " " << plan.arcs[a].input << " to " << plan.arcs[a].output
+                              << " at " << plan.corner->name << " waits " << plan.windows_ns[a] << " ns after each input edge\n";
     } catch (const std::exception& error) {
         std::cerr << "hasp-char: " << error.what() << "\n";
         return 1;

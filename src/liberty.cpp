@@ -1,5 +1,6 @@
 #include "liberty.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <sstream>
 
@@ -38,7 +39,55 @@ void table(std::ostringstream& out, const std::string& group, const std::string&
     out << "          );\n        }\n";
 }
 
+// Inputs that reach an output on another supply
+std::vector<std::string> shifted_inputs(const Stick& stick) {
+    std::vector<std::string> found;
+    for (const auto& function : stick.functions) {
+        const Port* output = stick.port(function.output);
+        std::vector<std::string> inputs;
+        function.expression->inputs(inputs);
+        for (const auto& input : inputs) {
+            const Port* port = stick.port(input);
+            if (output && port && port->supply != output->supply && std::find(found.begin(), found.end(), input) == found.end())
+                found.push_back(input);
+        }
+    }
+    return found;
+}
+
 }  // namespace
+
+std::string level_shifter_type(const Stick& stick, const Corner& corner) {
+    bool up = false, down = false;
+    for (const auto& function : stick.functions) {
+        const Port* output = stick.port(function.output);
+        if (!output) throw InputError(stick.path + ":" + std::to_string(function.line) + ": no port " + function.output);
+        std::vector<std::string> inputs;
+        function.expression->inputs(inputs);
+        for (const auto& input : inputs) {
+            const Port* port = stick.port(input);
+            if (!port) throw InputError(stick.path + ":" + std::to_string(function.line) + ": no port " + input);
+            if (port->supply == output->supply) continue;
+            double from = corner.supply(port->supply), to = corner.supply(output->supply);
+            if (to == from)
+                throw InputError(stick.name + ": " + input + " on " + port->supply + " and " + output->name + " on " + output->supply +
+                                 " are both at " + number(to) + " V at corner " + corner.name + ", so the shift is neither LH nor HL");
+            (to > from ? up : down) = true;
+        }
+    }
+    return up && down ? "HL_LH" : up ? "LH" : down ? "HL" : "";
+}
+
+std::pair<double, double> supply_range(const std::vector<std::string>& supplies, const std::vector<Corner>& corners) {
+    if (supplies.empty() || corners.empty()) throw InputError("a voltage range needs a supply and a corner");
+    double least = corners.front().supply(supplies.front()), greatest = least;
+    for (const auto& corner : corners)
+        for (const auto& supply : supplies) {
+            least = std::min(least, corner.supply(supply));
+            greatest = std::max(greatest, corner.supply(supply));
+        }
+    return {least, greatest};
+}
 
 double worst_leakage(const std::vector<LeakageState>& states) {
     if (states.empty()) throw InputError("no leakage state was measured");
@@ -47,8 +96,8 @@ double worst_leakage(const std::vector<LeakageState>& states) {
     return worst;
 }
 
-std::string write_liberty(const Corner& corner, const TableAxes& axes, const std::vector<LibertyCell>& cells,
-                          const std::string& comment) {
+std::string write_liberty(const Corner& corner, const std::vector<Corner>& library_corners, const TableAxes& axes,
+                          const std::vector<LibertyCell>& cells, const std::string& comment) {
     std::ostringstream out;
     std::string name = "hasp_" + corner.name;
     out << "/* " << comment << " */\n\n";
@@ -95,6 +144,24 @@ std::string write_liberty(const Corner& corner, const TableAxes& axes, const std
                 out << "    leakage_power () {\n      when : \"" << when_text(state.inputs) << "\";\n      value : "
                     << number(state.power_pw) << ";\n    }\n";
 
+        // Level shifters, with their supplies' ranges over every corner of the library
+        std::string shift = level_shifter_type(stick, corner);
+        std::vector<std::string> data_pins = shifted_inputs(stick);
+        if (!shift.empty()) {
+            std::vector<std::string> input_supplies, output_supplies;
+            for (const auto& port : stick.ports) {
+                if (port.use == "input" && std::find(data_pins.begin(), data_pins.end(), port.name) != data_pins.end())
+                    input_supplies.push_back(port.supply);
+                if (port.use == "output") output_supplies.push_back(port.supply);
+            }
+            auto input_range = supply_range(input_supplies, library_corners);
+            auto output_range = supply_range(output_supplies, library_corners);
+            out << "    is_level_shifter : true;\n";
+            out << "    level_shifter_type : " << shift << ";\n";
+            out << "    input_voltage_range (" << number(input_range.first) << ", " << number(input_range.second) << ");\n";
+            out << "    output_voltage_range (" << number(output_range.first) << ", " << number(output_range.second) << ");\n";
+        }
+
         for (const auto& port : stick.ports) {
             if (port.use != "power" && port.use != "ground") continue;
             out << "    pg_pin (" << port.name << ") {\n";
@@ -111,6 +178,11 @@ std::string write_liberty(const Corner& corner, const TableAxes& axes, const std
             out << "      direction : " << port.use << ";\n";
             out << "      related_power_pin : " << port.supply << ";\n";
             if (ground) out << "      related_ground_pin : " << ground->name << ";\n";
+            if (!shift.empty() && port.use == "input") {
+                out << "      input_signal_level : " << port.supply << ";\n";
+                if (std::find(data_pins.begin(), data_pins.end(), port.name) != data_pins.end())
+                    out << "      level_shifter_data_pin : true;\n";
+            }
             if (port.use == "input") {
                 auto found = result.pins.find(port.name);
                 if (found == result.pins.end()) throw InputError(stick.name + ": input " + port.name + " has no measured capacitance");

@@ -14,9 +14,17 @@ struct LibertyCell {
     CellResult result;
 };
 
-// comment: which run and which netlists made the figures
-std::string write_liberty(const Corner& corner, const TableAxes& axes, const std::vector<LibertyCell>& cells,
-                          const std::string& comment);
+// A cell with an output on another supply than an input of its function is a level shifter.
+// Its type at the corner is LH, HL or HL_LH, and empty for any other cell.
+std::string level_shifter_type(const Stick& stick, const Corner& corner);
+
+// Least and greatest voltage of the given supplies over the library's corners
+std::pair<double, double> supply_range(const std::vector<std::string>& supplies, const std::vector<Corner>& corners);
+
+// library_corners: every corner of the library, for the shifters' voltage ranges.
+// comment: which run and which netlists made the figures.
+std::string write_liberty(const Corner& corner, const std::vector<Corner>& library_corners, const TableAxes& axes,
+                          const std::vector<LibertyCell>& cells, const std::string& comment);
 
 // Worst input state's leakage, which is cell_leakage_power
 double worst_leakage(const std::vector<LeakageState>& states);

@@ -11,14 +11,25 @@ UNIT_CHECKS = [
     "energy_edges_negative", "energy_edges_positive",
     "function_bad_constant", "function_constant", "function_garbled", "function_precedence",
     "liberty_missing_arc", "liberty_missing_capacitance",
+    "liberty_not_a_shifter", "liberty_shifter_hl", "liberty_shifter_lh",
     "merge_capacitor_after_ends", "merge_capacitor_before_subckt",
     "merge_garbled_capacitor", "merge_parallel_capacitors", "merge_without_ends",
     "measurement_error_line", "measurement_failed_word", "measurement_garbled", "measurement_missing", "measurement_read",
+    "settle_window_exact", "settle_window_garbled", "settle_window_just_over", "settle_window_just_over_least",
+    "settle_window_least",
+    "settling_before_ramp_end", "settling_inside_band", "settling_missing_results", "settling_outside_band",
+    "settling_second_edge_longer", "settling_state_first_longer", "settling_state_last_longer",
+    "shifter_type_both", "shifter_type_constant", "shifter_type_equal_supplies", "shifter_type_hl", "shifter_type_just_apart",
+    "shifter_type_lh", "shifter_type_none",
+    "supply_range_empty", "supply_range_order", "supply_range_unknown_supply",
+    "windows_reach_the_decks",
     "worst_leakage_first_larger", "worst_leakage_no_state", "worst_leakage_second_larger",
     "worst_of_first_larger", "worst_of_second_larger", "worst_of_shapes_differ",
     "worst_state_first", "worst_state_last",
 ]
 FAST = "fast_1p32V_3p60V_m40C"
+TYPICAL = "typ_1p20V_3p30V_25C"
+CORNERS = ("typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "slow_1p08V_3p00V_m40C", "fast_1p32V_3p60V_m40C")
 
 
 @pytest.fixture(scope="module")
@@ -74,10 +85,15 @@ def test_smallest_point_matches_a_fine_step_run(characterise, tmp_path):
         assert ours == pytest.approx(reference, rel=0.02), group
 
 
-def fake_ngspice(folder, body):
+# hs_inv_1 at the fast corner: its output falls first and swings to 1.32 V, settled well within the probe
+SETTLED_PROBE = "printf 'p1 = 1e-9\\np2 = 1.02e-7\\ny1 = 0\\ny2 = 1.32\\n'\n"
+
+
+def fake_ngspice(folder, body, probe=SETTLED_PROBE):
+    # ngspice -b DECK: the probe decks get probe, the others body
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body)
+    script.write_text(f"#!/bin/sh\nif grep -q 'settling probe' \"$2\"; then\n{probe}else\n{body}fi\n")
     script.chmod(0o755)
     return {**os.environ, "PATH": f"{folder}:{os.environ['PATH']}"}
 
@@ -92,7 +108,21 @@ def test_bad_simulation_stops_the_run(characterise, tmp_path, body, message):
     env = fake_ngspice(tmp_path / "bin", body)
     result = characterise(tmp_path / "out", "--corner", FAST, "--jobs", "1", env=env)
     assert result.returncode == 1
-    assert f"hs_inv_1" in result.stderr and ".sp" in result.stderr and message in result.stderr
+    assert "hs_inv_1" in result.stderr and "slew0.sp" in result.stderr and message in result.stderr
+    assert not (tmp_path / "out" / f"hasp_{FAST}.lib").exists()
+
+
+@pytest.mark.parametrize("probe, message", [
+    ("printf 'p1 = 1e-9x\\np2 = 1.02e-7\\ny1 = 0\\ny2 = 1.32\\n'\n", "measurement p1 is '1e-9x', not a number"),
+    ("printf 'p2 = 1.02e-7\\ny1 = 0\\ny2 = 1.32\\n'\n", "measurement p1 is missing"),
+    ("echo 'Error: measure  p1  when(WHEN) : out of interval'\n", "ngspice reports"),
+    ("printf 'p1 = 1e-9\\np2 = 1.02e-7\\ny1 = 0\\ny2 = 1.28\\n'\n", "Y is at 1.28 V, not within 2 % of 1.32 V"),
+])
+def test_bad_probe_stops_the_run(characterise, tmp_path, probe, message):
+    env = fake_ngspice(tmp_path / "bin", "exit 1\n", probe)
+    result = characterise(tmp_path / "out", "--corner", FAST, "--jobs", "1", env=env)
+    assert result.returncode == 1
+    assert "A_Y_state0_probe.sp" in result.stderr and message in result.stderr
     assert not (tmp_path / "out" / f"hasp_{FAST}.lib").exists()
 
 
@@ -169,3 +199,192 @@ def test_energy_of_each_edge_against_a_second_simulation(repo, netlist, tmp_path
     fall = single_edge_energy(netlist, tmp_path / "fall", input_falls=False)
     assert rise_power == pytest.approx(rise, rel=0.1)
     assert abs(fall_power - fall) < 0.1 * rise
+
+
+# Level shifters
+
+# Stands in for ngspice: every measurement of a deck as a settled cell gives it, with the output at
+# its rail before each next edge and settled 1 ns into each probe window
+FAKE_NGSPICE = r'''
+import re
+import sys
+
+deck = open(sys.argv[-1]).read()
+rises, swing = True, 0.0
+table = re.search(r"TARG v\(\w+\) VAL=(\S+) (RISE|FALL)=1\n", deck)
+if table:
+    rises, swing = table.group(2) == "RISE", 2 * float(table.group(1))
+probe = re.search(r"meas tran p1 WHEN v\(\w+\)=(\S+) .*\nmeas tran p2 WHEN v\(\w+\)=(\S+) ", deck)
+if probe:
+    first, second = float(probe.group(1)), float(probe.group(2))
+    rises, swing = first > second, max(first, second) / 0.98
+for line in deck.splitlines():
+    words = line.split()
+    if line.startswith("meas tran "):
+        name = words[2]
+        if name.startswith("y1"):
+            value = swing if rises else 0
+        elif name.startswith("y2"):
+            value = 0 if rises else swing
+        elif name in ("p1", "p2"):
+            value = float(re.search(r"FROM=(\S+)", line).group(1)) + 1e-9
+        elif re.match(r"i[12]_", name):
+            value = 0
+        elif name.startswith("q"):
+            value = -1e-13
+        else:
+            value = 1e-10
+        print(f"{name} = {value:g}")
+    leakage = re.match(r'echo "(leak_\d+) = ', line)
+    if leakage:
+        print(f"{leakage.group(1)} = 1e-10")
+'''
+
+
+@pytest.fixture(scope="module")
+def fake_characterise(tools, repo, tmp_path_factory):
+    def run(stick, *options):
+        name = re.search(r"(?m)^cell (\w+)", stick.read_text()).group(1)
+        folder = tmp_path_factory.mktemp(name)
+        for sub in ("bin", "netlists", "lef"):
+            (folder / sub).mkdir()
+        (folder / "netlists" / f"{name}.spice").write_text(f".subckt {name} A Y VDD VSS VDDH\n.ends {name}\n")
+        (folder / "lef" / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 1.44 BY 7.56 ;\nEND {name}\n")
+        script = folder / "bin" / "ngspice"
+        script.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)
+        script.chmod(0o755)
+        env = {**os.environ, "PATH": f"{folder / 'bin'}:{os.environ['PATH']}"}
+        command = [repo / "build" / "tools" / "hasp-char", "--jobs", "1", "--netlists", folder / "netlists", "--lef", folder / "lef",
+                   "--out", folder / "lib", "--work", folder / "work", *options, stick]
+        result = subprocess.run(command, cwd=repo, capture_output=True, text=True, env=env)
+        assert result.returncode == 0, result.stderr
+        sys.path.insert(0, str(repo / "scripts"))
+        import liberty
+
+        return {path.stem[len("hasp_"):]: liberty.cell(liberty.read(path), name) for path in (folder / "lib").glob("hasp_*.lib")}
+
+    return run
+
+
+def test_shifter_up_has_its_liberty_attributes(fake_characterise, cases):
+    cells = fake_characterise(cases / "liberty" / "tc_shift_up.stick")
+    assert sorted(cells) == sorted(CORNERS)
+    for corner, cell in cells.items():
+        assert (cell.get("is_level_shifter"), cell.get("level_shifter_type")) == ("true", "LH"), corner
+        # Ranges over all four corners, the same in every corner's library
+        assert cell.lists("input_voltage_range") == [["1.08", "1.32"]]
+        assert cell.lists("output_voltage_range") == [["3", "3.6"]]
+        pins = {pin.name: pin for pin in cell.groups("pin")}
+        assert pins["A"].get("input_signal_level") == "VDD" and pins["A"].get("level_shifter_data_pin") == "true"
+        assert (pins["A"].get("related_power_pin"), pins["Y"].get("related_power_pin")) == ("VDD", "VDDH")
+        assert "input_signal_level" not in pins["Y"].simple and "level_shifter_data_pin" not in pins["Y"].simple
+
+
+def test_shifter_down_is_hl(fake_characterise, cases):
+    cell = fake_characterise(cases / "liberty" / "tc_shift_down.stick", "--corner", TYPICAL)[TYPICAL]
+    assert cell.get("level_shifter_type") == "HL"
+    assert cell.lists("input_voltage_range") == [["3", "3.6"]] and cell.lists("output_voltage_range") == [["1.08", "1.32"]]
+    assert liberty_pin(cell, "A").get("input_signal_level") == "VDDH"
+
+
+def test_inverter_has_no_shifter_attributes(fake_characterise, repo):
+    for corner, cell in fake_characterise(repo / "cells" / "hs_inv_1.stick").items():
+        groups = [cell, *cell.groups("pin")]
+        names = {name for group in groups for name in (*group.simple, *group.complex)}
+        assert not {"is_level_shifter", "level_shifter_type", "input_voltage_range", "output_voltage_range",
+                    "input_signal_level", "level_shifter_data_pin"} & names, corner
+
+
+def liberty_pin(cell, name):
+    return next(pin for pin in cell.groups("pin") if pin.name == name)
+
+
+# hs_lsup_1 on its schematic, with the kit's subcircuit devices in place of the CDL's M lines
+@pytest.fixture(scope="module")
+def shifter_netlist(repo, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("schematic")
+    text = (repo / "cells" / "hs_lsup_1.cdl").read_text()
+    (folder / "hs_lsup_1.spice").write_text(re.sub(r"(?m)^M", "X", text))
+    (folder / "hs_lsup_1.lef").write_text("MACRO hs_lsup_1\n  SIZE 5.76 BY 7.56 ;\nEND hs_lsup_1\n")
+    (folder / "hs_lsup_1.stick").write_text(
+        (repo / "tests" / "cases" / "liberty" / "tc_shift_up.stick").read_text().replace("tc_shift_up", "hs_lsup_1"))
+    return folder
+
+
+def characterise_shifter(repo, folder, out, *options):
+    command = [repo / "build" / "tools" / "hasp-char", "--jobs", "1", "--corner", TYPICAL, "--slews", "0.0186",
+               "--netlists", folder, "--lef", folder, "--out", out, "--work", out / "work", *options, folder / "hs_lsup_1.stick"]
+    return subprocess.run(command, cwd=repo, capture_output=True, text=True)
+
+
+# At 300 fF the output settles about 10.1 ns after the input edge, past the 10 ns of the least window
+def test_slow_shifter_gets_a_longer_window(tools, repo, shifter_netlist, tmp_path):
+    result = characterise_shifter(repo, shifter_netlist, tmp_path, "--loads", "0.3")
+    assert result.returncode == 0, result.stderr
+    window = re.search(r"hs_lsup_1 A to Y at typ_1p20V_3p30V_25C waits (\S+) ns", result.stdout)
+    assert window and float(window.group(1)) > 10
+    assert (tmp_path / f"hasp_{TYPICAL}.lib").exists()
+
+
+# The probe itself must see the output settle: 10 ns is just too short for the 10.1 ns it takes
+@pytest.mark.parametrize("probe, settles", [("10", False), ("11", True)])
+def test_probe_window_must_cover_the_settling(tools, repo, shifter_netlist, tmp_path, probe, settles):
+    result = characterise_shifter(repo, shifter_netlist, tmp_path, "--loads", "0.3", "--probe", probe)
+    assert (tmp_path / f"hasp_{TYPICAL}.lib").exists() == settles
+    if settles:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert result.returncode == 1
+        assert "hs_lsup_1 A to Y settling probe at typ_1p20V_3p30V_25C" in result.stderr
+        assert "A_Y_state0_probe.sp" in result.stderr
+
+
+def shifter_edge_energy(netlist, folder, input_falls):
+    # Energy from VDD and VDDH over one output edge and the 15 ns after it, less the static power, at
+    # 18.6 ps and 23.4 fF with a 1 ps step. The load's C V2 is taken away by the caller.
+    start, end = 1e-10, 15.1e-9
+    ramp = 0.0186e-9 / 0.6
+    before, after = ("1.2", "0") if input_falls else ("0", "1.2")
+    deck = f"""* hs_lsup_1, one input edge, for the energy check
+{corner_header(TYPICAL)}.include {netlist}
+.options method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16
+vdd VDD 0 1.2
+vddh VDDH 0 3.3
+vss VSS 0 0
+vin A 0 pwl(0 {before} {start} {before} {start + ramp} {after})
+x0 A Y VDD VSS VDDH hs_lsup_1
+cl Y 0 23.4f
+.tran 0.1p {end} 0 1p
+.meas tran qdd INTEG i(vdd) FROM={start} TO={end}
+.meas tran qddh INTEG i(vddh) FROM={start} TO={end}
+.meas tran idd FIND i(vdd) AT={end}
+.meas tran iddh FIND i(vddh) AT={end}
+.end
+"""
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", run_ngspice(folder, deck))}
+    window = end - start
+    core = -1.2 * (values["qdd"] - values["idd"] * window)
+    io = -3.3 * (values["qddh"] - values["iddh"] * window)
+    return core * 1e15, io * 1e15
+
+
+# signoff's arcs check judges only the sum of the edges within a factor of 1.35, so each edge of the
+# shifter is checked here, with the energy that VDDH delivers counted
+def test_shifter_energy_from_both_supplies(tools, repo, shifter_netlist, tmp_path):
+    result = characterise_shifter(repo, shifter_netlist, tmp_path, "--loads", "0.0234")
+    assert result.returncode == 0, result.stderr
+    sys.path.insert(0, str(repo / "scripts"))
+    import liberty
+
+    library = liberty.read(tmp_path / f"hasp_{TYPICAL}.lib")
+    power = liberty.power_groups(liberty.cell(library, "hs_lsup_1"), "Y", "A")[0]
+    rise_power = liberty.table(library, power, "rise_power").at(slew=0.0186, load=0.0234) * 1e3
+    fall_power = liberty.table(library, power, "fall_power").at(slew=0.0186, load=0.0234) * 1e3
+
+    core, io = shifter_edge_energy(shifter_netlist / "hs_lsup_1.spice", tmp_path / "rise", input_falls=False)
+    rise = core + io - 23.4e-15 * 3.3**2 * 1e15
+    assert io > core
+    assert rise_power == pytest.approx(rise, rel=0.1)
+    core, io = shifter_edge_energy(shifter_netlist / "hs_lsup_1.spice", tmp_path / "fall", input_falls=True)
+    assert io > core
+    assert fall_power == pytest.approx(core + io, rel=0.1)

@@ -139,6 +139,8 @@ def test_gate_lines_of_two_lengths_leave_no_notch(compile_cell, cases, tmp_path,
     ("thick_inverter.stick", None),
     ("band_pmos_too_wide.stick", ":12: thick PMOS in the NWell band are at most 1.55 um wide"),
     ("hv_gate_too_short.stick", ":10: l is under the kit's least gate length for sg13_hv_nmos (0.45 um)"),
+    ("island_within_latch_up.stick", None),
+    ("island_past_latch_up.stick", ":13: island PMOS reach farther than LU.a (20 um) from the island's tie"),
 ])
 def test_thick_rows_hold_their_limits(compile_cell, cases, tmp_path, case, message):
     result = compile_cell(cases / "stick" / case, "--gds", tmp_path / "out.gds")
@@ -156,6 +158,7 @@ def test_thick_rows_hold_their_limits(compile_cell, cases, tmp_path, case, messa
     ("two_rows_below_strip.stick", ":12: a second row below the VDDH strip in group pulldown"),
     ("rows_before_group.stick", ":11: the rows above this line belong to no group"),
     ("empty_group.stick", ":12: group latch has no rows"),
+    ("pin_on_supply_strip.stick", ":17: the pin bar comes closer than M1.b to Metal1 of VDD"),
 ])
 def test_bad_group_or_row_is_named(compile_cell, cases, tmp_path, case, message):
     result = compile_cell(cases / "stick" / case, "--gds", tmp_path / "out.gds")

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import shutil
@@ -10,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
+import comparison  # noqa: E402
 import datasheet  # noqa: E402
 import liberty  # noqa: E402
 import verilog_view  # noqa: E402
@@ -355,3 +357,186 @@ def test_layout_picture_needs_a_boundary(tmp_path):
 def test_corner_list_must_name_one_typical(cases, case, words):
     with pytest.raises(verilog_view.ViewError, match=re.escape(words)):
         datasheet.read_corners(cases / "views" / f"{case}.limits.toml")
+
+
+# A level shifter's page
+SHIFTER_LIB = "sky130_fd_sc_hd__tt_025C_1v80_lsbuf_lh_isowell_tap_1.lib"
+SLOW = ("slow_1p08V_3p00V_125C", "slow_1p08V_3p00V_m40C")
+STRESS = ("typ_1p20V_3p30V_25C", "sf_1p08V_3p60V_m40C", "sf_1p08V_3p60V_125C", "fs_1p08V_3p60V_m40C", "fs_1p08V_3p60V_125C")
+
+
+@pytest.fixture(scope="session")
+def shifter_gds(tmp_path_factory):
+    import klayout.db as db
+
+    layout = db.Layout()
+    cell = layout.create_cell("hs_lsup_1")
+    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 5280, 7560))
+    gds = tmp_path_factory.mktemp("shifter") / "hs_lsup_1.gds"
+    layout.write(str(gds))
+    return gds
+
+
+@pytest.fixture
+def shifter_sheet(repo, cases, shifter_gds, tmp_path):
+    def write(**changes):
+        options = {
+            "lib": f"{cases}/liberty/schematic/hasp_{{corner}}.lib",
+            "config": cases / "views" / "shifter_config.toml",
+            "results": cases / "views" / "shifter_values.csv",
+            "stress-results": cases / "views" / "shifter_stress_values.csv",
+            "stress-config": cases / "views" / "shifter_stress_config.toml",
+            "shifter-lib": repo / "tests" / "fixtures" / SHIFTER_LIB,
+            "out-dir": tmp_path / "out",
+        }
+        options.update({key.replace("_", "-"): value for key, value in changes.items()})
+        arguments = [str(cases / "views" / "hs_lsup_1.json"), str(shifter_gds)]
+        for key, value in options.items():
+            arguments += [f"--{key}", str(value)]
+        status = datasheet.main(arguments)
+        page = tmp_path / "out" / "hs_lsup_1.rst"
+        return status, page.read_text() if page.exists() else None
+
+    return write
+
+
+def test_shifter_page(cases, shifter_sheet):
+    status, text = shifter_sheet()
+    assert status == 0
+    flat = " ".join(text.split())
+    assert "It is a level shifter of type LH, with A on VDD and Y on VDDH." in flat
+
+    # The slow edge, from the Liberty at the slow corners
+    assert "A falling edge on A is the slow one, because the long latch PMOS" in flat
+    for corner in SLOW:
+        library = liberty.read(cases / "liberty" / "schematic" / f"hasp_{corner}.lib")
+        fall = liberty.table(library, liberty.arc(liberty.cell(library, "hs_lsup_1"), "Y", "A"), "cell_fall")
+        assert f"{datasheet.ps(fall.at(**POINT))} at {corner}" in flat
+        assert datasheet.ps(fall.at(slew=0.0966, load=0.3)) in flat
+
+    assert "VDD must be valid before Y is used." in flat and "(design review, row 1)" in flat
+
+    # Power sequencing: the rows of that bench with lsup_1 in their names, at every corner
+    rows = datasheet_rows(text, "Limit")
+    assert len(rows) == 8
+    assert rows[0] == ["hs_lsup_1's Y with A low once VDD is up, VDDH ramped first", "typ_1p20V_3p30V_25C", "0.012 V",
+                       "at most 0.33 V", "schematic"]
+    assert rows[7][2:4] == ["26.75 uA", "0 to 40 uA"]
+    assert "come from the signoff run of tc_hasp with made-up figures." in flat
+
+    # Flip voltage at the five stress corners, with its margin to the specification's 0.85 V
+    rows = datasheet_rows(text, "Flip VDD")
+    assert [row[0] for row in rows] == [*STRESS, "ss_1p08V_3p60V_m40C"]
+    assert rows[1][1:3] == ["0.79", "0.060"]
+    assert rows[-1][1:3] == ["0.82", "0.030"]
+    assert "signoff run of tc_hasp_stress with made-up figures" in flat
+
+    rows = {row[0]: row for row in datasheet_rows(text, "Our aim")}
+    assert rows["Area (um2)"][1:5] == ["39.9168", "at most 43", "met", "35.0336"]
+    assert rows["A to Y delay rise (ps)"][3] == "met"
+    assert rows["A to Y delay fall (ps)"][3].startswith("missed: A falling input waits for the long latch PMOS")
+    assert "LOWLVPWR at 1.8 V and VPWR at 1.8 V" in flat
+
+
+@pytest.mark.parametrize(
+    "changes, words",
+    [
+        ({"stress_results": "shifter_stress_no_corner.csv"}, "row lsup_1_flip_vdd has no value at fs_1p08V_3p60V_125C"),
+        ({"results": "shifter_values_no_row.csv"}, "no row lsup_1_iddh_peak_ua"),
+        ({"results": "shifter_values_no_run.csv"}, "no '# run:' line names the run"),
+        ({"stress_results": "shifter_stress_garbled.csv"},
+         "shifter_stress_garbled.csv:6: lsup_1_flip_vdd at sf_1p08V_3p60V_125C is '0.72 V', not a number"),
+        ({"results": "nokit.csv"}, "nokit.csv: cannot read"),
+        ({"config": "two_typical.limits.toml"}, "no [[spec]] row of the power_sequencing bench is named lsup_1_*"),
+        ({"stress_limits": "two_typical.limits.toml"}, "the stress limits have no [[spec]] lsup_1_flip_vdd"),
+        ({"stress_config": "shifter_stress_config_unmeasured.toml"},
+         "row lsup_1_flip_vdd has no value at ss_1p08V_3p60V_125C"),
+    ],
+)
+def test_shifter_page_fails_without_its_figures(cases, shifter_sheet, capsys, changes, words):
+    status, text = shifter_sheet(**{key: cases / "views" / name for key, name in changes.items()})
+    assert status == 1
+    assert words in capsys.readouterr().err
+    assert text is None
+
+
+def shifter_libraries(cases, folder, edit):
+    folder.mkdir()
+    for corner in ("typ_1p20V_3p30V_25C", *SLOW, "fast_1p32V_3p60V_m40C"):
+        text = (cases / "liberty" / "schematic" / f"hasp_{corner}.lib").read_text()
+        (folder / f"hasp_{corner}.lib").write_text(edit(corner, text))
+    return f"{folder}/hasp_{{corner}}.lib"
+
+
+# 43 um2 is the aim itself; a hair over it is a miss, which the page states with its recorded reason
+@pytest.mark.parametrize("area, status_word", [("43", "met"), ("43.0001", "missed: Every PMOS on VDDH")])
+def test_shifter_area_just_past_its_aim(cases, shifter_sheet, tmp_path, area, status_word):
+    def edit(corner, text):
+        return text.replace("area : 39.9168;", f"area : {area};")
+
+    status, text = shifter_sheet(lib=shifter_libraries(cases, tmp_path / "lib", edit))
+    assert status == 0
+    rows = {row[0]: row for row in datasheet_rows(text, "Our aim")}
+    assert rows["Area (um2)"][3].startswith(status_word)
+
+
+# A miss with no recorded reason stops the page
+def test_shifter_miss_without_a_reason_fails(cases, shifter_sheet, capsys, tmp_path, monkeypatch):
+    def edit(corner, text):
+        return text.replace("area : 39.9168;", "area : 43.0001;")
+
+    shifter = comparison.SHIFTERS[0]
+    reasons = {key: text for key, text in shifter.reasons.items() if key != "area"}
+    monkeypatch.setattr(comparison, "SHIFTERS", (dataclasses.replace(shifter, reasons=reasons),))
+    status, text = shifter_sheet(lib=shifter_libraries(cases, tmp_path / "lib", edit))
+    assert status == 1
+    assert "misses its aim of 43 um2 for area (43.0001 um2) and comparison.py records no reason" in capsys.readouterr().err
+
+
+# The slow-edge sentence follows the data: with the tables swapped at the slow corners, a rising A is slower
+def test_slow_edge_follows_the_tables(cases, shifter_sheet, tmp_path):
+    def edit(corner, text):
+        if corner not in SLOW:
+            return text
+        return text.replace("cell_rise", "cell_swap").replace("cell_fall", "cell_rise").replace("cell_swap", "cell_fall")
+
+    status, text = shifter_sheet(lib=shifter_libraries(cases, tmp_path / "lib", edit))
+    assert status == 0
+    flat = " ".join(text.split())
+    assert "At the slow corners a falling edge on A is not always the slower one." in flat
+    assert "is the slow one" not in flat
+
+
+def test_inverter_page_reads_no_run_results(cases, libs, built, tmp_path):
+    status = datasheet.main(
+        [str(cases / "views" / "hs_inv_1.json"), str(built["hs_inv_1"]["gds"]), "--lib", f"{libs}/hasp_{{corner}}.lib",
+         "--results", str(tmp_path / "none.csv"), "--stress-results", str(tmp_path / "none.csv"),
+         "--config", str(tmp_path / "none.toml"), "--out-dir", str(tmp_path)]
+    )
+    assert status == 0
+    assert "Level shifting" not in (tmp_path / "hs_inv_1.rst").read_text()
+
+
+def test_recorded_run_reads_back(cases, tmp_path):
+    output = tmp_path / "results" / "hasp_values.csv"
+    assert datasheet.main(["--record-run", str(cases / "views" / "run_fo4"), str(output)]) == 0
+    lines = output.read_text().splitlines()
+    assert lines[0].startswith("# Generated by scripts/datasheet.py --record-run from ")
+    run, results = datasheet.read_results(output)
+    assert run.startswith("signoff 1.6c run of hasp (checks run: spec; verdict PASS; report written ")
+    assert results["hs_inv_1_rise_ps"] == [("typ_1p20V_3p30V_25C", 31.5, "ps", "layout"),
+                                           ("slow_1p08V_3p00V_125C", 55.5, "ps", "layout")]
+
+
+def test_recording_a_missing_run_fails(tmp_path, capsys):
+    assert datasheet.main(["--record-run", str(tmp_path / "nothing"), str(tmp_path / "out.csv")]) == 1
+    assert "values.csv" in capsys.readouterr().err
+    assert not (tmp_path / "out.csv").exists()
+
+
+# The fixture must stay the installed library's own text
+def test_shifter_fixture_is_cut_from_the_installed_library(repo):
+    installed = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    lines = installed.read_text().splitlines()
+    fixture = (repo / "tests" / "fixtures" / SHIFTER_LIB).read_text().splitlines()
+    assert fixture[1:] == lines[:162] + lines[82665:82797] + ["}"]

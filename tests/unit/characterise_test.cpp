@@ -43,6 +43,54 @@ Stick cell_with(const std::vector<std::string>& inputs, const std::string& funct
     return stick;
 }
 
+// A one-input cell whose input and output sit on the given supplies
+Stick shifter(const std::string& input_supply, const std::string& output_supply) {
+    Stick stick = cell_with({"A"}, "A");
+    stick.ports[0].supply = input_supply;
+    stick.ports[1].supply = output_supply;
+    return stick;
+}
+
+const Corner TYPICAL{"tc_typical", "tt", 1.2, 25, {{"vddh", 3.3}}};
+const Corner SLOW{"tc_slow", "ss", 1.08, 125, {{"vddh", 3.0}}};
+const Corner FAST{"tc_fast", "ff", 1.32, -40, {{"vddh", 3.6}}};
+
+// Liberty text of one cell with made-up figures
+std::string liberty_of(const Stick& stick, const Corner& corner, const std::vector<Corner>& library_corners) {
+    LibertyCell cell{&stick, 10, {}};
+    cell.result.arcs = find_arcs(stick);
+    ArcTables tables;
+    for (Table* table : {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition, &tables.rise_energy,
+                         &tables.fall_energy})
+        table->assign(7, std::vector<double>(7, 0.1));
+    cell.result.tables.assign(cell.result.arcs.size(), tables);
+    for (const auto& input : stick.inputs()) cell.result.pins[input] = {0.003, 0.003};
+    cell.result.leakage = {{{{"A", false}}, 1}, {{{"A", true}}, 2}};
+    return write_liberty(corner, library_corners, TableAxes{}, {cell}, "unit");
+}
+
+bool holds(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// Probe results of A & (B | C): arc A in three side states, then B and C in one each. Each job
+// settles its two edges the given ns after their input edges.
+void check_settling(const std::vector<std::pair<double, double>>& edges, double y_error = 0) {
+    static Stick stick = cell_with({"A", "B", "C"}, "A & (B | C)");
+    static CellSource source{stick, "unit.spice"};
+    CharSettings settings;
+    ProbePlan plan = plan_probe(source, TYPICAL, settings, "/nokit", "/tmp/unit_decks");
+    expect(plan.arc_of_job == std::vector<size_t>{0, 0, 0, 1, 2}, "three probes for A, one each for B and C");
+    double ramp = settings.axes.slews_ns.front() / 0.6, t1 = 0.1, t2 = t1 + ramp + settings.probe_ns;
+    std::vector<Measurements> results;
+    for (auto [first, second] : edges)
+        results.push_back({{"p1", (t1 + ramp + first) * 1e-9}, {"p2", (t2 + ramp + second) * 1e-9}, {"y1", 1.2 + y_error}, {"y2", 0}});
+    auto found = settling_times(plan, settings, results);
+    std::vector<double> expected(3, 0);
+    for (size_t k = 0; k < edges.size() && k < plan.arc_of_job.size(); ++k)
+        expected[plan.arc_of_job[k]] = std::max({expected[plan.arc_of_job[k]], edges[k].first, edges[k].second});
+    expect(found.size() == 3, "three arcs");
+    for (size_t a = 0; a < 3; ++a) expect(std::fabs(found[a] - expected[a]) < 1e-6, "the longest settling of each arc");
+}
+
 // Made-up results for every deck of a plan: each delay and input charge of arc A grows with
 // the side state's number in the given order, names with a prefix in fixed take that value,
 // and everything else is small and settled
@@ -106,6 +154,88 @@ void check_energy_edges(const std::string& function_text, bool rise_in_first_win
 }
 
 const std::map<std::string, std::function<void()>> CHECKS{
+    {"shifter_type_lh", [] { expect(level_shifter_type(shifter("VDD", "VDDH"), TYPICAL) == "LH", "LH from VDD to VDDH"); }},
+    {"shifter_type_hl", [] { expect(level_shifter_type(shifter("VDDH", "VDD"), TYPICAL) == "HL", "HL from VDDH to VDD"); }},
+    {"shifter_type_none", [] { expect(level_shifter_type(shifter("VDD", "VDD"), TYPICAL).empty(), "no shift on one supply"); }},
+    {"shifter_type_both",
+     [] {
+         Stick stick = cell_with({"A", "B"}, "A & B");
+         stick.ports[0].supply = "VDDH";
+         stick.ports.insert(stick.ports.begin() + 2, {"Z", "output", "VDDH"});
+         stick.functions.push_back({"Z", "B", parse_expression("B"), 2});
+         expect(level_shifter_type(stick, TYPICAL) == "HL_LH", "HL_LH, A down to Y and B up to Z");
+     }},
+    {"shifter_type_equal_supplies",
+     [] {
+         Corner equal{"tc_equal", "tt", 1.2, 25, {{"vddh", 1.2}}};
+         expect_throw([&] { level_shifter_type(shifter("VDD", "VDDH"), equal); }, "neither LH nor HL");
+     }},
+    {"shifter_type_just_apart",
+     [] {
+         Corner above{"tc_above", "tt", 1.2, 25, {{"vddh", 1.2001}}}, below{"tc_below", "tt", 1.2, 25, {{"vddh", 1.1999}}};
+         expect(level_shifter_type(shifter("VDD", "VDDH"), above) == "LH", "LH 0.1 mV up");
+         expect(level_shifter_type(shifter("VDD", "VDDH"), below) == "HL", "HL 0.1 mV down");
+     }},
+    {"shifter_type_constant", [] { expect(level_shifter_type(cell_with({}, "1"), TYPICAL).empty(), "no shift in a tie"); }},
+    {"supply_range_order",
+     [] {
+         auto forward = supply_range({"VDDH"}, {SLOW, TYPICAL, FAST}), backward = supply_range({"VDDH"}, {FAST, TYPICAL, SLOW});
+         expect(forward == std::make_pair(3.0, 3.6) && backward == forward, "3 V to 3.6 V in either order");
+         expect(supply_range({"VDD", "VDDH"}, {TYPICAL}) == std::make_pair(1.2, 3.3), "both supplies at one corner");
+     }},
+    {"supply_range_empty", [] { expect_throw([] { supply_range({"VDD"}, {}); }, "needs a supply and a corner"); }},
+    {"supply_range_unknown_supply", [] { expect_throw([] { supply_range({"VIO"}, {TYPICAL}); }, "gives no voltage for VIO"); }},
+    {"liberty_shifter_lh",
+     [] {
+         std::string text = liberty_of(shifter("VDD", "VDDH"), TYPICAL, {TYPICAL, SLOW, FAST});
+         for (const char* part : {"    is_level_shifter : true;\n    level_shifter_type : LH;\n",
+                                  "    input_voltage_range (1.08, 1.32);\n    output_voltage_range (3, 3.6);\n",
+                                  "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      input_signal_level : VDD;\n"
+                                  "      level_shifter_data_pin : true;\n",
+                                  "      direction : output;\n      related_power_pin : VDDH;\n"})
+             expect(holds(text, part), std::string("the text '") + part + "'");
+     }},
+    {"liberty_shifter_hl",
+     [] {
+         std::string text = liberty_of(shifter("VDDH", "VDD"), SLOW, {TYPICAL, SLOW, FAST});
+         expect(holds(text, "level_shifter_type : HL;"), "type HL");
+         expect(holds(text, "input_voltage_range (3, 3.6);") && holds(text, "output_voltage_range (1.08, 1.32);"), "ranges of VDDH in, VDD out");
+         expect(holds(text, "input_signal_level : VDDH;"), "A at the VDDH level");
+     }},
+    {"liberty_not_a_shifter",
+     [] {
+         std::string text = liberty_of(shifter("VDD", "VDD"), TYPICAL, {TYPICAL, SLOW, FAST});
+         for (const char* word : {"level_shifter", "input_signal_level", "voltage_range"})
+             expect(!holds(text, word), std::string("no ") + word);
+     }},
+    {"settle_window_least", [] { expect(settle_window(2, CharSettings{}) == 10, "never under settle_ns"); }},
+    {"settle_window_exact", [] { expect(settle_window(8, CharSettings{}) == 12, "8 ns with its margin, 12 ns"); }},
+    {"settle_window_just_over", [] { expect(settle_window(8.0001, CharSettings{}) == 13, "a whole ns more just past 12 ns"); }},
+    {"settle_window_just_over_least", [] { expect(settle_window(10.0 / 1.5 + 1e-6, CharSettings{}) == 11, "11 ns just past 10 ns"); }},
+    {"settle_window_garbled", [] { expect_throw([] { settle_window(std::nan(""), CharSettings{}); }, "is not a time"); }},
+    {"settling_state_first_longer", [] { check_settling({{14.2, 1}, {3.1, 1}, {2, 1}, {1, 1}, {1, 1}}); }},
+    {"settling_state_last_longer", [] { check_settling({{2, 1}, {3.1, 1}, {14.2, 1}, {1, 1}, {1, 1}}); }},
+    {"settling_second_edge_longer", [] { check_settling({{2, 9.5}, {3.1, 1}, {2, 1}, {1, 7}, {6, 1}}); }},
+    {"settling_before_ramp_end", [] { check_settling({{-0.01, -0.01}, {-0.01, -0.01}, {-0.01, -0.01}, {1, 1}, {1, 1}}); }},
+    {"settling_inside_band", [] { check_settling({{5, 5}, {5, 5}, {5, 5}, {5, 5}, {5, 5}}, -0.0239); }},
+    {"settling_outside_band",
+     [] { expect_throw([] { check_settling({{5, 5}, {5, 5}, {5, 5}, {5, 5}, {5, 5}}, -0.0241); }, "in the settling probe"); }},
+    {"settling_missing_results", [] { expect_throw([] { check_settling({{5, 5}}); }, "expected 5 probe results"); }},
+    {"windows_reach_the_decks",
+     [] {
+         Stick stick = cell_with({"A"}, "!A");
+         CellSource source{stick, "unit.spice"};
+         CharSettings settings;
+         settings.axes.slews_ns = {0.06};
+         settings.axes.loads_pf = {0.01};
+         settings.axes.capacitance_slew = settings.axes.capacitance_load = 0;
+         CellPlan plan = plan_cell(source, TYPICAL, settings, "/nokit", "/tmp/unit_decks", {25});
+         // Ramp 0.1 ns from t1 = 0.1 ns, then 25 ns before the input falls
+         expect(holds(plan.jobs[0].text, "pwl(0 0 1e-10 0 2e-10 1.2 2.52e-08 1.2 2.53e-08 0)"), "the fall at 25.2 ns");
+         expect(holds(plan.jobs[0].text, "tran 10p 5.03e-08 0 50p"), "the run to 50.3 ns");
+         expect_throw([&] { plan_cell(source, TYPICAL, settings, "/nokit", "/tmp/unit_decks", {25, 25}); }, "2 windows for 1 arcs");
+     }},
+
     {"energy_edges_negative", [] { check_energy_edges("!A", false); }},
     {"energy_edges_positive", [] { check_energy_edges("A", true); }},
     {"function_constant",
@@ -184,7 +314,7 @@ const std::map<std::string, std::function<void()>> CHECKS{
          cell.result.pins["A"] = {0.003, 0.003};
          cell.result.leakage = {{{{"A", false}}, 1}, {{{"A", true}}, 2}};
          Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
-         expect_throw([&] { write_liberty(corner, TableAxes{}, {cell}, "unit"); }, "no arc from A to Y");
+         expect_throw([&] { write_liberty(corner, {corner}, TableAxes{}, {cell}, "unit"); }, "no arc from A to Y");
      }},
     {"liberty_missing_capacitance",
      [] {
@@ -192,7 +322,7 @@ const std::map<std::string, std::function<void()>> CHECKS{
          LibertyCell cell{&stick, 10, {}};
          cell.result.leakage = {{{{"A", false}}, 1}};
          Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
-         expect_throw([&] { write_liberty(corner, TableAxes{}, {cell}, "unit"); }, "input A has no measured capacitance");
+         expect_throw([&] { write_liberty(corner, {corner}, TableAxes{}, {cell}, "unit"); }, "input A has no measured capacitance");
      }},
 };
 

@@ -14,7 +14,7 @@ four locked corners, from which the Verilog models and the datasheets are genera
 | Command | What it does |
 |---|---|
 | `make` | builds the C++ tools, every cell (GDS under `build/gds`), its extracted netlist, its Liberty at every corner and its other views (under `build/views`) |
-| `make test` | runs pytest, then `signoff run signoff/hasp.toml` whole |
+| `make test` | runs pytest, then `signoff run signoff/hasp.toml` and `signoff run signoff/hasp_stress.toml`, each whole |
 
 `make views` copies the built LEF, Liberty and Verilog into `views/` and the datasheets into
 `doc/datasheets` for a commit. After a whole `signoff run signoff/hasp.toml`, `make reports`
@@ -33,14 +33,25 @@ that the build and tests use, then runs both commands and prints the time of eac
 
 The process kit is read from `$PDK_ROOT/ihp-sg13g2` at run time.
 
+`signoff/hasp.toml` holds the library to the four locked corners. `signoff/hasp_stress.toml`
+holds the level shifters' contention bench to five skewed corners (sf and fs at VDD 1.08 V and
+VDDH 3.6 V, cold and hot, and typical), where a ratioed latch is hardest to flip.
 `signoff run signoff/hasp.toml` ends with `SIGNOFF OPEN` while `signoff/pending` holds rows.
 Those rows list every check, cell, study and planted fault that is not built or not met yet,
 each with its reason. CI prints that list.
 
+## Condition of use for the level shifters
+
+A level shifter's output is defined only while VDD is valid. With VDDH up and VDD off, both
+pull-downs of hs_lsup_1's latch are off and the latch keeps whatever state it powered up in, so
+Y can be 0 or VDDH. VDD must therefore be up before a 3.3 V output is used. The isolation cells
+run on VDD and cannot help there. `benches/power_sequencing` ramps the supplies in both orders
+and shows Y once both are up (see the datasheet of hs_lsup_1).
+
 ## Documents
 
 - `doc/template.rst`: the cell template and why its numbers are what they are
-- `doc/stick_format.rst`: the stick diagram format, with hs_inv_1 as the example
+- `doc/stick_format.rst`: the stick diagram format, with hs_inv_1 and hs_lsup_1 as the examples
 - `doc/characterisation.rst`: how `hasp-char` measures each Liberty figure, and its run time
 - `doc/datasheets/`: one page per cell, generated from the Liberty and the layout
 - `doc/k_sweep.rst`: k for each device and supply pairing at every corner, generated from a signoff run
