@@ -207,11 +207,13 @@ with), under a heavier load than the figures above.
 In ``.ci/run`` on 2 cores (``taskset -c 0,1``) the characterise step, which also runs hs_tap's
 leakage, took 7 s.
 
-hs_lsup_1 has no layout yet, so it was characterised on a netlist made from its schematic (the
-CDL with its M lines as X lines, no parasitics), at the four corners with ``--jobs 2``: 4 probe
-and 32 table and leakage decks, 25 to 29 s of wall time and 50 to 57 s of CPU in four runs. That is
-3.2 to 3.7 times hs_inv_1's 15.6 s, because its windows are 11 to 25 ns and it has eight devices
-against two. The extracted netlist will add its parasitics to that.
+hs_lsup_1 was first characterised on a netlist made from its schematic (the CDL with its M lines
+as X lines, no parasitics), at the four corners with ``--jobs 2``: 4 probe and 32 table and
+leakage decks, 25 to 29 s of wall time and 50 to 57 s of CPU in four runs. That is 3.2 to 3.7
+times hs_inv_1's 15.6 s, because its windows are 11 to 25 ns and it has eight devices against two.
+On its extracted netlist the windows are 16, 26, 19 and 12 ns at the four corners, and in
+``.ci/run`` on 2 cores the characterise step for hs_inv_1, hs_tap and hs_lsup_1 together took
+43 s.
 
 The library will have 16 arcs over its 19 cells, against one for hs_inv_1. We allow half as much
 again per arc for the larger thin cells, plus a tenth for the probe, and 3.7 times hs_inv_1 for

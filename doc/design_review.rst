@@ -23,8 +23,13 @@ only faults it could show. Every finding below was accepted, and the architectur
        a 3.3 V output is used). The isolation cells are described as isolating a switched
        1.2 V region while VDD stays up. The enable-type shifters of the next release remove
        the condition (the architecture, section Circuits).
-     - The power-sequencing bench, which ramps the supplies in both orders and reports Y and
-       the VDDH current. Not built yet, pending row ``project:bench:power_sequencing``.
+     - ``benches/power_sequencing`` in signoff/hasp.toml ramps VDD and VDDH in both orders with A
+       at 0 and at 1. Once both supplies are up, Y lies within 4e-6 % of VDDH of its correct
+       value at every locked corner (limit 10 %), the VDDH current peaks at 68.6 uA at
+       fast_1p32V_3p60V_m40C (limit 100 uA) and settles to 37.5 pA at slow_1p08V_3p00V_125C
+       (limit 100 pA), in the run that doc/results/hasp_values.csv records. hs_lsup_1's
+       datasheet and the README state the condition of use. The block notes come with the
+       block (pending row ``project:block``).
    * - 2
      - A 3.3 V block port is wired straight to a thin gate. Nothing in the layout pulls that
        net up, so a deck that seeds domains only from pull-up paths finds no VDDH net and
@@ -105,9 +110,10 @@ only faults it could show. Every finding below was accepted, and the architectur
      - A second configuration, hasp_stress.toml, runs the shifters' benches at sf and fs with
        VDD at 1.08 V and VDDH at 3.6 V, at -40 C and 125 C (the architecture, section Supplies
        and corners).
-     - The contention bench in the stress configuration, where the latch must flip at
-       VDD = 0.85 V. Not built yet, pending rows ``project:bench:contention`` and
-       ``project:stress``.
+     - ``hasp-contention`` in signoff/hasp_stress.toml holds the locked row lsup_1_flip_vdd at
+       the five stress corners and at two more (row 24). The worst locked corner is
+       sf_1p08V_3p60V_m40C at 0.77 V, 80 mV inside the limit, in the run that
+       doc/results/hasp_stress_values.csv records.
    * - 10
      - With island_top at 2.40 um the island's bottom can sit at most 0.86 um above VSS, so
        the islands of mirrored rows are 1.72 um apart. The kit's deck then fails NW.b1 wherever
@@ -115,10 +121,10 @@ only faults it could show. Every finding below was accepted, and the architectur
      - high
      - island_bottom 0.90 um, nwell_bottom 4.62 um, island_top 2.82 um and a ThickGateOx
        bottom inset (tgo_bottom_inset) of 0.43 um (the architecture, section Template).
-     - The values are in template/hs_template.json now. The template deck cases are not built
-       yet, pending row ``project:deck:template``. Signoff abutment runs now on hs_inv_1 and
-       hs_tap, but no cell with a VDDH island exists yet. The first is hs_lsup_1, pending row
-       ``project:cell:hs_lsup_1``.
+     - signoff abutment passes on hs_lsup_1, whose island runs from 0.90 to 2.82 um, with itself,
+       hs_inv_1 and hs_tap in every flip. ``test_island_sits_between_its_template_edges_with_its_inset``
+       checks the island's edges and its NW.b1 distance to the band. The template deck cases are
+       not built yet, pending row ``project:deck:template``.
    * - 11
      - With k = 2.03, P/N = sqrt(k) gives 1.424, just under the normal/low boundary
        k/sqrt(2) = 1.435. The class of every thin cell then turns on the third digit of k, and
@@ -184,8 +190,10 @@ parts through the template, the kit's rules and ngspice. Its three findings were
      - Thick oxide gets rows of its own: hv_nmos_bottom 0.77 um, hv_pmos_bottom 5.24 um and
        tgo_top_inset 0.43 um, with thick PMOS fingers in the band at most 1.55 um wide (the
        architecture, section Template).
-     - signoff drc and abutment on the three cells, and template deck cases on each side of
-       each new value. Not built yet, pending rows ``project:cell:hs_lsup_1``,
+     - signoff drc and abutment pass on hs_lsup_1, whose HV NMOS start at hv_nmos_bottom. A thick
+       PMOS in the band is drawn for tests/cases/stick/thick_inverter.stick, which
+       ``test_thick_pmos_in_the_band_start_at_hv_pmos_bottom`` checks, and a finger of 1.56 um
+       is refused. hs_lsdn_2 and the template deck are not built yet, pending rows
        ``project:cell:hs_lsdn_2`` and ``project:deck:template``.
    * - 15
      - ngspice's default integration with only the 50 ps step cap, on an inverter the size of
@@ -209,9 +217,12 @@ parts through the template, the kit's rules and ngspice. Its three findings were
      - HV PMOS 0.3/2.0 um, which flips at 0.80 V, with a fall delay of 2.8 to 5.1 ns at ss and
        125 C. The contention bench waits at least 500 ns at each VDD step and counts a step
        that has not settled as a failure.
-     - The locked row lsup_1_flip_vdd of the stress configuration at all five stress corners.
-       Not built yet, pending rows ``project:cell:hs_lsup_1``, ``project:bench:contention``
-       and ``project:stress``.
+     - The locked row lsup_1_flip_vdd at every stress corner. With the 0.3/2.0 um PMOS and
+       2.2/0.45 um NMOS the latch flips at 0.77 V at sf_1p08V_3p60V_m40C and takes 348.0 ns to
+       do it, in the run that doc/results/hasp_stress_values.csv records. The bench waits
+       500 ns after each edge and fails a step that has not settled (the table cases in
+       tests/test_contention.py). The slowest flip at a flip voltage is 393.6 ns, at
+       sf_1p08V_3p60V_125C.
 
 The second review also found that the k of hs_lsdn_2's HV-on-VDD input pair moves with the
 corner (about 24 at ff, 30 at tt, 31 at ss and 125 C, 90 at ss and -40 C), so classes are taken
@@ -272,9 +283,11 @@ k sweep through them in ngspice and signoff. Its six findings follow.
      - medium
      - Shifter attributes follow from the pins' supplies (VDD to VDDH is LH, VDDH to VDD is HL),
        and the isolation enable pin gets a stick keyword. Built with those cells.
-     - Pending rows ``project:cell:hs_lsup_1``, ``project:cell:hs_lsdn_2``,
-       ``project:cell:hs_isolo_1`` and ``project:cell:hs_isohi_1``, then signoff's liberty check
-       on them.
+     - hs_lsup_1's Liberty has is_level_shifter, level_shifter_type LH, the voltage ranges and
+       input_signal_level, and signoff's liberty check passes on it (the tests with
+       tests/cases/liberty/tc_shift_up.stick and tc_shift_down.stick cover LH and HL). The
+       isolation attributes come with hs_isolo_1 and hs_isohi_1, pending rows
+       ``project:cell:hs_isolo_1`` and ``project:cell:hs_isohi_1``.
    * - 20
      - The HV-on-VDD k depends on the bench: 49.5 at typ with the driver's edge of about 160 ps,
        37.4 and 48.3 with straight ramps of 20 and 200 ps, 35.3 with linear load capacitors
@@ -304,3 +317,81 @@ delays passing through the measurement and the Liberty, the 10 ns settle time (a
 ss and 125 C gave the same delays and slews with 40 ns), the run time of a shifter (about 2.8
 times hs_inv_1's arc), the agreement with signoff's leakage, energy and capacitance for hs_inv_1
 at all four corners, the worst side state, and the capacitor merge itself.
+
+Review of hs_lsup_1 as built
+----------------------------
+
+hs_lsup_1 brought the thick-oxide rows, the VDDH island and groups of rows into the stick format,
+and its sizes were chosen by simulation. The cell, the compiler's new drawing and the
+requirements were given to one more reviewer with no part in them, who ran the kit's DRC deck on
+arrays of the cell in every flip and on trial cells, and ngspice on the schematic and the
+extracted netlist. Its five findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The output inverter (HV NMOS 0.3/0.45 um, PMOS 0.68/0.40 um) drives the library's load
+       axis up to 0.3 pF. At slow_1p08V_3p00V_125C it rises in 5.27 ns and falls in 7.53 ns
+       there, so Y is still at 2.52 V and 0.78 V when the characteriser's 10 ns window ends,
+       and hasp-char stops.
+     - high
+     - hasp-char runs a settling probe for each arc at the smallest slew and the largest load,
+       and waits 1.5 times the longest settling time (at least 10 ns) after each edge. The 2 %
+       settle check is unchanged. hs_lsup_1 waits 16 ns at typ and 26 ns at the slow hot
+       corner. The output stage keeps its drive-1 size.
+     - ``test_slow_shifter_gets_a_longer_window``, hasp-char at all four corners, and signoff's
+       arcs check, which passes on hs_lsup_1 at every corner.
+   * - 24
+     - The stress corners put sf first, but for these sizes the HV NMOS at 0.85 V is slower at
+       ss (16.2 against 23.4 uA at -40 C) while the long PMOS hardly moves. At ss, -40 C and
+       VDDH 3.6 V the latch flips at 0.81 V, half the margin that sf shows.
+     - medium
+     - signoff/hasp_stress.toml adds ss_1p08V_3p60V_m40C and ss_1p08V_3p60V_125C to the five
+       locked corners. The locked file is unchanged.
+     - lsup_1_flip_vdd at all seven corners, 0.81 V at ss_1p08V_3p60V_m40C, in the run that
+       doc/results/hasp_stress_values.csv records.
+   * - 25
+     - The router takes Metal2 wherever it is cheaper than a detour. hs_lsup_1 has 7 Metal2
+       pieces, some wholly below the strip, and out and outb carry 5.9 and 4.1 fF of wiring. The
+       falling delay at typ with 10 fF is 1.36 ns on the schematic and 2.01 ns extracted.
+     - medium
+     - The pull-downs now sit on either side of the island with their drains towards it. Metal2
+       went from 7 pieces to 2 (the bridge of inb and one piece of outb below the strip), and
+       the falling delay at typ with 10 fF and a 0.12 ns input ramp on the extracted netlist
+       from 2.03 to 1.78 ns, for two more sites. Delays are quoted from the extracted netlist,
+       on which the Liberty and the datasheet are made. Limiting Metal2 to strip bridges was
+       tried and not kept. With Metal2 allowed only between tracks 7 and 9, the first
+       floorplan and four other arrangements of the same devices each left a net unrouted.
+       Wider limits (tracks 7 to 11, 6 to 10, 2 to 9) either failed too or still used 6 or 7
+       Metal2 pieces.
+     - Open, pending rows ``project:layout:hs_lsup_1_metal2`` and ``project:aim:hs_lsup_1_fall``.
+   * - 26
+     - Each VDDH island gets one N+ tie at its right end. A trial hs_lsup_4 with a 24.7 um island
+       compiled without a message, and the kit's deck reported LU.a on the P+ farthest from
+       the tie.
+     - low
+     - The compiler refuses an island whose PMOS reach farther than LU.a from its tie. A second
+       tie for long islands comes with hs_lsup_4.
+     - tests/cases/stick/island_within_latch_up.stick (19.55 um, compiles, clean in the kit's
+       deck but for the tapless LU.b) and island_past_latch_up.stick (refused).
+   * - 27
+     - Pin bars were drawn without a spacing check. A bar 0.135 um from a VDD contact strip was
+       accepted, and only the kit's deck reported M1.b.
+     - low
+     - A pin bar closer than M1.b to Metal1 of another net stops the compiler with its line.
+     - tests/cases/stick/pin_on_supply_strip.stick.
+
+The reviewer also found sound the cell alone and in a 66-instance array with hs_inv_1 and hs_tap
+in every orientation under the kit's deck, a trial hs_lsdn_2 with a thick PMOS in the band beside
+thin cells, taps and flipped rows, the schematic against the stick, power-up with VDDH first,
+and the island's place. It judged that the area aim of 43 um2 is out of reach in this template:
+the lower half of the first floorplan needed 14.0 um for the thick devices and the island, while
+the band above holds only the thin input PMOS. Meeting it would need a band for VDDH PMOS above the strip,
+an architecture change (pending row ``project:aim:hs_lsup_1_area``).

@@ -136,31 +136,37 @@ hs_lsup_1 uses every kind of row except the thick ``prow``:
    nrow sg13_lv_nmos w=0.64 l=0.13 : VSS A inb
    prow sg13_lv_pmos w=1.23 l=0.13 : VDD A inb
 
-   group pulldown
-   nrow sg13_hv_nmos w=2.2 l=0.45 : out inb VSS A outb
-
-   group driver_n
-   nrow sg13_hv_nmos w=0.3 l=0.45 : VSS outb Y
+   group pulldown_inb
+   nrow sg13_hv_nmos w=2.2 l=0.45 : VSS inb out
 
    group latch
-   irow sg13_hv_pmos w=0.3 l=2.0 : outb out VDDH outb out
+   irow sg13_hv_pmos w=0.3 l=2.0 : out outb VDDH out outb
 
    group driver_p
-   irow sg13_hv_pmos w=0.68 l=0.40 : Y outb VDDH
+   irow sg13_hv_pmos w=0.68 l=0.40 : VDDH outb Y
 
-   contact A track 9
-   contact inb track 10 group pulldown
-   contact out track 2 group latch
-   contact outb track 6 group latch
-   contact outb track 6 group driver_p
+   group driver_n
+   nrow sg13_hv_nmos w=0.3 l=0.45 : Y outb VSS
+
+   group pulldown_a
+   nrow sg13_hv_nmos w=2.2 l=0.45 : outb A VSS
+
+   contact A track 10
+   contact inb track 9 group pulldown_inb
+   contact out track 6 group latch
+   contact outb track 2 group latch
+   contact outb track 2 group driver_p
    contact outb track 6 group driver_n
    pin A track 11 columns 0 1
-   pin Y track 3 columns 26 27
+   pin Y track 3 columns 22 23
 
 The gates of the HV NMOS fill their Activ from track 2 to track 7, so their contacts sit above
-the strip on tracks 9 and 10, and their poly crosses the strip to reach them. The latch and the
-output PMOS share one island, which ends in the VDDH tie. A VDDH source in an ``irow`` is strapped
-up to the VDDH strip, as a VSS source runs down to the rail.
+the strip on tracks 9 and 10, and their poly crosses the strip to reach them. For the same reason
+the contact strips of a 2.2 um NMOS cross every track below the strip, so the two pull-downs sit
+on either side of the island with their drains towards it. A net that had to pass one of them
+would climb over the strip on Metal2. The latch and the output PMOS share one island, which ends
+in the VDDH tie. A VDDH source in an ``irow`` is strapped up to the VDDH strip, as a VSS source
+runs down to the rail.
 
 Drawing details
 ---------------

@@ -132,9 +132,9 @@ Area beside the kit
      - 2
      - 7.26
    * - hs_lsup_1
-     - 14.40 x 7.56
-     - 30
-     - 108.86
+     - 15.36 x 7.56
+     - 32
+     - 116.12
 
 hs_inv_1 is as wide as the kit's inverter and twice as tall, so it takes twice the area.
 hs_lsup_1 is set by the lower half of the cell, where all of its PMOS on VDDH must sit in the

@@ -54,8 +54,8 @@ SHIFTERS = (
         "hs_lsup_1", "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1", {"A": "A", "Y": "X"}, area_um2=43, delay_ns=0.5,
         reasons={
             "area": "Every PMOS on VDDH must sit in a VDDH island below the strip. The island keeps NW.d1 plus NW.c1 "
-            "(1.24 um) from the HV NMOS and holds the two 2.0 um latch gates, so the lower half of the cell is 14 um "
-            "long, while the band above holds only the thin input PMOS.",
+            "(1.24 um) from the HV NMOS on either side and holds the two 2.0 um latch gates, so the lower half of the "
+            "cell is 15 um long, while the band above holds only the thin input PMOS.",
             "delay fall": "A falling input waits for the long latch PMOS to pull the inner node up to VDDH. It is "
             "that long so that the latch still flips at VDD = 0.85 V at sf -40 C (design review, row 16).",
         },
@@ -363,17 +363,8 @@ def read_fo4(path):
             checked[name] = float(value)
         figures = checked
     else:
-        run, figures = None, {}
-        lines = text.splitlines()
-        body = []
-        for number, line in enumerate(lines, 1):
-            if line.startswith("#"):
-                key, _, value = line[1:].partition(":")
-                if key.strip() == "run":
-                    run = value.strip()
-                continue
-            if line.strip():
-                body.append((number, line))
+        figures = {}
+        run, body = signoff_run.split_comments(text)
         rows = list(csv.reader(line for _, line in body))
         if not rows or [cell.strip() for cell in rows[0]] != ["figure", "value"]:
             raise ComparisonError(f"{path}: the first row must be 'figure,value'")

@@ -237,18 +237,9 @@ def record_run(run_folder, output):
 def read_results(path):
     """(run, {row: [(where, value, unit, netlist)]}) from a file that record_run wrote."""
     try:
-        lines = Path(path).read_text().splitlines()
+        run, body = signoff_run.split_comments(Path(path).read_text())
     except OSError as error:
         raise ViewError(f"{path}: cannot read: {error.strerror}") from None
-    run, body = None, []
-    for number, line in enumerate(lines, 1):
-        if line.startswith("#"):
-            key, _, value = line[1:].partition(":")
-            if key.strip() == "run":
-                run = value.strip()
-            continue
-        if line.strip():
-            body.append((number, line))
     if not run:
         raise ViewError(f"{path}: no '# run:' line names the run")
     rows = list(csv.reader(io.StringIO("\n".join(line for _, line in body))))

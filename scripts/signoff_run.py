@@ -11,6 +11,20 @@ class RunError(Exception):
     pass
 
 
+def split_comments(text):
+    """(the value of a '# run:' line, [(line number, line)] of the other non-empty lines)."""
+    run, body = None, []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("#"):
+            key, _, value = line[1:].partition(":")
+            if key.strip() == "run":
+                run = value.strip()
+            continue
+        if line.strip():
+            body.append((number, line))
+    return run, body
+
+
 def read_values(path):
     """{(row, where): value} from signoff's spec/values.csv."""
     try:

@@ -26,20 +26,8 @@ void usage() {
                  "sign-off limits file instead. --table finds the flip voltage in a sweep that was kept.\n";
 }
 
-std::string environment(const char* name) {
-    const char* value = std::getenv(name);
-    if (!value || !*value) throw InputError(std::string(name) + " is not set");
-    return value;
-}
-
-double positive(const std::string& text, const std::string& what) {
-    auto value = parse_number(text);
-    if (!value || *value <= 0) throw InputError(what + " is '" + text + "', not a positive number");
-    return *value;
-}
-
 int whole(const std::string& text, const std::string& what) {
-    double value = positive(text, what);
+    double value = positive_number(text, what);
     if (value != std::floor(value)) throw InputError(what + " is '" + text + "', not a whole number");
     return static_cast<int>(value);
 }
@@ -104,7 +92,7 @@ int main(int argc, char** argv) {
         Sweep sweep;
         std::string header;
         Kit kit = read_kit(pdk_root, kit_name);
-        if (folder.empty()) folder = environment("SIGNOFF_DIR");
+        if (folder.empty()) folder = signoff_variable("SIGNOFF_DIR");
         fs::create_directories(folder);
         if (!limits.empty()) {
             if (corner_name.empty() || netlist.empty()) throw InputError("--limits needs --corner and --netlist");
@@ -114,11 +102,11 @@ int main(int argc, char** argv) {
             header = (fs::absolute(folder) / "header.spice").string();
             std::ofstream(header) << model_header(kit.root, corner);
         } else {
-            header = environment("SIGNOFF_HEADER");
-            netlist = environment("SIGNOFF_NETLIST");
-            corner_name = environment("SIGNOFF_CORNER");
-            sweep.start_vdd = positive(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
-            sweep.vddh = positive(environment("SIGNOFF_VDDH"), "SIGNOFF_VDDH");
+            header = signoff_variable("SIGNOFF_HEADER");
+            netlist = signoff_variable("SIGNOFF_NETLIST");
+            corner_name = signoff_variable("SIGNOFF_CORNER");
+            sweep.start_vdd = positive_number(signoff_variable("SIGNOFF_VDD"), "SIGNOFF_VDD");
+            sweep.vddh = positive_number(signoff_variable("SIGNOFF_VDDH"), "SIGNOFF_VDDH");
         }
         sweep.corner = corner_name;
         if (!fs::is_regular_file(header)) throw InputError(header + ": no such header");

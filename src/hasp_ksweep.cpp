@@ -29,18 +29,6 @@ void usage() {
                  "--first and --points replace the chosen pairings' own sweeps.\n";
 }
 
-std::string environment(const char* name) {
-    const char* value = std::getenv(name);
-    if (!value || !*value) throw InputError(std::string(name) + " is not set");
-    return value;
-}
-
-double number(const std::string& text, const std::string& what) {
-    auto value = parse_number(text);
-    if (!value || *value <= 0) throw InputError(what + " is '" + text + "', not a positive number");
-    return *value;
-}
-
 struct Found {
     bool ok = true;
     double k = 0, least_average = 0;
@@ -99,7 +87,7 @@ int main(int argc, char** argv) {
                 return 2;
             }
             std::string value = argv[++i];
-            if (word == "--jobs") jobs = static_cast<int>(number(value, "--jobs"));
+            if (word == "--jobs") jobs = static_cast<int>(positive_number(value, "--jobs"));
             else if (word == "--pairing") chosen.push_back(value);
             else if (word == "--limits") limits = value;
             else if (word == "--corner") corner_name = value;
@@ -107,8 +95,8 @@ int main(int argc, char** argv) {
             else if (word == "--table") table = value;
             else if (word == "--netlist") netlist = value;
             else if (word == "--cell") cell_name = value;
-            else if (word == "--first") first_ratio = number(value, "--first");
-            else if (word == "--points") point_count = static_cast<int>(number(value, "--points"));
+            else if (word == "--first") first_ratio = positive_number(value, "--first");
+            else if (word == "--points") point_count = static_cast<int>(positive_number(value, "--points"));
             else if (word == "--kit") kit_name = value;
             else if (word == "--pdk-root") pdk_root = value;
             else {
@@ -122,7 +110,7 @@ int main(int argc, char** argv) {
         std::string header;
         SweepSupplies supplies;
         Kit kit = read_kit(pdk_root, kit_name);
-        if (folder.empty()) folder = environment("SIGNOFF_DIR");
+        if (folder.empty()) folder = signoff_variable("SIGNOFF_DIR");
         fs::create_directories(folder);
         if (!limits.empty()) {
             if (corner_name.empty()) throw InputError("--limits needs --corner");
@@ -131,10 +119,11 @@ int main(int argc, char** argv) {
             header = (fs::absolute(folder) / "header.spice").string();
             std::ofstream(header) << model_header(kit.root, corner);
         } else {
-            header = environment("SIGNOFF_HEADER");
-            netlist = environment("SIGNOFF_NETLIST");
-            corner_name = environment("SIGNOFF_CORNER");
-            supplies = {number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD"), number(environment("SIGNOFF_VDDH"), "SIGNOFF_VDDH")};
+            header = signoff_variable("SIGNOFF_HEADER");
+            netlist = signoff_variable("SIGNOFF_NETLIST");
+            corner_name = signoff_variable("SIGNOFF_CORNER");
+            supplies = {positive_number(signoff_variable("SIGNOFF_VDD"), "SIGNOFF_VDD"),
+                        positive_number(signoff_variable("SIGNOFF_VDDH"), "SIGNOFF_VDDH")};
         }
         if (!fs::is_regular_file(header)) throw InputError(header + ": no such header");
         header = fs::absolute(header).string();

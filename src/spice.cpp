@@ -29,6 +29,12 @@ std::string model_header(const std::string& kit_root, const Corner& corner) {
     return out.str();
 }
 
+std::string signoff_variable(const char* name) {
+    const char* value = std::getenv(name);
+    if (!value || !*value) throw InputError(std::string(name) + " is not set");
+    return value;
+}
+
 std::string spiceinit_text(const std::string& kit_root) {
     std::ostringstream out;
     for (const char* model : {"psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"})

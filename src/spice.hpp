@@ -22,6 +22,9 @@ const char* const MAX_STEP = "50p";
 // .lib lines for the kit's MOS models at the corner's process, its temperature and its parameters
 std::string model_header(const std::string& kit_root, const Corner& corner);
 
+// A variable that signoff sets for a bench command; unset or empty fails
+std::string signoff_variable(const char* name);
+
 // .spiceinit for a run folder: the kit's compiled models and one thread
 std::string spiceinit_text(const std::string& kit_root);
 

@@ -19,6 +19,12 @@ std::optional<double> parse_number(const std::string& text) {
     return std::nullopt;
 }
 
+double positive_number(const std::string& text, const std::string& what) {
+    auto value = parse_number(text);
+    if (!value || *value <= 0) throw InputError(what + " is '" + text + "', not a positive number");
+    return *value;
+}
+
 Coord Template::inset(const std::string& layer) const {
     auto found = side_insets.find(layer);
     if (found == side_insets.end()) throw InputError("template has no side inset for " + layer);

@@ -37,6 +37,9 @@ const char* const DEFAULT_TEMPLATE = "template/hs_template.json";
 // The whole text as a finite number, or nothing
 std::optional<double> parse_number(const std::string& text);
 
+// The whole text as a positive number; what names it in the error
+double positive_number(const std::string& text, const std::string& what);
+
 Template read_template(const std::string& path);
 
 }  // namespace hasp

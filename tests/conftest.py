@@ -76,6 +76,16 @@ def built(compile_cell, run, tmp_path_factory):
     return views
 
 
+def figures(output):
+    """{name: value} of the 'name = number' lines a bench prints; any other line fails."""
+    found = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unreadable line '{line}'"
+        found[name] = float(value)
+    return found
+
+
 def corner_header(name):
     # The lines that signoff puts before a deck: models at the corner's process, temperature, supplies
     with open(REPO / "signoff" / "hasp.limits.toml", "rb") as limits:

@@ -4,7 +4,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
-from conftest import run_ngspice
+from conftest import figures, run_ngspice
 
 STRESS_LIMITS = "signoff/hasp_stress.limits.toml"
 COLD_SF = "sf_1p08V_3p60V_m40C"
@@ -16,15 +16,6 @@ def contention(tools, repo):
     build = subprocess.run(["cmake", "--build", repo / "build" / "tools", "--target", "hasp-contention"], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     return repo / "build" / "tools" / "hasp-contention"
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unreadable line '{line}'"
-        found[name] = float(value)
-    return found
 
 
 def from_table(contention, path):

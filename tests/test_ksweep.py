@@ -4,7 +4,7 @@ import re
 import subprocess
 
 import pytest
-from conftest import run_ngspice
+from conftest import figures, run_ngspice
 
 TYPICAL = "typ_1p20V_3p30V_25C"
 
@@ -14,15 +14,6 @@ def ksweep(tools, repo):
     build = subprocess.run(["cmake", "--build", repo / "build" / "tools", "--target", "hasp-ksweep"], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     return repo / "build" / "tools" / "hasp-ksweep"
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unreadable line '{line}'"
-        found[name] = float(value)
-    return found
 
 
 def from_table(ksweep, path):

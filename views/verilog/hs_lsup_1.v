@@ -24,7 +24,7 @@ module hs_lsup_1 (
     assign Y = A;
 
     specify
-        (A => Y) = (0.515596, 2.25338);
+        (A => Y) = (0.49641, 2.00739);
     endspecify
 endmodule
 `endcelldefine
