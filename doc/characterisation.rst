@@ -168,9 +168,8 @@ carries none of them:
 
 The Liberty Reference Manual puts the two voltage ranges in the cell group, as the sky130 kit's
 shifters have them. related_power_pin stays each pin's own supply, VDD on A and VDDH on Y.
-OpenSTA and Yosys read hs_lsup_1's Liberty with these attributes without a warning (tried by hand
-on the files of the schematic run under Run time, with ``read_liberty`` in sta and ``read_liberty -lib``
-in Yosys). signoff's liberty check is what judges that on every run.
+signoff's liberty check, which reads the Liberty with OpenSTA and Yosys, judges these attributes
+on every run, and it passes on hs_lsup_1 in the run that doc/results/hasp_values.csv records.
 
 The energy of each edge is summed over every supply of the cell, and for hs_lsup_1 VDDH gives
 most of it. In the second simulation that ``test_shifter_energy_from_both_supplies`` runs on the
@@ -213,7 +212,7 @@ leakage decks, 25 to 29 s of wall time and 50 to 57 s of CPU in four runs. That 
 times hs_inv_1's 15.6 s, because its windows are 11 to 25 ns and it has eight devices against two.
 On its extracted netlist the windows are 16, 26, 19 and 12 ns at the four corners, and in
 ``.ci/run`` on 2 cores the characterise step for hs_inv_1, hs_tap and hs_lsup_1 together took
-43 s.
+43 s and 35 s in two runs.
 
 The library will have 16 arcs over its 19 cells, against one for hs_inv_1. We allow half as much
 again per arc for the larger thin cells, plus a tenth for the probe, and 3.7 times hs_inv_1 for

@@ -97,7 +97,7 @@ def test_island_pmos_carry_psd_and_every_nmos_none(lsup):
     assert pmos.count() == 2
     assert (pmos - lsup[PSD]).is_empty()
     nmos = (lsup[ACTIV] - wells - band(lsup[ACTIV])).interacting(lsup[POLY])
-    assert nmos.count() == 3
+    assert nmos.count() == 4
     assert (nmos & lsup[PSD]).is_empty()
 
 
