@@ -159,6 +159,7 @@ struct PlacedGroup {
 struct Element {
     Body body;
     Rect activ;
+    int line = 0;  // the stick line of its row; 0 for an island tie
 };
 
 class Compiler {
@@ -244,8 +245,7 @@ private:
     // Activ bottom and top of a row, with the limits of its band
     std::pair<Coord, Coord> row_span(const DeviceRow& row) const {
         Coord width = nm(row.width);
-        Coord least = row.kind == 'n' ? rules.thin_length : row.kind == 'p' ? rules.thin_length : rules.hv_pmos_length;
-        if (row.thick) least = row.kind == 'n' ? rules.hv_nmos_length : rules.hv_pmos_length;
+        Coord least = !row.thick ? rules.thin_length : row.kind == 'n' ? rules.hv_nmos_length : rules.hv_pmos_length;
         if (nm(row.length) < least)
             fail(row.line, "l is under the kit's least gate length for " + row.model + " (" + microns(least) + ")");
         Coord below_strip = strip_y() - grid.vddh_width / 2 - rules.m1_space;
@@ -382,7 +382,7 @@ private:
                 for (auto& x : row.diffusion_x) x += offset;
                 row.activ.x0 = offset;
                 row.activ.x1 = offset + activ_right;
-                (row.row->lower() ? lower : upper).push_back({row.body, row.activ});
+                (row.row->lower() ? lower : upper).push_back({row.body, row.activ, row.row->line});
                 last[row.row->lower()] = {row.body, row.activ.x1};
             }
             groups.push_back(placed);
@@ -430,13 +430,8 @@ private:
                 add(PSD, {a.x0 - rules.psd_around_activ, a.y0 - psd_y, a.x1 + rules.psd_around_activ, a.y1 + psd_y});
                 size_t tie = i;
                 while (lower[tie].body != Body::IslandTie) ++tie;
-                if (lower[tie].activ.x0 - a.x0 > kit.rule("LU_a")) {
-                    int line = 0;
-                    for (const auto& group : groups)
-                        for (const auto& row : group.rows)
-                            if (row.activ == a) line = row.row->line;
-                    fail(line, "island PMOS reach farther than LU.a (" + microns(kit.rule("LU_a")) + ") from the island's tie");
-                }
+                if (lower[tie].activ.x0 - a.x0 > kit.rule("LU_a"))
+                    fail(lower[i].line, "island PMOS reach farther than LU.a (" + microns(kit.rule("LU_a")) + ") from the island's tie");
                 if (i == 0 || lower[i - 1].body != Body::IslandP) {
                     add(NWELL, {a.x0 - rules.nwell_around_thick_p, grid.island_bottom,
                                 lower[tie].activ.x1 + rules.nwell_around_thick_tie, grid.island_top});

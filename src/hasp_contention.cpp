@@ -89,28 +89,18 @@ int main(int argc, char** argv) {
         }
 
         // Corner, header and work folder
-        Sweep sweep;
-        std::string header;
         Kit kit = read_kit(pdk_root, kit_name);
         if (folder.empty()) folder = signoff_variable("SIGNOFF_DIR");
         fs::create_directories(folder);
-        if (!limits.empty()) {
-            if (corner_name.empty() || netlist.empty()) throw InputError("--limits needs --corner and --netlist");
-            Corner corner = find_corner(read_corners(limits), corner_name);
-            sweep.start_vdd = corner.vdd;
-            sweep.vddh = corner.supply("VDDH");
-            header = (fs::absolute(folder) / "header.spice").string();
-            std::ofstream(header) << model_header(kit.root, corner);
-        } else {
-            header = signoff_variable("SIGNOFF_HEADER");
-            netlist = signoff_variable("SIGNOFF_NETLIST");
-            corner_name = signoff_variable("SIGNOFF_CORNER");
-            sweep.start_vdd = positive_number(signoff_variable("SIGNOFF_VDD"), "SIGNOFF_VDD");
-            sweep.vddh = positive_number(signoff_variable("SIGNOFF_VDDH"), "SIGNOFF_VDDH");
-        }
+        if (!limits.empty() && netlist.empty()) throw InputError("--limits needs --corner and --netlist");
+        BenchCorner bench = bench_corner(limits, corner_name, netlist, folder, kit.root);
+        std::string header = bench.header;
+        netlist = bench.netlist;
+        corner_name = bench.name;
+        Sweep sweep;
+        sweep.start_vdd = bench.vdd;
+        sweep.vddh = bench.vddh;
         sweep.corner = corner_name;
-        if (!fs::is_regular_file(header)) throw InputError(header + ": no such header");
-        if (!fs::is_regular_file(netlist)) throw InputError(netlist + ": no such netlist");
 
         // Runs of consecutive steps, jobs of them at a time, until a step fails or the lower end is reached
         std::vector<double> steps = sweep_steps(sweep.start_vdd, sweep.lower_end);

@@ -107,27 +107,14 @@ int main(int argc, char** argv) {
         if (!table.empty()) return from_table(table);
 
         // Corner, header and work folder
-        std::string header;
-        SweepSupplies supplies;
         Kit kit = read_kit(pdk_root, kit_name);
         if (folder.empty()) folder = signoff_variable("SIGNOFF_DIR");
         fs::create_directories(folder);
-        if (!limits.empty()) {
-            if (corner_name.empty()) throw InputError("--limits needs --corner");
-            Corner corner = find_corner(read_corners(limits), corner_name);
-            supplies = {corner.vdd, corner.supply("VDDH")};
-            header = (fs::absolute(folder) / "header.spice").string();
-            std::ofstream(header) << model_header(kit.root, corner);
-        } else {
-            header = signoff_variable("SIGNOFF_HEADER");
-            netlist = signoff_variable("SIGNOFF_NETLIST");
-            corner_name = signoff_variable("SIGNOFF_CORNER");
-            supplies = {positive_number(signoff_variable("SIGNOFF_VDD"), "SIGNOFF_VDD"),
-                        positive_number(signoff_variable("SIGNOFF_VDDH"), "SIGNOFF_VDDH")};
-        }
-        if (!fs::is_regular_file(header)) throw InputError(header + ": no such header");
-        header = fs::absolute(header).string();
-        if (!netlist.empty() && !fs::is_regular_file(netlist)) throw InputError(netlist + ": no such netlist");
+        BenchCorner bench = bench_corner(limits, corner_name, netlist, folder, kit.root);
+        std::string header = bench.header;
+        netlist = bench.netlist;
+        corner_name = bench.name;
+        SweepSupplies supplies{bench.vdd, bench.vddh};
 
         std::vector<Pairing> sweep;
         if (chosen.empty()) sweep = pairings();

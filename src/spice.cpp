@@ -35,6 +35,25 @@ std::string signoff_variable(const char* name) {
     return value;
 }
 
+BenchCorner bench_corner(const std::string& limits, const std::string& corner_name, const std::string& netlist,
+                         const std::string& folder, const std::string& kit_root) {
+    BenchCorner bench;
+    if (!limits.empty()) {
+        if (corner_name.empty()) throw InputError("--limits needs --corner");
+        Corner corner = find_corner(read_corners(limits), corner_name);
+        bench = {corner.name, (fs::absolute(folder) / "header.spice").string(), netlist, corner.vdd, corner.supply("VDDH")};
+        std::ofstream(bench.header) << model_header(kit_root, corner);
+    } else {
+        bench = {signoff_variable("SIGNOFF_CORNER"), signoff_variable("SIGNOFF_HEADER"), signoff_variable("SIGNOFF_NETLIST"),
+                 positive_number(signoff_variable("SIGNOFF_VDD"), "SIGNOFF_VDD"),
+                 positive_number(signoff_variable("SIGNOFF_VDDH"), "SIGNOFF_VDDH")};
+    }
+    if (!fs::is_regular_file(bench.header)) throw InputError(bench.header + ": no such header");
+    bench.header = fs::absolute(bench.header).string();
+    if (!bench.netlist.empty() && !fs::is_regular_file(bench.netlist)) throw InputError(bench.netlist + ": no such netlist");
+    return bench;
+}
+
 std::string spiceinit_text(const std::string& kit_root) {
     std::ostringstream out;
     for (const char* model : {"psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"})

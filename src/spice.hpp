@@ -25,6 +25,17 @@ std::string model_header(const std::string& kit_root, const Corner& corner);
 // A variable that signoff sets for a bench command; unset or empty fails
 std::string signoff_variable(const char* name);
 
+// Where a bench command runs: its corner, model header (absolute) and the cell's netlist
+struct BenchCorner {
+    std::string name, header, netlist;
+    double vdd = 0, vddh = 0;
+};
+
+// From signoff's variables, or with a limits file from its corner, whose header is then written
+// into folder. An empty netlist stays empty; a header or netlist that is named must exist.
+BenchCorner bench_corner(const std::string& limits, const std::string& corner_name, const std::string& netlist,
+                         const std::string& folder, const std::string& kit_root);
+
 // .spiceinit for a run folder: the kit's compiled models and one thread
 std::string spiceinit_text(const std::string& kit_root);
 

@@ -157,20 +157,21 @@ def test_unknown_corner_fails(characterise, tmp_path):
     assert "no corner named nocorner" in result.stderr
 
 
-def single_edge_energy(netlist, folder, input_falls):
-    # Energy from the supplies over one output edge and the 10 ns after it, less the static power,
-    # at 18.6 ps and 23.4 fF with a 1 ps step. The load's C V2 is taken away by the caller.
-    start, end = 1e-10, 10.1e-9
+def single_edge_energy(netlist, folder, input_falls, cell="hs_inv_1", settle=10e-9):
+    # Energy (fJ) from VDD and from VDDH over one output edge and the settling time after it, less the
+    # static power, at 18.6 ps and 23.4 fF with a 1 ps step. The load's C V2 is taken away by the caller.
+    start = 1e-10
+    end = start + settle
     ramp = 0.0186e-9 / 0.6
     before, after = ("1.2", "0") if input_falls else ("0", "1.2")
-    deck = f"""* hs_inv_1, one input edge, for the energy hand check
-{corner_header("typ_1p20V_3p30V_25C")}.include {netlist}
+    deck = f"""* {cell}, one input edge, for the energy check
+{corner_header(TYPICAL)}.include {netlist}
 .options method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16
 vdd VDD 0 1.2
 vddh VDDH 0 3.3
 vss VSS 0 0
 vin A 0 pwl(0 {before} {start} {before} {start + ramp} {after})
-x0 A Y VDD VSS VDDH hs_inv_1
+x0 A Y VDD VSS VDDH {cell}
 cl Y 0 23.4f
 .tran 0.1p {end} 0 1p
 .meas tran qdd INTEG i(vdd) FROM={start} TO={end}
@@ -180,12 +181,11 @@ cl Y 0 23.4f
 .end
 """
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", run_ngspice(folder, deck))}
-    supplied = -(1.2 * values["qdd"] + 3.3 * values["qddh"])
-    static = -(1.2 * values["idd"] + 3.3 * values["iddh"]) * (end - start)
-    return (supplied - static) * 1e15
+    core = -1.2 * (values["qdd"] - values["idd"] * settle)
+    io = -3.3 * (values["qddh"] - values["iddh"] * settle)
+    return core * 1e15, io * 1e15
 
 
-# Rise and fall energy are each checked here, because signoff judges only their sum
 def test_energy_of_each_edge_against_a_second_simulation(repo, netlist, tmp_path):
     sys.path.insert(0, str(repo / "scripts"))
     import liberty
@@ -195,8 +195,8 @@ def test_energy_of_each_edge_against_a_second_simulation(repo, netlist, tmp_path
     rise_power = liberty.table(library, power, "rise_power").at(slew=0.0186, load=0.0234) * 1e3
     fall_power = liberty.table(library, power, "fall_power").at(slew=0.0186, load=0.0234) * 1e3
 
-    rise = single_edge_energy(netlist, tmp_path / "rise", input_falls=True) - 23.4e-15 * 1.2**2 * 1e15
-    fall = single_edge_energy(netlist, tmp_path / "fall", input_falls=False)
+    rise = sum(single_edge_energy(netlist, tmp_path / "rise", input_falls=True)) - 23.4e-15 * 1.2**2 * 1e15
+    fall = sum(single_edge_energy(netlist, tmp_path / "fall", input_falls=False))
     assert rise_power == pytest.approx(rise, rel=0.1)
     assert abs(fall_power - fall) < 0.1 * rise
 
@@ -339,35 +339,6 @@ def test_probe_window_must_cover_the_settling(tools, repo, shifter_netlist, tmp_
         assert "A_Y_state0_probe.sp" in result.stderr
 
 
-def shifter_edge_energy(netlist, folder, input_falls):
-    # Energy from VDD and VDDH over one output edge and the 15 ns after it, less the static power, at
-    # 18.6 ps and 23.4 fF with a 1 ps step. The load's C V2 is taken away by the caller.
-    start, end = 1e-10, 15.1e-9
-    ramp = 0.0186e-9 / 0.6
-    before, after = ("1.2", "0") if input_falls else ("0", "1.2")
-    deck = f"""* hs_lsup_1, one input edge, for the energy check
-{corner_header(TYPICAL)}.include {netlist}
-.options method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16
-vdd VDD 0 1.2
-vddh VDDH 0 3.3
-vss VSS 0 0
-vin A 0 pwl(0 {before} {start} {before} {start + ramp} {after})
-x0 A Y VDD VSS VDDH hs_lsup_1
-cl Y 0 23.4f
-.tran 0.1p {end} 0 1p
-.meas tran qdd INTEG i(vdd) FROM={start} TO={end}
-.meas tran qddh INTEG i(vddh) FROM={start} TO={end}
-.meas tran idd FIND i(vdd) AT={end}
-.meas tran iddh FIND i(vddh) AT={end}
-.end
-"""
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", run_ngspice(folder, deck))}
-    window = end - start
-    core = -1.2 * (values["qdd"] - values["idd"] * window)
-    io = -3.3 * (values["qddh"] - values["iddh"] * window)
-    return core * 1e15, io * 1e15
-
-
 # signoff's arcs check judges only the sum of the edges within a factor of 1.35, so each edge of the
 # shifter is checked here, with the energy that VDDH delivers counted
 def test_shifter_energy_from_both_supplies(tools, repo, shifter_netlist, tmp_path):
@@ -381,10 +352,10 @@ def test_shifter_energy_from_both_supplies(tools, repo, shifter_netlist, tmp_pat
     rise_power = liberty.table(library, power, "rise_power").at(slew=0.0186, load=0.0234) * 1e3
     fall_power = liberty.table(library, power, "fall_power").at(slew=0.0186, load=0.0234) * 1e3
 
-    core, io = shifter_edge_energy(shifter_netlist / "hs_lsup_1.spice", tmp_path / "rise", input_falls=False)
+    core, io = single_edge_energy(shifter_netlist / "hs_lsup_1.spice", tmp_path / "rise", False, "hs_lsup_1", 15e-9)
     rise = core + io - 23.4e-15 * 3.3**2 * 1e15
     assert io > core
     assert rise_power == pytest.approx(rise, rel=0.1)
-    core, io = shifter_edge_energy(shifter_netlist / "hs_lsup_1.spice", tmp_path / "fall", input_falls=True)
+    core, io = single_edge_energy(shifter_netlist / "hs_lsup_1.spice", tmp_path / "fall", True, "hs_lsup_1", 15e-9)
     assert io > core
     assert fall_power == pytest.approx(core + io, rel=0.1)
