@@ -48,8 +48,11 @@ only faults it could show. Every finding below was accepted, and the architectur
      - medium
      - A fourth locked corner, slow_1p08V_3p00V_m40C, at which every cell is characterised
        (the architecture, section Supplies and corners).
-     - signoff's arcs check at the cold slow corner, which runs now on hs_inv_1. hs_lsdn_2 is
-       not built yet (pending row ``project:cell:hs_lsdn_2``).
+     - signoff's arcs check at the cold slow corner, which passes on every cell, hs_lsdn_2
+       included. hs_lsdn_2's HV PMOS was sized at slow_1p08V_3p00V_m40C, and its falling arc
+       there is 459.5 ps against 374.7 ps at slow_1p08V_3p00V_125C (23 % slower, 96.6 ps input
+       slew and 23.4 fF, in the Liberty that views/lib holds), which its datasheet gives at
+       every corner.
    * - 4
      - The rail and pin faults cannot be planted in a stick file. It holds no rail, and a pin
        bar off the track grid stops the router, which is a crash and not a catch. A rail moved
@@ -144,8 +147,11 @@ only faults it could show. Every finding below was accepted, and the architectur
      - k is measured for each device and supply pairing, and each stage is classified against
        the k of its pairing (the architecture, section QA tools).
      - The k sweep per pairing, which runs in signoff at every corner and gives k = 49.5 for
-       the HV pair on VDD at typ_1p20V_3p30V_25C (doc/k_sweep.rst). The sizing QA report is
-       not built yet, pending row ``project:study:sizing``.
+       the HV pair on VDD at typ_1p20V_3p30V_25C (doc/k_sweep.rst). hs_lsdn_2 is built with
+       its HV stage at P/N = 20.7 (four 1.55 um PMOS fingers against a 0.3 um NMOS), which
+       is low skew against that k and was chosen for delay at the cold slow corner instead.
+       The sizing QA report that classes it is not built yet, pending row
+       ``project:study:sizing``.
    * - 13
      - A poly crossunder under the VDDH strip adds about 58 ohm that Magic's IHP extraction
        rules leave out. The rise slew of a drive-8 stage then grows 7 % beyond what the
@@ -190,11 +196,12 @@ parts through the template, the kit's rules and ngspice. Its three findings were
      - Thick oxide gets rows of its own: hv_nmos_bottom 0.77 um, hv_pmos_bottom 5.24 um and
        tgo_top_inset 0.43 um, with thick PMOS fingers in the band at most 1.55 um wide (the
        architecture, section Template).
-     - signoff drc and abutment pass on hs_lsup_1, whose HV NMOS start at hv_nmos_bottom. A thick
-       PMOS in the band is drawn for tests/cases/stick/thick_inverter.stick, which
+     - signoff drc and abutment pass on hs_lsup_1 and hs_lsdn_2, whose HV NMOS start at
+       hv_nmos_bottom, and on hs_lsdn_2's four thick PMOS fingers of 1.55 um in the band from
+       hv_pmos_bottom, in every flip beside every other cell. A thick PMOS in the band is also
+       drawn for tests/cases/stick/thick_inverter.stick, which
        ``test_thick_pmos_in_the_band_start_at_hv_pmos_bottom`` checks, and a finger of 1.56 um
-       is refused. hs_lsdn_2 and the template deck are not built yet, pending rows
-       ``project:cell:hs_lsdn_2`` and ``project:deck:template``.
+       is refused. The template deck is not built yet, pending row ``project:deck:template``.
    * - 15
      - ngspice's default integration with only the 50 ps step cap, on an inverter the size of
        hs_inv_1 at fast_1p32V_3p60V_m40C: the 1 fF fall slew is 36.1 ps against 20.8 ps, the
@@ -286,8 +293,9 @@ k sweep through them in ngspice and signoff. Its six findings follow.
      - hs_lsup_1's Liberty has is_level_shifter, level_shifter_type LH, the voltage ranges and
        input_signal_level, and signoff's liberty check passes on it (the tests with
        tests/cases/liberty/tc_shift_up.stick and tc_shift_down.stick cover LH and HL). The
-       isolation attributes come with hs_isolo_1 and hs_isohi_1, pending rows
-       ``project:cell:hs_isolo_1`` and ``project:cell:hs_isohi_1``.
+       stick keyword ``isolation`` names the enable pin of hs_isolo_1 and hs_isohi_1, whose
+       Liberty has is_isolation_cell, isolation_cell_enable_pin and isolation_cell_data_pin,
+       and signoff's liberty check passes on both. hs_lsdn_2's Liberty is of type HL.
    * - 20
      - The HV-on-VDD k depends on the bench: 49.5 at typ with the driver's edge of about 160 ps,
        37.4 and 48.3 with straight ramps of 20 and 200 ps, 35.3 with linear load capacitors

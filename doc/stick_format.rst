@@ -41,6 +41,9 @@ Keywords
      - the cell name, also the GDS top cell and the LEF macro
    * - ``about TEXT``
      - one line on what the cell does, for its datasheet
+   * - ``note TEXT``
+     - a sentence of design notes (why this topology, how it was sized), printed on the datasheet
+       after the function; the notes of a cell form one paragraph in their order
    * - ``port NAME USE [SUPPLY]``
      - one port, in the order of the ``.SUBCKT`` line; USE is ``input``, ``output``, ``power`` or ``ground``.
        An input or output names the power port that sets its level (VDD, or VDDH for a 3.3 V pin),
@@ -48,6 +51,10 @@ Keywords
    * - ``function OUT = EXPR``
      - the logic of output OUT in Liberty's operators (``!``, ``^``, ``&``, ``|`` in Liberty's order of
        precedence, and parentheses), or the constant 0 or 1 of a tie cell; every output has one
+   * - ``isolation PIN``
+     - the enable input of an isolation cell, whose other inputs are its data pins. The line may stand
+       before or after the port lines, at most once, and the cell needs at least one other input.
+       ``--describe`` writes PIN as ``isolation_enable``, and the Liberty marks the cell and its pins
    * - ``sites N``
      - width in 0.48 um sites; without it the cell is as narrow as its devices allow
    * - ``nrow MODEL w=W l=L : D G D ... D``

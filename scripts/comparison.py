@@ -66,7 +66,30 @@ THICK_OXIDE = (
     "0.40 um long and drawn in rows of its own under ThickGateOx with its wider spacings, where the sky130 cell "
     "works between supplies of {low:g} to {high:g} V (its input_voltage_range) with thin-oxide devices 0.15 um long."
 )
-SHIFTER_EDGES = (("cell_rise", "delay rise"), ("cell_fall", "delay fall"))
+DELAY_EDGES = (("cell_rise", "delay rise"), ("cell_fall", "delay fall"))
+
+
+@dataclass
+class Isolation:
+    """One of our isolation cells and the installed cell of the same function, each pin as (ours, the kit's)."""
+
+    cell: str
+    kit_cell: str
+    data: tuple = ("A", "A")
+    enable: tuple = ("ISO", "SLEEP")
+    output: tuple = ("Y", "X")
+
+
+# The installed isolation cells are in the same sky130 Liberty as the shifter
+ISOLATION = (
+    Isolation("hs_isolo_1", "sky130_fd_sc_hd__lpflow_inputiso0p_1"),
+    Isolation("hs_isohi_1", "sky130_fd_sc_hd__lpflow_inputiso1p_1"),
+)
+ISOLATION_AREA = (
+    "Our isolation cells are 7.56 um tall because they are drawn on the dual-supply template, whose VDDH strip "
+    "runs through every cell, these two included, although they use VDD alone. The sky130 hd cells are 2.72 um "
+    "tall, so at equal width the heights alone give ours 2.8 times the area."
+)
 
 FO4_FIGURE = "fo4.{cell}_{edge}_ps"
 EDGES = ("rise", "fall")
@@ -221,7 +244,7 @@ def shifter_figures(ours_library, kit_library, shifter):
         if related not in kit_pins or output not in kit_pins:
             raise ComparisonError(f"the pin map of {shifter.cell} has no pin for {shifter.kit_cell}/{related} or /{output}")
         our_timing = liberty.arc(ours, kit_pins[output], kit_pins[related])
-        for kind, label in SHIFTER_EDGES:
+        for kind, label in DELAY_EDGES:
             our_value = liberty.table(ours_library, our_timing, kind).interpolate(SLEW_NS, AIM_LOAD_PF)
             kit_value = liberty.table(kit_library, kit_timing, kind).interpolate(SLEW_NS, AIM_LOAD_PF)
             rows.append((f"{kit_pins[related]} to {kit_pins[output]} {label}", "ps", our_value, shifter.delay_ns, kit_value))
@@ -319,7 +342,9 @@ def shifter_section(ours_library, kit_library, shifters=SHIFTERS):
         "No Liberty of the IHP kit holds a level shifter, so our shifters are set beside the nearest dual-supply "
         f"standard cell installed under $PDK_ROOT, from the sky130 kit's Liberty {kit_library.name}. Each shifter "
         f"has aims of its own for area and for both edges at the typical corner with {AIM_LOAD_PF * 1000:g} fF. A "
-        "figure that misses its aim is marked so, with the reason."
+        "figure that misses its aim is marked so, with the reason. hs_lsdn_2 takes a 3.3 V input, and the sky130 "
+        "library of 3.3 V cells (sky130_fd_sc_hvl) is not installed under $PDK_ROOT, so hs_lsdn_2 is not set beside "
+        "an installed cell."
     )
     status = []
     for shifter in shifters:
@@ -334,6 +359,64 @@ def shifter_section(ours_library, kit_library, shifters=SHIFTERS):
         lines += heading(f"{shifter.cell} and {shifter.kit_cell}", "~")
         lines += paragraph(*shifter_conditions(kit_library, shifter))
         lines += shifter_table(shifter_figures(ours_library, kit_library, shifter), shifter.cell, shifter.kit_cell)
+    return lines
+
+
+# Isolation cells beside the installed ones
+def corner(library):
+    return (f"{library.value('default_operating_conditions')} ({library.number('nom_voltage'):g} V, "
+            f"{library.number('nom_temperature'):g} C)")
+
+
+def isolation_figures(ours_library, kit_library, isolation):
+    """Rows (figure, unit, ours, kit) of area and of the delays from the data and the enable pin.
+
+    Both cells are read at an input slew of SLEW_NS and a load of AIM_LOAD_PF, interpolated in their own tables.
+    """
+    ours = liberty.cell(ours_library, isolation.cell)
+    kit = liberty.cell(kit_library, isolation.kit_cell)
+
+    # The kit marks its data and enable pins, which catches a pin map the wrong way round
+    for (our_pin, kit_pin), marker in ((isolation.data, "isolation_cell_data_pin"),
+                                       (isolation.enable, "isolation_cell_enable_pin")):
+        liberty.pin(ours, our_pin)
+        if liberty.pin(kit, kit_pin).get(marker) != "true":
+            kit.fail(f"pin {kit_pin} is not marked {marker}")
+
+    rows = [("Area", "um2", ours.number("area"), kit.number("area"))]
+    our_output, kit_output = isolation.output
+    for our_pin, kit_pin in (isolation.data, isolation.enable):
+        our_timing = liberty.arc(ours, our_output, our_pin)
+        kit_timing = liberty.arc(kit, kit_output, kit_pin)
+        for kind, label in DELAY_EDGES:
+            our_value = liberty.table(ours_library, our_timing, kind).interpolate(SLEW_NS, AIM_LOAD_PF)
+            kit_value = liberty.table(kit_library, kit_timing, kind).interpolate(SLEW_NS, AIM_LOAD_PF)
+            rows.append((f"{our_pin} to {our_output} {label}", "ps", our_value, kit_value))
+    return rows
+
+
+def isolation_section(ours_library, kit_library):
+    lines = heading("Isolation cells", "-")
+    lines += paragraph(
+        "hs_isolo_1 holds Y at 0 and hs_isohi_1 holds it at 1 while ISO is asserted. No Liberty of the IHP kit holds "
+        "an isolation cell, so each is set beside the sky130 input isolation cell of the same function from "
+        f"{kit_library.name}, whose A, SLEEP and X are our A, ISO and Y.",
+        f"Every delay is read at an input slew of {SLEW_NS * 1000:g} ps and a load of {AIM_LOAD_PF * 1000:g} fF, the "
+        "point of the shifters, by bilinear interpolation between the table points around it in each library's own "
+        f"tables. Ours are read at {corner(ours_library)} and the kit's at {corner(kit_library)} from "
+        f"{shown_path(kit_library.path)}. Rise and fall name the edge at Y, so for hs_isolo_1 the ISO to Y fall is "
+        "the clamp taking hold.",
+    )
+    lines += paragraph(ISOLATION_AREA)
+
+    for isolation in ISOLATION:
+        rows = [
+            (f"{figure} ({unit})", shown(ours, unit), shown(kit, unit),
+             f"{ratio(ours, kit):.2f}" if ratio(ours, kit) is not None else "n/a")
+            for figure, unit, ours, kit in isolation_figures(ours_library, kit_library, isolation)
+        ]
+        lines += heading(f"{isolation.cell} and {isolation.kit_cell}", "~")
+        lines += list_table(("Figure", isolation.cell, isolation.kit_cell, "HASP/sky130"), rows)
     return lines
 
 
@@ -437,7 +520,8 @@ def document(ours_library, kit_library, shifter_library, fo4=None, fo4_missing=N
         state = "compared" if our_name in our_cells else "not built yet"
         status.append((our_name, kit_name, state))
     lines += list_table(("HASP cell", "Kit cell", "Status"), status)
-    others = [name for name in our_cells if name not in listed | {shifter.cell for shifter in shifters}]
+    beside_installed = {shifter.cell for shifter in shifters} | {isolation.cell for isolation in ISOLATION}
+    others = [name for name in our_cells if name not in listed | beside_installed]
     if others:
         lines += paragraph(f"HASP cells with no counterpart in the kit: {', '.join(others)}.")
 
@@ -466,6 +550,7 @@ def document(ours_library, kit_library, shifter_library, fo4=None, fo4_missing=N
         lines += list_table(("Figure", "HASP", "Kit", "HASP/kit"), table_rows)
 
     lines += shifter_section(ours_library, shifter_library, shifters)
+    lines += isolation_section(ours_library, shifter_library)
 
     lines += heading("FO4 bench", "-")
     if fo4 is None:
@@ -499,7 +584,7 @@ def main(arguments=None):
     parser.add_argument("typical_lib", type=Path, help="our typical Liberty")
     parser.add_argument("kit_lib", type=Path, help="the kit's typ_1p20V_25C stdcell Liberty")
     parser.add_argument("-o", "--output", type=Path, required=True)
-    parser.add_argument("--shifter-lib", type=Path, help=f"the Liberty of the installed shifters, by default $PDK_ROOT/{SHIFTER_LIB}")
+    parser.add_argument("--shifter-lib", type=Path, help=f"the Liberty of the installed shifters and isolation cells, by default $PDK_ROOT/{SHIFTER_LIB}")
     results = parser.add_mutually_exclusive_group(required=True)
     results.add_argument("--fo4", type=Path, help="fo4 bench results, CSV or JSON")
     results.add_argument("--run", type=Path, help="signoff's output folder of a run with the fo4 bench")

@@ -17,7 +17,7 @@ import comparison
 import liberty
 import signoff_run
 from rst import heading, list_table, paragraph
-from verilog_view import LOAD_PF, POINT_REFERENCE, SLEW_NS, SUPPLY_USES, ViewError, read_cell
+from verilog_view import LOAD_PF, POINT_REFERENCE, SLEW_NS, SUPPLY_USES, ViewError, read_cell, verilog_function
 
 LYP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
@@ -299,6 +299,22 @@ def row_entries(results, path, name, corners):
     return entries
 
 
+def bench_table(sources, bench, cell):
+    """(run, table) of the [[spec]] rows of one bench that belong to the cell, at every corner."""
+    path, run, results = sources["results"]
+    short = short_name(cell)
+    rows = [row for row_name, row in sources["spec"].items()
+            if row["figure"].startswith(bench + ".") and row_name.startswith(short + "_")]
+    if not rows:
+        raise ViewError(f"{cell}: no [[spec]] row of the {bench} bench is named {short}_*")
+    table = []
+    for row in rows:
+        corners = row.get("corners", sources["corners"])
+        for where, value, unit, netlist in row_entries(results, path, row["name"], corners):
+            table.append((row.get("about", row["name"]), where, f"{value:g} {unit}".strip(), limit_text(row), netlist))
+    return run, list_table(("Figure", "Where", "Value", "Limit", "Netlist"), table)
+
+
 # Level shifters
 def short_name(cell):
     return cell[len("hs_"):] if cell.startswith("hs_") else cell
@@ -368,22 +384,13 @@ def shifter_pages(description, libraries, typical, slow, sources):
     )
 
     # Power sequencing
-    path, run, results = sources["results"]
-    rows = [row for row_name, row in sources["spec"].items()
-            if row["figure"].startswith("power_sequencing.") and row_name.startswith(short + "_")]
-    if not rows:
-        raise ViewError(f"{name}: no [[spec]] row of the power_sequencing bench is named {short}_*")
+    run, table = bench_table(sources, "power_sequencing", name)
     lines += heading("Power sequencing", "-")
     lines += paragraph(
         "The power-sequencing bench ramps VDD and VDDH in both orders. Its figures below come from the "
         f"{run}."
     )
-    table = []
-    for row in rows:
-        corners = row.get("corners", sources["corners"])
-        for where, value, unit, netlist in row_entries(results, path, row["name"], corners):
-            table.append((row.get("about", row["name"]), where, f"{value:g} {unit}".strip(), limit_text(row), netlist))
-    lines += list_table(("Figure", "Where", "Value", "Limit", "Netlist"), table)
+    lines += table
 
     # Contention at the stress corners
     stress_path, stress_run, stress_results = sources["stress_results"]
@@ -434,6 +441,92 @@ def shifter_pages(description, libraries, typical, slow, sources):
         *conditions,
     )
     lines += comparison.shifter_table(rows, name, shifter.kit_cell)
+    return lines
+
+
+def negative_delays(libraries, corners, description, cell_group):
+    """Sentences on the table entries below zero, corner by corner."""
+    found = []
+    for corner in corners:
+        own = liberty.cell(libraries[corner], description["cell"])
+        for related, output in cell_arcs(cell_group, description):
+            timing = liberty.arc(own, output, related)
+            for kind in ("cell_rise", "cell_fall"):
+                table = liberty.table(libraries[corner], timing, kind)
+                position, slews = table.column("slew")
+                loads = len(table.entries) // len(slews)
+                negative = [(value, index // loads if position == 0 else index % len(slews))
+                            for index, (_, value) in enumerate(table.entries) if value < 0]
+                if negative:
+                    least, _ = min(negative)
+                    first_slew = min(slews[index] for _, index in negative)
+                    edge = "rise" if kind == "cell_rise" else "fall"
+                    found.append(f"{related} to {output} {edge} at {corner} from an input slew of {first_slew:g} ns, "
+                                 f"down to {least * 1000:.0f} ps")
+    if not found:
+        return ["No delay in the Liberty is negative."]
+    return ["Negative delays are kept in the Liberty and in the Verilog model as they are: " + "; ".join(found) + "."]
+
+
+def down_shifter_pages(description, libraries, corners, sources):
+    """The sections of a shifter from VDDH to VDD (type HL) beyond those of every cell."""
+    name = description["cell"]
+    typical_cell = liberty.cell(libraries[corners[0]], name)
+    lines = heading("Level shifting", "-")
+    lines += paragraph(
+        "The input stage switches far below half of VDDH, because its PMOS sees only VDD as gate drive. With a slow "
+        "input edge the output can therefore move before the input has reached the 50 % point that Liberty measures "
+        "from, which gives a negative delay.",
+        *negative_delays(libraries, corners, description, typical_cell),
+    )
+    run, table = bench_table(sources, "lsdn_input", name)
+    lines += heading("Input threshold and overdrive", "-")
+    lines += paragraph(
+        "The switching threshold is the input voltage at which the output crosses half of VDD, with both supplies at "
+        "the corner's values. The overdrive figures hold VDD at 1.08 V while the input sits at 3.6 V. These figures come "
+        f"from the {run}."
+    )
+    lines += table
+    return lines
+
+
+def logic_value(function, inputs, values):
+    """Value of a Liberty function for the given input levels (0 or 1)."""
+    text = verilog_function(function, inputs).replace("1'b0", "0").replace("1'b1", "1")
+    return eval(text, {"__builtins__": {}}, dict(values)) & 1
+
+
+def isolation_pages(description, cell_group, sources):
+    """The isolation section: the clamp, and the isolation bench's figures."""
+    name = description["cell"]
+    inputs = [port["name"] for port in description["ports"] if port["use"] == "input"]
+    enable = [pin for pin in inputs if liberty.pin(cell_group, pin).get("isolation_cell_enable_pin") == "true"]
+    data = [pin for pin in inputs if liberty.pin(cell_group, pin).get("isolation_cell_data_pin") == "true"]
+    if len(enable) != 1 or not data:
+        cell_group.fail("an isolation cell needs one isolation_cell_enable_pin and at least one isolation_cell_data_pin")
+    outputs = [port["name"] for port in description["ports"] if port["use"] == "output"]
+    clamps = []
+    for output in outputs:
+        function = liberty.pin(cell_group, output).value("function")
+        held = {logic_value(function, inputs, {**dict.fromkeys(data, level), enable[0]: 1}) for level in (0, 1)}
+        if len(held) != 1:
+            cell_group.fail(f"{output} = {function} is not held at one value while {enable[0]} is asserted")
+        clamps.append(f"{output} at {held.pop()}")
+    data_text = " and ".join(data)
+    lines = heading("Isolation", "-")
+    lines += paragraph(
+        f"While {enable[0]} is asserted (high), the cell holds {' and '.join(clamps)}, whatever {data_text} does. "
+        f"{data_text} may then come from a region that is switched off and float anywhere between VSS and VDD. "
+        "The cell runs on VDD, which must stay up, so it does not define its output while VDD is off "
+        "(design review, row 1).",
+    )
+    run, table = bench_table(sources, "isolation", name)
+    lines += paragraph(
+        f"The isolation bench sweeps {data_text} from VSS to VDD with {enable[0]} asserted at every locked corner, and "
+        "reports the largest distance of the output from its clamp value and the peak VDD current over the sweep. "
+        f"These figures come from the {run}."
+    )
+    lines += table
     return lines
 
 
@@ -488,6 +581,8 @@ def page(description, libraries, corners, typical, template, svg_name, processes
             description["about"].rstrip(".") + ".", *what_it_does(description, typical_cell)
         ),
     ]
+    if description.get("notes"):
+        lines += paragraph(*description["notes"])
     kind = shifter_kind(typical_cell)
     if kind:
         levels = [f"{port['name']} on {port['supply']}" for port in description["ports"] if port["use"] in ("input", "output")]
@@ -553,6 +648,14 @@ def page(description, libraries, corners, typical, template, svg_name, processes
         if not slow:
             raise ViewError(f"{name}: no corner of process ss for the slow edge")
         lines += shifter_pages(description, libraries, typical, slow, sources)
+    elif kind == "HL":
+        if sources is None:
+            raise ViewError(f"{name}: a level shifter's page needs the committed results of the signoff runs")
+        lines += down_shifter_pages(description, libraries, corners, sources)
+    if typical_cell.get("is_isolation_cell") == "true":
+        if sources is None:
+            raise ViewError(f"{name}: an isolation cell's page needs the committed results of the signoff run")
+        lines += isolation_pages(description, typical_cell, sources)
     return "\n".join(lines)
 
 
@@ -638,7 +741,8 @@ def main(arguments=None):
             raise ViewError(f"{options.template}: cannot read: {error}") from None
         name = description["cell"]
         sources = None
-        if shifter_kind(liberty.cell(libraries[typical], name)) == "LH":
+        typical_cell = liberty.cell(libraries[typical], name)
+        if shifter_kind(typical_cell) or typical_cell.get("is_isolation_cell") == "true":
             sources = shifter_sources(options, corners)
         text = page(description, libraries, corners, typical, template, f"{name}.svg", processes, sources)
         picture = layout_svg(options.gds, lyp, name)

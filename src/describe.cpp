@@ -26,6 +26,10 @@ std::string describe_json(const Stick& stick, const Layout& layout) {
     out << "  \"about\": " << quoted(stick.about) << ",\n";
     out << "  \"width_um\": " << lef_number(layout.width) << ",\n";
     out << "  \"height_um\": " << lef_number(layout.height) << ",\n";
+    if (!stick.isolation.empty()) out << "  \"isolation_enable\": " << quoted(stick.isolation) << ",\n";
+    out << "  \"notes\": [";
+    for (size_t i = 0; i < stick.notes.size(); ++i) out << (i ? ", " : "") << quoted(stick.notes[i]);
+    out << "],\n";
     out << "  \"ties\": [";
     for (size_t i = 0; i < stick.ties.size(); ++i) out << (i ? ", " : "") << quoted(stick.ties[i]);
     out << "],\n  \"ports\": [\n";

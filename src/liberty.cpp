@@ -162,6 +162,10 @@ std::string write_liberty(const Corner& corner, const std::vector<Corner>& libra
             out << "    output_voltage_range (" << number(output_range.first) << ", " << number(output_range.second) << ");\n";
         }
 
+        // Isolation cells, whose inputs other than the enable are data pins
+        bool isolation = !stick.isolation.empty();
+        if (isolation) out << "    is_isolation_cell : true;\n";
+
         for (const auto& port : stick.ports) {
             if (port.use != "power" && port.use != "ground") continue;
             out << "    pg_pin (" << port.name << ") {\n";
@@ -183,6 +187,8 @@ std::string write_liberty(const Corner& corner, const std::vector<Corner>& libra
                 if (std::find(data_pins.begin(), data_pins.end(), port.name) != data_pins.end())
                     out << "      level_shifter_data_pin : true;\n";
             }
+            if (isolation && port.use == "input")
+                out << (port.name == stick.isolation ? "      isolation_cell_enable_pin : true;\n" : "      isolation_cell_data_pin : true;\n");
             if (port.use == "input") {
                 auto found = result.pins.find(port.name);
                 if (found == result.pins.end()) throw InputError(stick.name + ": input " + port.name + " has no measured capacitance");

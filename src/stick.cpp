@@ -116,6 +116,12 @@ Stick read_stick(const std::string& path) {
             auto start = text.find_first_not_of(" \t", text.find("about") + 5);
             stick.about = text.substr(start);
             while (!stick.about.empty() && std::isspace(static_cast<unsigned char>(stick.about.back()))) stick.about.pop_back();
+        } else if (keyword == "note") {
+            if (words.size() < 2) reader.fail("note takes a line of text");
+            auto start = text.find_first_not_of(" \t", text.find("note") + 4);
+            std::string note = text.substr(start);
+            while (!note.empty() && std::isspace(static_cast<unsigned char>(note.back()))) note.pop_back();
+            stick.notes.push_back(note);
         } else if (keyword == "sites") {
             if (words.size() != 2) reader.fail("sites takes one number");
             stick.sites = reader.integer(words[1]);
@@ -187,6 +193,11 @@ Stick read_stick(const std::string& path) {
             PinBar pin{words[1], reader.integer(words[3]), reader.integer(words[5]), reader.integer(words[6]), reader.line};
             if (pin.last_column <= pin.first_column) reader.fail("a pin bar spans at least two columns, left to right");
             stick.pins.push_back(pin);
+        } else if (keyword == "isolation") {
+            if (words.size() != 2) reader.fail("isolation takes the name of one input port");
+            if (!stick.isolation.empty()) reader.fail("isolation is given twice");
+            stick.isolation = words[1];
+            stick.isolation_line = reader.line;
         } else if (keyword == "tie") {
             if (words.size() != 2 || (words[1] != "VDD" && words[1] != "VSS")) reader.fail("tie takes VDD or VSS");
             stick.ties.push_back(words[1]);
@@ -230,6 +241,12 @@ Stick read_stick(const std::string& path) {
             if (!input || input->use != "input")
                 throw InputError(path + ":" + std::to_string(function.line) + ": " + name + " is not an input port");
         }
+    }
+    if (!stick.isolation.empty()) {
+        std::string at = path + ":" + std::to_string(stick.isolation_line) + ": ";
+        const Port* enable = stick.port(stick.isolation);
+        if (!enable || enable->use != "input") throw InputError(at + "isolation enable " + stick.isolation + " is not an input port");
+        if (stick.inputs().size() < 2) throw InputError(at + "an isolation cell needs a data input besides its enable " + stick.isolation);
     }
     for (const auto& output : stick.outputs())
         if (!stick.function(output)) throw InputError(path + ":" + std::to_string(port_lines[output]) + ": output " + output + " has no function");

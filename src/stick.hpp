@@ -61,6 +61,7 @@ struct Stick {
     std::string path;
     std::string name;
     std::string about;  // one line for the datasheet
+    std::vector<std::string> notes;  // design notes for the datasheet, in order
     std::vector<Port> ports;
     std::vector<Function> functions;
     int sites = 0;  // 0: as narrow as the devices allow
@@ -69,6 +70,8 @@ struct Stick {
     std::vector<GateContact> contacts;
     std::vector<PinBar> pins;
     std::vector<std::string> ties;  // VSS and/or VDD
+    std::string isolation;  // enable pin of an isolation cell, empty for any other cell
+    int isolation_line = 0;
 
     const Port* port(const std::string& net) const;
     const Function* function(const std::string& output) const;

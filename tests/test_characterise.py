@@ -204,8 +204,10 @@ def test_energy_of_each_edge_against_a_second_simulation(repo, netlist, tmp_path
 # Level shifters
 
 # Stands in for ngspice: every measurement of a deck as a settled cell gives it, with the output at
-# its rail before each next edge and settled 1 ns into each probe window
+# its rail before each next edge and settled 1 ns into each probe window. FAKE_FIRST_DELAYS, a list of
+# seconds by load, replaces the delay of the first edge.
 FAKE_NGSPICE = r'''
+import os
 import re
 import sys
 
@@ -232,6 +234,8 @@ for line in deck.splitlines():
             value = 0
         elif name.startswith("q"):
             value = -1e-13
+        elif name.startswith("d1_") and "FAKE_FIRST_DELAYS" in os.environ:
+            value = float(os.environ["FAKE_FIRST_DELAYS"].split(",")[int(name[3:])])
         else:
             value = 1e-10
         print(f"{name} = {value:g}")
@@ -243,7 +247,7 @@ for line in deck.splitlines():
 
 @pytest.fixture(scope="module")
 def fake_characterise(tools, repo, tmp_path_factory):
-    def run(stick, *options):
+    def run(stick, *options, env=None):
         name = re.search(r"(?m)^cell (\w+)", stick.read_text()).group(1)
         folder = tmp_path_factory.mktemp(name)
         for sub in ("bin", "netlists", "lef"):
@@ -253,7 +257,7 @@ def fake_characterise(tools, repo, tmp_path_factory):
         script = folder / "bin" / "ngspice"
         script.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)
         script.chmod(0o755)
-        env = {**os.environ, "PATH": f"{folder / 'bin'}:{os.environ['PATH']}"}
+        env = {**os.environ, **(env or {}), "PATH": f"{folder / 'bin'}:{os.environ['PATH']}"}
         command = [repo / "build" / "tools" / "hasp-char", "--jobs", "1", "--netlists", folder / "netlists", "--lef", folder / "lef",
                    "--out", folder / "lib", "--work", folder / "work", *options, stick]
         result = subprocess.run(command, cwd=repo, capture_output=True, text=True, env=env)
@@ -297,6 +301,80 @@ def test_inverter_has_no_shifter_attributes(fake_characterise, repo):
 
 def liberty_pin(cell, name):
     return next(pin for pin in cell.groups("pin") if pin.name == name)
+
+
+def test_shift_down_cell_is_hl(fake_characterise, repo):
+    cells = fake_characterise(repo / "cells" / "hs_lsdn_2.stick")
+    assert sorted(cells) == sorted(CORNERS)
+    for corner, cell in cells.items():
+        assert (cell.get("is_level_shifter"), cell.get("level_shifter_type")) == ("true", "HL"), corner
+        assert cell.lists("input_voltage_range") == [["3", "3.6"]] and cell.lists("output_voltage_range") == [["1.08", "1.32"]]
+        pins = {pin.name: pin for pin in cell.groups("pin")}
+        assert (pins["A"].get("related_power_pin"), pins["Y"].get("related_power_pin")) == ("VDDH", "VDD")
+        assert pins["A"].get("input_signal_level") == "VDDH" and pins["A"].get("level_shifter_data_pin") == "true"
+        assert "input_signal_level" not in pins["Y"].simple
+
+
+# Negative delays: zero and values on either side of it, each printed as it was measured
+FIRST_DELAYS = ("-3.124e-10", "-5e-13", "-1.5e-14", "0", "1.5e-14", "3.12e-11", "2.5e-10")
+
+
+def test_negative_delay_is_written_as_it_is(fake_characterise, repo):
+    cell = fake_characterise(repo / "cells" / "hs_lsdn_2.stick", "--corner", TYPICAL,
+                             env={"FAKE_FIRST_DELAYS": ",".join(FIRST_DELAYS)})[TYPICAL]
+    rise = liberty_pin(cell, "Y").groups("timing")[0].groups("cell_rise")[0]
+    rows = [[item.strip() for item in row.split(",")] for row in rise.lists("values")[0]]
+    assert rows == [["-0.3124", "-0.0005", "-1.5e-05", "0", "1.5e-05", "0.0312", "0.25"]] * 7
+
+
+# At 2.5 ns edges the input of hs_lsdn_2 switches the cell long before it reaches half of VDDH, so
+# Y rises ahead of A's 50 % point. The schematic stands in for the layout.
+def test_shift_down_rise_is_negative_at_slow_edges(tools, repo, tmp_path):
+    text = (repo / "cells" / "hs_lsdn_2.cdl").read_text()
+    (tmp_path / "hs_lsdn_2.spice").write_text(re.sub(r"(?m)^M", "X", text))
+    (tmp_path / "hs_lsdn_2.lef").write_text("MACRO hs_lsdn_2\n  SIZE 3.84 BY 7.56 ;\nEND hs_lsdn_2\n")
+    command = [repo / "build" / "tools" / "hasp-char", "--jobs", "1", "--corner", TYPICAL, "--slews", "2.5074", "--loads", "0.0234",
+               "--netlists", tmp_path, "--lef", tmp_path, "--out", tmp_path / "lib", "--work", tmp_path / "work",
+               repo / "cells" / "hs_lsdn_2.stick"]
+    result = subprocess.run(command, cwd=repo, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    sys.path.insert(0, str(repo / "scripts"))
+    import liberty
+
+    library = liberty.read(tmp_path / "lib" / f"hasp_{TYPICAL}.lib")
+    rise = liberty.table(library, liberty.arc(liberty.cell(library, "hs_lsdn_2"), "Y", "A"), "cell_rise")
+    assert rise.text_at(slew=2.5074, load=0.0234).startswith("-")
+    assert rise.at(slew=2.5074, load=0.0234) < 0
+
+
+# Isolation cells
+ISOLATION = {"is_isolation_cell", "isolation_cell_enable_pin", "isolation_cell_data_pin"}
+
+
+def isolation_attributes(cell):
+    found = {"": {name: cell.get(name) for name in cell.simple if name in ISOLATION}}
+    for pin in cell.groups("pin"):
+        found[pin.name] = {name: pin.get(name) for name in pin.simple if name in ISOLATION}
+    return found
+
+
+# tc_isolation lists its enable first, hs_isolo_1 and hs_isohi_1 their data input
+@pytest.mark.parametrize("stick", ["tests/cases/liberty/tc_isolation.stick", "cells/hs_isolo_1.stick", "cells/hs_isohi_1.stick"])
+def test_isolation_cell_has_its_liberty_attributes(fake_characterise, repo, stick):
+    for corner, cell in fake_characterise(repo / stick).items():
+        assert isolation_attributes(cell) == {
+            "": {"is_isolation_cell": "true"},
+            "A": {"isolation_cell_data_pin": "true"},
+            "ISO": {"isolation_cell_enable_pin": "true"},
+            "Y": {},
+        }, corner
+
+
+@pytest.mark.parametrize("stick", ["tests/cases/liberty/tc_not_isolation.stick", "tests/cases/liberty/tc_shift_down.stick",
+                                   "cells/hs_inv_1.stick"])
+def test_cell_without_isolation_has_none_of_its_attributes(fake_characterise, repo, stick):
+    for corner, cell in fake_characterise(repo / stick, "--corner", TYPICAL).items():
+        assert all(not names for names in isolation_attributes(cell).values()), corner
 
 
 # hs_lsup_1 on its schematic, with the kit's subcircuit devices in place of the CDL's M lines

@@ -1,3 +1,5 @@
+import json
+
 import klayout.db as db
 import pytest
 
@@ -17,6 +19,40 @@ def test_bad_line_is_named(compile_cell, cases, tmp_path, case, line):
     assert result.returncode == 1
     assert f"hasp-compile: {stick}:{line}: " in result.stderr
     assert not (tmp_path / "out.gds").exists()
+
+
+@pytest.mark.parametrize("case, line, words", [
+    ("isolation_not_a_port", 3, "isolation enable EN is not an input port"),
+    ("isolation_on_output", 3, "isolation enable Y is not an input port"),
+    ("isolation_on_supply", 3, "isolation enable VDD is not an input port"),
+    ("isolation_two_pins", 3, "isolation takes the name of one input port"),
+    ("isolation_without_pin", 3, "isolation takes the name of one input port"),
+    ("isolation_twice", 11, "isolation is given twice"),
+    ("isolation_without_data", 9, "an isolation cell needs a data input besides its enable ISO"),
+])
+def test_bad_isolation_line_is_named(compile_cell, cases, tmp_path, case, line, words):
+    stick = cases / "stick" / f"{case}.stick"
+    result = compile_cell(stick, "--gds", tmp_path / "out.gds", "--describe", tmp_path / "out.json")
+    assert result.returncode == 1
+    assert f"hasp-compile: {stick}:{line}: {words}" in result.stderr
+    assert not (tmp_path / "out.gds").exists() and not (tmp_path / "out.json").exists()
+
+
+# One data input beside the enable, and the isolation line ahead of the ports it names
+def test_isolation_enable_reaches_the_description(compile_cell, cases, tmp_path):
+    description = tmp_path / "tc_isolation.json"
+    result = compile_cell(cases / "stick" / "isolation_before_ports.stick", "--describe", description)
+    assert result.returncode == 0, result.stderr
+    cell = json.loads(description.read_text())
+    assert cell["isolation_enable"] == "ISO"
+    assert [port["name"] for port in cell["ports"] if port["use"] == "input"] == ["A", "ISO"]
+
+
+def test_cell_without_isolation_has_no_enable(compile_cell, repo, tmp_path):
+    description = tmp_path / "hs_inv_1.json"
+    result = compile_cell(repo / "cells" / "hs_inv_1.stick", "--describe", description)
+    assert result.returncode == 0, result.stderr
+    assert "isolation_enable" not in json.loads(description.read_text())
 
 
 def test_missing_stick_fails(compile_cell, tmp_path):

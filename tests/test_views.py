@@ -155,6 +155,23 @@ def test_negative_delay_stays_negative(cases, libs, tmp_path):
     assert specify_paths(output.read_text()) == [("A", "Y", "-0.0123", "0.11466")]
 
 
+# The point of the case library is negative, as hs_lsdn_2's cell_rise is at slow input edges
+def test_negative_shifter_delay_reaches_the_specify_block(cases, libs, tmp_path):
+    status, output = generate_verilog(cases, "hs_lsdn_2", libs / "shift_down_negative.lib", tmp_path)
+    assert status == 0
+    text = output.read_text()
+    assert "        (A => Y) = (-0.312792, 0.32378);\n" in text
+    assert specify_paths(text) == [("A", "Y", "-0.312792", "0.32378")]
+
+    # Icarus reads specify paths only with -gspecify
+    for defines in ([], ["-DUSE_POWER_PINS"]):
+        result = subprocess.run(
+            ["iverilog", "-g2005", "-gspecify", *defines, "-o", str(tmp_path / "model.vvp"), str(output)],
+            capture_output=True, text=True,
+        )
+        assert result.returncode == 0 and not result.stdout + result.stderr, result.stderr
+
+
 @pytest.mark.parametrize(
     "lib, words",
     [("port_order.lib", "has no cell hs_inv_1"), ("no_cell_fall.lib", "no cell_fall table")],

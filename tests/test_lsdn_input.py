@@ -1,0 +1,159 @@
+import re
+import subprocess
+
+import pytest
+from conftest import KIT, OSDI, corner_header
+
+TYPICAL = "typ_1p20V_3p30V_25C"
+SLOW_HOT = "slow_1p08V_3p00V_125C"
+FAST_COLD = "fast_1p32V_3p60V_m40C"
+FIGURES = ("lsdn_2_input_ivdd_na", "lsdn_2_input_y_error_pct", "lsdn_2_threshold_v")
+CURRENT_LIMIT_NA = 10
+Y_LIMIT_PCT = 10
+
+
+def ngspice(folder, deck, models=True):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) * models + "set num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+
+
+def run_deck(repo, folder, corner, cell, models=True):
+    # As signoff runs a deck: the corner's header after the title line, then the cell. An ideal
+    # cell holds no devices, so its runs leave out the kit's models, which take most of a run to read.
+    title, _, body = (repo / "benches" / "lsdn_input.sp").read_text().partition("\n")
+    header = corner_header(corner) if models else re.sub(r"(?m)^\.lib .*\n", "", corner_header(corner))
+    return ngspice(folder, f"{title}\n{header}{cell}\n{body}", models)
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(FIGURES)})\s*=\s*(\S+)", output)}
+
+
+def ideal(cases, threshold=0.8, sense=1, y_share=1.0, ivdd=0.0):
+    return (f".param threshold={threshold} sense={sense} y_share={y_share} ivdd={ivdd}\n"
+            + (cases / "lsdn_input" / "ideal_cell.spice").read_text())
+
+
+# Figures of an ideal cell, at typ unless named. Y and the current are read with VDD at 1.08 V
+# at every corner.
+
+@pytest.mark.parametrize("name, corner, settings, expected", [
+    ("correct", TYPICAL, {}, {}),
+    ("correct_at_fast_cold", FAST_COLD, {"threshold": 3.5}, {"lsdn_2_threshold_v": 3.5}),
+    ("threshold_near_vddh", TYPICAL, {"threshold": 3.2}, {"lsdn_2_threshold_v": 3.2}),
+    ("y_past_below", TYPICAL, {"y_share": 1 - 1.01 * Y_LIMIT_PCT / 100}, {"lsdn_2_input_y_error_pct": 10.1}),
+    ("y_inside_below", TYPICAL, {"y_share": 1 - 0.99 * Y_LIMIT_PCT / 100}, {"lsdn_2_input_y_error_pct": 9.9}),
+    ("y_past_above", TYPICAL, {"y_share": 1 + 1.01 * Y_LIMIT_PCT / 100}, {"lsdn_2_input_y_error_pct": 10.1}),
+    ("y_inside_above", TYPICAL, {"y_share": 1 + 0.99 * Y_LIMIT_PCT / 100}, {"lsdn_2_input_y_error_pct": 9.9}),
+    ("current_past", TYPICAL, {"ivdd": 1.01 * CURRENT_LIMIT_NA * 1e-9}, {"lsdn_2_input_ivdd_na": 10.1}),
+    ("current_inside", TYPICAL, {"ivdd": 0.99 * CURRENT_LIMIT_NA * 1e-9}, {"lsdn_2_input_ivdd_na": 9.9}),
+    ("current_past_into_vdd", TYPICAL, {"ivdd": -1.01 * CURRENT_LIMIT_NA * 1e-9}, {"lsdn_2_input_ivdd_na": 10.1}),
+    ("current_inside_into_vdd", TYPICAL, {"ivdd": -0.99 * CURRENT_LIMIT_NA * 1e-9}, {"lsdn_2_input_ivdd_na": 9.9}),
+])
+def test_figures_of_an_ideal_cell(repo, cases, tmp_path, name, corner, settings, expected):
+    result = run_deck(repo, tmp_path / name, corner, ideal(cases, **settings), models=False)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    assert set(found) == set(FIGURES)
+    assert found["lsdn_2_input_ivdd_na"] == pytest.approx(expected.get("lsdn_2_input_ivdd_na", 0), rel=1e-3, abs=1e-6)
+    assert found["lsdn_2_input_y_error_pct"] == pytest.approx(expected.get("lsdn_2_input_y_error_pct", 0), rel=1e-3, abs=1e-6)
+    # A share of VDD other than 1 moves the crossing by about 1 mV on the ideal cell's 10 mV edge
+    assert found["lsdn_2_threshold_v"] == pytest.approx(expected.get("lsdn_2_threshold_v", 0.8), abs=2e-3)
+
+
+# A threshold that the sweep never crosses rising gives no figure, and the other two stand
+
+@pytest.mark.parametrize("name, settings, y_error", [
+    ("inverting", {"sense": -1}, 100),
+    ("threshold_past_vddh", {"threshold": 3.4}, 0),
+])
+def test_no_threshold_without_a_rising_crossing(repo, cases, tmp_path, name, settings, y_error):
+    result = run_deck(repo, tmp_path / name, TYPICAL, ideal(cases, **settings), models=False)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    assert "lsdn_2_threshold_v" not in found
+    assert re.search(r"lsdn_2_threshold_v .*failed", result.stdout + result.stderr)
+    assert found["lsdn_2_input_y_error_pct"] == pytest.approx(y_error, abs=1e-6)
+    assert found["lsdn_2_input_ivdd_na"] == 0
+
+
+# Missing or garbled cell
+
+def test_deck_without_the_cell_fails(repo, tmp_path):
+    result = run_deck(repo, tmp_path, TYPICAL, "")
+    assert result.returncode != 0
+    assert figures(result.stdout) == {}
+
+
+def test_cell_with_a_port_missing_fails(repo, cases, tmp_path):
+    cell = ideal(cases).replace(".subckt hs_lsdn_2 A Y VDD VSS VDDH", ".subckt hs_lsdn_2 A Y VDD VSS")
+    result = run_deck(repo, tmp_path, TYPICAL, cell, models=False)
+    assert result.returncode != 0
+    assert figures(result.stdout) == {}
+
+
+# The input inverter in thin oxide. In this run at typ its PMOS leak 60 nA from the VDD well.
+
+def test_thin_input_stage_fails_the_current_limit(repo, cases, tmp_path):
+    result = run_deck(repo, tmp_path, TYPICAL, (cases / "lsdn_input" / "thin_input.spice").read_text())
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    assert found["lsdn_2_input_ivdd_na"] > CURRENT_LIMIT_NA
+    assert found["lsdn_2_input_y_error_pct"] < Y_LIMIT_PCT
+
+
+# The committed schematic at the slow hot corner, against its devices' own DC currents and a
+# DC run of each stage alone
+
+@pytest.fixture(scope="module")
+def schematic_run(repo, tmp_path_factory):
+    cell = re.sub(r"(?m)^M", "XM", (repo / "cells" / "hs_lsdn_2.cdl").read_text())
+    result = run_deck(repo, tmp_path_factory.mktemp("lsdn_input"), SLOW_HOT, cell)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    assert set(found) == set(FIGURES)
+    return found
+
+
+def stage_run(folder, title, circuit, analysis):
+    result = ngspice(folder, f"* {title}\n{corner_header(SLOW_HOT)}{circuit}\n{analysis}\n.end\n")
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def test_y_is_at_vdd(schematic_run):
+    assert schematic_run["lsdn_2_input_y_error_pct"] < 0.01
+
+
+def test_current_against_the_off_devices(schematic_run, tmp_path):
+    # With A at 3.6 V and VDD at 1.08 V, ab is at VSS and Y at VDD. The four HV PMOS and the two
+    # output NMOS are off with VDD across them, and the two output PMOS have it across their gates.
+    output = stage_run(tmp_path, "Devices of hs_lsdn_2 with A above VDD", "\n".join([
+        "xinput 0 a pmos pmos sg13_hv_pmos w=1.55u l=0.4u m=4",
+        "xoutputn nmos 0 0 0 sg13_lv_nmos w=0.74u l=0.13u m=2",
+        "xoutputp gate 0 gate gate sg13_lv_pmos w=1.42u l=0.13u m=2",
+        "va a 0 3.6", "vpmos pmos 0 1.08", "vnmos nmos 0 1.08", "vgate gate 0 1.08",
+    ]), ".control\nop\nprint -i(vpmos)\nprint -i(vnmos)\nprint -i(vgate)\n.endc")
+    currents = [float(value) for value in re.findall(r"(?m)^-i\(v\w+\)\s*=\s*(\S+)", output)]
+    assert len(currents) == 3, output
+    assert schematic_run["lsdn_2_input_ivdd_na"] == pytest.approx(1e9 * sum(currents), rel=0.02)
+
+
+def test_threshold_against_each_stage_alone(schematic_run, tmp_path):
+    # Y crosses VDD/2 where ab crosses the output inverter's own input threshold
+    output = stage_run(tmp_path / "output", "hs_lsdn_2 output inverter", "\n".join([
+        "xn y ab 0 0 sg13_lv_nmos w=0.74u l=0.13u m=2",
+        "xp y ab vdd vdd sg13_lv_pmos w=1.42u l=0.13u m=2",
+        "vvdd vdd 0 {vdd}", "vab ab 0 0",
+    ]), ".dc vab 0 1.08 0.0002\n.meas dc ab_threshold find v(ab) when v(y)={vdd/2} fall=1")
+    ab_threshold = float(re.search(r"(?m)^ab_threshold\s*=\s*(\S+)", output)[1])
+    output = stage_run(tmp_path / "input", "hs_lsdn_2 input inverter", "\n".join([
+        "xn ab a 0 0 sg13_hv_nmos w=0.3u l=0.45u",
+        "xp ab a vdd vdd sg13_hv_pmos w=1.55u l=0.4u m=4",
+        "vvdd vdd 0 {vdd}", "va a 0 0",
+    ]), f".dc va 0 3.0 0.0005\n.meas dc a_threshold find v(a) when v(ab)={ab_threshold} fall=1")
+    a_threshold = float(re.search(r"(?m)^a_threshold\s*=\s*(\S+)", output)[1])
+    assert 0 < ab_threshold < 1.08
+    assert schematic_run["lsdn_2_threshold_v"] == pytest.approx(a_threshold, rel=0.01)

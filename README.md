@@ -34,8 +34,9 @@ that the build and tests use, then runs both commands and prints the time of eac
 The process kit is read from `$PDK_ROOT/ihp-sg13g2` at run time.
 
 `signoff/hasp.toml` holds the library to the four locked corners. `signoff/hasp_stress.toml`
-holds the level shifters' contention bench to five skewed corners (sf and fs at VDD 1.08 V and
-VDDH 3.6 V, cold and hot, and typical), where a ratioed latch is hardest to flip.
+holds the level shifters to five skewed corners (sf and fs at VDD 1.08 V and VDDH 3.6 V, cold
+and hot, and typical), where a ratioed latch is hardest to flip and hs_lsdn_2's input sees the
+highest VDDH against the lowest VDD.
 `signoff run signoff/hasp.toml` ends with `SIGNOFF OPEN` while `signoff/pending` holds rows.
 Those rows list every check, cell, study and planted fault that is not built or not met yet,
 each with its reason. CI prints that list.
@@ -47,6 +48,10 @@ pull-downs of hs_lsup_1's latch are off and the latch keeps whatever state it po
 Y can be 0 or VDDH. VDD must therefore be up before a 3.3 V output is used. The isolation cells
 run on VDD and cannot help there. `benches/power_sequencing` ramps the supplies in both orders
 and shows Y once both are up (see the datasheet of hs_lsup_1).
+
+hs_lsdn_2's input stage runs on VDD, so its switching threshold lies far below half of VDDH
+(0.60 to 0.71 V over the locked corners, in the run that doc/results/hasp_values.csv records). Its input must come from a 3.3 V CMOS output that
+swings to within a few hundred millivolts of VSS, and not from a TTL-level source.
 
 ## Documents
 
