@@ -28,7 +28,8 @@ only faults it could show. Every finding below was accepted, and the architectur
        value at every locked corner (limit 10 %), the VDDH current peaks at 68.6 uA at
        fast_1p32V_3p60V_m40C (limit 100 uA) and settles to 37.5 pA at slow_1p08V_3p00V_125C
        (limit 100 pA), in the run that doc/results/hasp_values.csv records. hs_lsup_1's
-       datasheet and the README state the condition of use. The block notes come with the
+       datasheet and the README state the condition of use, and the datasheets of hs_isolo_1
+       and hs_isohi_1 say that they need VDD up and do not define Y while it is off. The block notes come with the
        block (pending row ``project:block``).
    * - 2
      - A 3.3 V block port is wired straight to a thin gate. Nothing in the layout pulls that
