@@ -14,6 +14,12 @@ vshare share 0 0
 ea a 0 share 0 {vddh}
 xthreshold a y vdd 0 vddh hs_lsdn_2
 
+* VDD up and VDDH off, with A left floating by its switched-off driver: the input stage conducts
+* while A passes through its threshold
+vvddh_off vddh_off 0 0
+xfloat a y_float vdd_float 0 vddh_off hs_lsdn_2
+visense_float vdd vdd_float 0
+
 .dc vshare 0 1 0.001
 
 * The overdriven cell does not depend on the sweep, so its first point is read. The current
@@ -25,4 +31,9 @@ xthreshold a y vdd 0 vddh hs_lsdn_2
 
 * Y rising through VDD/2
 .meas dc lsdn_2_threshold_v find v(a) when v(y)={vdd/2} rise=1
+
+* Peak VDD current of the floating copy over the sweep
+.meas dc float_max max i(visense_float)
+.meas dc float_min min i(visense_float)
+.meas dc lsdn_2_float_ivdd_peak_ua param='1e6*max(abs(float_max), abs(float_min))'
 .end

@@ -15,8 +15,11 @@ out split into a different set of parallel capacitors from one extraction to the
 hs_inv_1, 16 capacitors in one run and 12 in another, with equal sums), and that moved some
 energy entries by 1.5 % and every Verilog delay in its last digits. ``hasp-char`` therefore
 merges the parallel capacitors of each pair of nets and rounds the sum to four digits before it
-simulates, and keeps the merged copy in ``build/char/netlists``. Both extractions then give the
-same Liberty to the last digit, so the views are the same on every build.
+simulates, and keeps the merged copy in ``build/char/netlists``. The sum is taken exactly on the
+decimal values and rounded half up, because a binary sum can fall on either side of a tie
+(1.002e-17 + 2.6413e-16 against a single 2.7415e-16, which Magic wrote for hs_isohi_1 in one
+run and not in the other). Both extractions then give the same Liberty to the last digit, so the
+views are the same on every build.
 
 What is measured
 ----------------

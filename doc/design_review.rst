@@ -404,3 +404,78 @@ and the island's place. It judged that the area aim of 43 um2 is out of reach in
 the lower half of the first floorplan needed 14.0 um for the thick devices and the island, while
 the band above holds only the thin input PMOS. Meeting it would need a band for VDDH PMOS above the strip,
 an architecture change (pending row ``project:aim:hs_lsup_1_area``).
+
+Review of hs_isolo_1, hs_isohi_1 and hs_lsdn_2 as built
+-------------------------------------------------------
+
+The isolation cells chose their own topology, and hs_lsdn_2 was sized by simulation at the cold
+slow corner with four thick PMOS fingers in the band. The three cells, their benches and limits,
+their views and the requirements were given to one more reviewer with no part in them, who ran
+ngspice on the extracted netlists, the kit's DRC deck on single cells, OpenSTA's delay
+calculation on hs_lsdn_2 and a landing count over the committed LEF. It did not run signoff,
+OpenROAD or mismatch samples. Its four findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - hs_lsdn_2 driven by the extracted hs_lsup_1 at slow_1p08V_3p00V_m40C with 23.4 fF on Y:
+       the falling arc takes 660.3 ps against the 600.3 ps that the Liberty gives for the
+       measured 309 ps input slew (+10 %), and 2056.1 against 1625.7 ps (+26.5 %) with 100 fF
+       of wire on A. An HV inverter as driver gives up to +27.7 %. A straight ramp of the same
+       slew reproduces the tables, so the Liberty holds for ramps only. The delay is set by the
+       last fifth of A's fall, below the cell's 0.6 V threshold, where a real edge slows down
+       and a 20/80 slew says nothing about it. hs_inv_1 driving hs_inv_1 is off by 2.7 to 4 %.
+     - high
+     - Characterise every cell with a driver-shaped input edge and declare the same edge in the
+       sign-off configuration's ``[models] waveform``, so that signoff's arcs check simulates it
+       too. That changes every Liberty and the characterisation plan, and is not done here. The
+       datasheet of hs_lsdn_2 states the margin.
+     - Open, pending row ``project:char:driver_waveform``.
+   * - 29
+     - hs_isolo_1's A had one Via1 landing. n1's Metal2 ran up column 3 through A's pin bar on
+       track 11, columns 3 and 4. n1's Metal2 in hs_isolo_1 (tracks 7 to 11) and Y's in
+       hs_lsdn_2 (tracks 5 to 9) also run past the strip bridge. The LEF put a port's own Metal2
+       under OBS, so a landing 0.13 um from hs_lsdn_2's Y bridge was blocked by its own net.
+     - medium
+     - A's pin bar spans columns 4 and 5. A port's Metal2 is written under its PIN, and only
+       inner nets' Metal2 under OBS.
+     - The kit's deck on hs_isolo_1 with the moved bar (only the LU rules of a cell without
+       taps, as before), signoff drc, lef and abutment, and ``test_metal2_of_a_port_is_in_its_pin``.
+       The longer Metal2 pieces stay, pending rows ``project:layout:hs_isolo_1_metal2`` and
+       ``project:layout:hs_lsdn_2_metal2``. The landing count per pin comes with the
+       pin-access tool (pending row ``project:tool:pinaccess``).
+   * - 30
+     - hs_lsdn_2 with VDD up and VDDH off, A undriven and swept from 0 V to the corner's VDDH:
+       the input stage conducts while A passes its threshold, 30.7 uA at typ_1p20V_3p30V_25C
+       (A = 0.664 V) and 74.6 uA at fast_1p32V_3p60V_m40C, with Y undefined there. Nothing
+       stated this case.
+     - medium
+     - The datasheet and the README state that A must be held at VSS while VDD is up and its
+       driver is off. The lsdn_input bench records the peak as the stretch row
+       lsdn_2_float_ivdd_peak_ua at every corner.
+     - The stretch row in signoff/hasp.toml and signoff/hasp_stress.toml, and
+       ``test_floating_input_against_each_stage_alone``, which holds the peak between the input
+       stage's own crowbar current and the sum of both stages'.
+   * - 31
+     - hs_lsdn_2's datasheet said that negative delays reach the Verilog model. The model holds
+       only the point at 96.6 ps and 23.4 fF, where the delays are positive.
+     - low
+     - The datasheet says that the Liberty keeps negative delays and the Verilog model holds
+       only that point. The Verilog generator still passes a negative value unchanged.
+     - ``test_negative_shifter_delay_reaches_the_specify_block`` and the negative-delay cases
+       of tests/test_views.py.
+
+The reviewer also found sound the isolation cells with ISO asserted and A floating (no DC path
+in either cell, and the 100 nA limit fails an ungated inverter on A at every locked corner, the
+nearest at 1.66 times the limit), hs_lsdn_2's sizing (a fifth finger gains 2.5 % at the cold
+slow corner), its thresholds, power-up with VDDH up and VDD off, 10 fF of coupling from a 3.3 V
+aggressor onto A, that A reaches only thick gates, the lsdn_input current limit against the worst
+recorded 4.31 nA at fs_1p08V_3p60V_125C, OpenSTA keeping the negative delays (-0.2427 ns at typ,
+2.5074 ns and 23.4 fF), and the datasheet figures it spot-checked.

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import io
+import itertools
 import json
 import math
 import os
@@ -462,10 +463,12 @@ def negative_delays(libraries, corners, description, cell_group):
                     first_slew = min(slews[index] for _, index in negative)
                     edge = "rise" if kind == "cell_rise" else "fall"
                     found.append(f"{related} to {output} {edge} at {corner} from an input slew of {first_slew:g} ns, "
-                                 f"down to {least * 1000:.0f} ps")
+                                 f"down to {least * 1000:.1f} ps")
     if not found:
         return ["No delay in the Liberty is negative."]
-    return ["Negative delays are kept in the Liberty and in the Verilog model as they are: " + "; ".join(found) + "."]
+    point = f"{SLEW_NS * 1000:g} ps and {LOAD_PF * 1000:g} fF"
+    return [f"The Liberty keeps negative delays as they are, and the Verilog model holds only the point at {point}: "
+            + "; ".join(found) + "."]
 
 
 def down_shifter_pages(description, libraries, corners, sources):
@@ -483,8 +486,11 @@ def down_shifter_pages(description, libraries, corners, sources):
     lines += heading("Input threshold and overdrive", "-")
     lines += paragraph(
         "The switching threshold is the input voltage at which the output crosses half of VDD, with both supplies at "
-        "the corner's values. The overdrive figures hold VDD at 1.08 V while the input sits at 3.6 V. These figures come "
-        f"from the {run}."
+        "the corner's values. The input must therefore come from a 3.3 V CMOS output that swings close to VSS. The "
+        "overdrive figures hold VDD at 1.08 V while the input sits at 3.6 V. The floating-input figure is the peak VDD "
+        "current with VDDH off and the input swept from VSS to VDDH, as an input left floating by a switched-off driver "
+        "may sit. While VDD is up, the input must be held at VSS whenever its driver is off (design review, row 30). "
+        f"These figures come from the {run}."
     )
     lines += table
     return lines
@@ -505,17 +511,22 @@ def isolation_pages(description, cell_group, sources):
     if len(enable) != 1 or not data:
         cell_group.fail("an isolation cell needs one isolation_cell_enable_pin and at least one isolation_cell_data_pin")
     outputs = [port["name"] for port in description["ports"] if port["use"] == "output"]
+    others = [pin for pin in inputs if pin != enable[0]]
     clamps = []
     for output in outputs:
         function = liberty.pin(cell_group, output).value("function")
-        held = {logic_value(function, inputs, {**dict.fromkeys(data, level), enable[0]: 1}) for level in (0, 1)}
+
+        # Every level of every other input, because two data pins can cancel where they are equal (A ^ B)
+        held = {logic_value(function, inputs, {**dict(zip(others, levels)), enable[0]: 1})
+                for levels in itertools.product((0, 1), repeat=len(others))}
         if len(held) != 1:
             cell_group.fail(f"{output} = {function} is not held at one value while {enable[0]} is asserted")
         clamps.append(f"{output} at {held.pop()}")
     data_text = " and ".join(data)
     lines = heading("Isolation", "-")
     lines += paragraph(
-        f"While {enable[0]} is asserted (high), the cell holds {' and '.join(clamps)}, whatever {data_text} does. "
+        f"While {enable[0]} is asserted (high), the cell holds {' and '.join(clamps)}, whatever {data_text} "
+        f"{'does' if len(data) == 1 else 'do'}. "
         f"{data_text} may then come from a region that is switched off and float anywhere between VSS and VDD. "
         "The cell runs on VDD, which must stay up, so it does not define its output while VDD is off "
         "(design review, row 1).",

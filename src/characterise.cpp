@@ -1,10 +1,12 @@
 #include "characterise.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <sstream>
 
 #include "template.hpp"
@@ -89,9 +91,74 @@ std::map<std::string, std::string> arc_sources(const Stick& stick, const Corner&
 
 }  // namespace
 
+namespace {
+
+// Capacitance in units of 1e-27 F, read exactly from a decimal literal such as 4.37375e-17
+constexpr int UNIT_EXPONENT = -27;
+
+std::optional<long long> exact_farads(const std::string& text) {
+    size_t position = 0;
+    std::string digits;
+    int exponent = 0;
+    bool point = false;
+    for (; position < text.size() && (std::isdigit(static_cast<unsigned char>(text[position])) || text[position] == '.'); ++position) {
+        if (text[position] == '.') {
+            if (point) return std::nullopt;
+            point = true;
+        } else {
+            digits += text[position];
+            if (point) --exponent;
+        }
+    }
+    if (digits.empty()) return std::nullopt;
+    if (position < text.size()) {
+        if (text[position] != 'e' && text[position] != 'E') return std::nullopt;
+        auto value = parse_number(text.substr(position + 1));
+        if (!value || *value != std::floor(*value) || std::abs(*value) > 99) return std::nullopt;
+        exponent += static_cast<int>(*value);
+    }
+    // Digits finer than the unit are rounded half up, digits beyond 18 cannot be held
+    long long units = 0;
+    int shift = exponent - UNIT_EXPONENT;
+    size_t kept = digits.size();
+    if (shift < 0) {
+        if (static_cast<size_t>(-shift) > digits.size()) return 0;
+        kept = digits.size() + shift;
+        shift = 0;
+    }
+    if (kept + shift > 18) return std::nullopt;
+    for (size_t i = 0; i < kept; ++i) units = units * 10 + (digits[i] - '0');
+    if (kept < digits.size() && digits[kept] >= '5') ++units;
+    for (int i = 0; i < shift; ++i) units *= 10;
+    return units;
+}
+
+// Four significant digits, rounded half up on the exact sum, so that a pair of parallel
+// capacitors and the single capacitor Magic sometimes writes for them give the same line
+std::string four_digits(long long units) {
+    if (units == 0) return "0";
+    std::string digits = std::to_string(units);
+    int exponent = static_cast<int>(digits.size()) - 1 + UNIT_EXPONENT;
+    if (digits.size() > 4) {
+        long long leading = std::stoll(digits.substr(0, 4)) + (digits[4] >= '5' ? 1 : 0);
+        if (leading == 10000) {
+            leading = 1000;
+            ++exponent;
+        }
+        digits = std::to_string(leading);
+    }
+    while (digits.size() > 1 && digits.back() == '0') digits.pop_back();
+    std::string text = digits.substr(0, 1) + (digits.size() > 1 ? "." + digits.substr(1) : "");
+    char tail[16];
+    std::snprintf(tail, sizeof tail, "e%c%02d", exponent < 0 ? '-' : '+', std::abs(exponent));
+    return text + tail;
+}
+
+}  // namespace
+
 std::string merge_capacitors(const std::string& netlist, const std::string& path) {
     std::vector<std::string> kept;
-    std::map<std::pair<std::string, std::string>, double> capacitance;
+    std::map<std::pair<std::string, std::string>, long long> capacitance;
     std::istringstream lines(netlist);
     int number_of_line = 0;
     bool started = false, ended = false;
@@ -107,11 +174,8 @@ std::string merge_capacitors(const std::string& netlist, const std::string& path
         if (!words.empty() && lower(words[0]) == ".ends") {
             if (ended || !started) throw InputError(path + ":" + std::to_string(number_of_line) + ": an .ends without its .subckt");
             int index = 0;
-            for (const auto& [nets, farads] : capacitance) {
-                char value[32];
-                std::snprintf(value, sizeof value, "%.4g", farads);
-                kept.push_back("Cm" + std::to_string(index++) + " " + nets.first + " " + nets.second + " " + value);
-            }
+            for (const auto& [nets, units] : capacitance)
+                kept.push_back("Cm" + std::to_string(index++) + " " + nets.first + " " + nets.second + " " + four_digits(units));
             ended = true;
         }
         if (words.empty() || (words[0][0] != 'C' && words[0][0] != 'c')) {
@@ -123,11 +187,11 @@ std::string merge_capacitors(const std::string& netlist, const std::string& path
         // Merged capacitors go in before .ends, so one outside the cell would move into it
         if (!started || ended)
             throw InputError(path + ":" + std::to_string(number_of_line) + ": a capacitor outside the subcircuit");
-        auto farads = words.size() == 4 ? parse_number(words[3]) : std::nullopt;
-        if (!farads || *farads < 0)
+        auto units = words.size() == 4 ? exact_farads(words[3]) : std::nullopt;
+        if (!units)
             throw InputError(path + ":" + std::to_string(number_of_line) + ": cannot read the capacitor '" + line + "'");
         auto nets = std::minmax(words[1], words[2]);
-        capacitance[{nets.first, nets.second}] += *farads;
+        capacitance[{nets.first, nets.second}] += *units;
         kept.push_back("");
     }
     if (!ended) throw InputError(path + ": no .ends line");

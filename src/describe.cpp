@@ -12,8 +12,8 @@ std::string quoted(const std::string& text) {
     std::string out = "\"";
     for (char c : text) {
         if (c == '"' || c == '\\') out += '\\';
-        if (static_cast<unsigned char>(c) < 0x20) continue;
-        out += c;
+        // A tab or other control character would be invalid JSON; a space keeps the words apart
+        out += static_cast<unsigned char>(c) < 0x20 ? ' ' : c;
     }
     return out + "\"";
 }

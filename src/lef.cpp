@@ -46,13 +46,13 @@ void rects(std::ostringstream& out, const std::string& indent, const std::vector
 }  // namespace
 
 std::string cell_lef(const Layout& layout, const Stick& stick) {
-    std::map<std::string, std::vector<Rect>> metal1, bars;
+    std::map<std::string, std::vector<Rect>> metal1, metal2, bars;
     std::vector<Rect> hidden1, hidden2;
     for (const auto& shape : layout.shapes) {
         bool port = stick.port(shape.net) != nullptr;
         if (shape.layer == "Metal1.drawing") (port ? metal1[shape.net] : hidden1).push_back(shape.rect);
         if (shape.layer == "Metal1.pin") bars[shape.net].push_back(shape.rect);
-        if (shape.layer == "Metal2.drawing") hidden2.push_back(shape.rect);
+        if (shape.layer == "Metal2.drawing") (port ? metal2[shape.net] : hidden2).push_back(shape.rect);
     }
 
     std::ostringstream out;
@@ -82,6 +82,12 @@ std::string cell_lef(const Layout& layout, const Stick& stick) {
             if (std::find(bars[port.name].begin(), bars[port.name].end(), r) == bars[port.name].end()) rest.push_back(r);
         rects(out, "        ", bars[port.name]);
         rects(out, "        ", rest);
+
+        // A port's own bridges belong to it, so a router may land next to them
+        if (!metal2[port.name].empty()) {
+            out << "      LAYER Metal2 ;\n";
+            rects(out, "        ", merged(metal2[port.name]));
+        }
         out << "    END\n";
         out << "  END " << port.name << "\n";
     }

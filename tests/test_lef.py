@@ -68,3 +68,32 @@ def test_cell_size_is_whole_sites(built, cell):
 def test_site_size(built):
     text = built["hs_site"]["lef"].read_text()
     assert "SIZE 0.48 BY 7.56 ;" in text.split("SITE hs_site", 1)[1]
+
+
+def metal2_rects(text):
+    rects, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            inside = words[1] == "Metal2"
+        elif inside and words[:1] == ["RECT"]:
+            rects.append(tuple(map(nm, words[1:5])))
+    return rects
+
+
+# A port's own bridge goes under its PIN, where a router may land beside it, and an inner net's under OBS
+def test_metal2_of_a_port_is_in_its_pin(compile_cell, repo, tmp_path):
+    lef = tmp_path / "hs_lsup_1.lef"
+    result = compile_cell(repo / "cells" / "hs_lsup_1.stick", "--lef", lef)
+    assert result.returncode == 0, result.stderr
+    text = lef.read_text()
+    pins = {name: text[text.index(f"  PIN {name}\n"):text.index(f"  END {name}\n")] for name in ("A", "Y")}
+    obstruction = text[text.index("  OBS\n"):]
+    assert metal2_rects(obstruction), "inb's bridge must stay an obstruction"
+    assert not metal2_rects(pins["A"])
+
+    inv = tmp_path / "hs_inv_1.lef"
+    assert compile_cell(repo / "cells" / "hs_inv_1.stick", "--lef", inv).returncode == 0
+    text = inv.read_text()
+    assert metal2_rects(text[text.index("  PIN Y\n"):text.index("  END Y\n")]) == [(1100, 2795, 1300, 3925)]
+    assert "  OBS\n" not in text

@@ -7,7 +7,7 @@ from conftest import KIT, OSDI, corner_header
 TYPICAL = "typ_1p20V_3p30V_25C"
 SLOW_HOT = "slow_1p08V_3p00V_125C"
 FAST_COLD = "fast_1p32V_3p60V_m40C"
-FIGURES = ("lsdn_2_input_ivdd_na", "lsdn_2_input_y_error_pct", "lsdn_2_threshold_v")
+FIGURES = ("lsdn_2_input_ivdd_na", "lsdn_2_input_y_error_pct", "lsdn_2_threshold_v", "lsdn_2_float_ivdd_peak_ua")
 CURRENT_LIMIT_NA = 10
 Y_LIMIT_PCT = 10
 
@@ -31,8 +31,9 @@ def figures(output):
     return {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(FIGURES)})\s*=\s*(\S+)", output)}
 
 
-def ideal(cases, threshold=0.8, sense=1, y_share=1.0, ivdd=0.0):
-    return (f".param threshold={threshold} sense={sense} y_share={y_share} ivdd={ivdd}\n"
+def ideal(cases, threshold=0.8, sense=1, y_share=1.0, ivdd=0.0, float_peak=0.0, float_at=0.6):
+    return (f".param threshold={threshold} sense={sense} y_share={y_share} ivdd={ivdd} float_peak={float_peak} "
+            f"float_at={float_at}\n"
             + (cases / "lsdn_input" / "ideal_cell.spice").read_text())
 
 
@@ -61,6 +62,23 @@ def test_figures_of_an_ideal_cell(repo, cases, tmp_path, name, corner, settings,
     assert found["lsdn_2_input_y_error_pct"] == pytest.approx(expected.get("lsdn_2_input_y_error_pct", 0), rel=1e-3, abs=1e-6)
     # A share of VDD other than 1 moves the crossing by about 1 mV on the ideal cell's 10 mV edge
     assert found["lsdn_2_threshold_v"] == pytest.approx(expected.get("lsdn_2_threshold_v", 0.8), abs=2e-3)
+    # The floating copy draws the fixed current too
+    assert found["lsdn_2_float_ivdd_peak_ua"] == pytest.approx(1e6 * abs(settings.get("ivdd", 0)), rel=1e-3, abs=1e-9)
+
+
+# With VDDH off, the floating copy's peak wherever it lies in the sweep, and in either direction
+
+@pytest.mark.parametrize("name, float_peak, float_at", [
+    ("peak_low_in_the_sweep", 30e-6, 0.3),
+    ("peak_high_in_the_sweep", 30e-6, 3.0),
+    ("peak_into_vdd", -30e-6, 0.6),
+])
+def test_floating_input_peak(repo, cases, tmp_path, name, float_peak, float_at):
+    result = run_deck(repo, tmp_path / name, TYPICAL, ideal(cases, float_peak=float_peak, float_at=float_at), models=False)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    assert found["lsdn_2_float_ivdd_peak_ua"] == pytest.approx(30, rel=1e-3)
+    assert found["lsdn_2_input_ivdd_na"] == pytest.approx(0, abs=1e-6)
 
 
 # A threshold that the sweep never crosses rising gives no figure, and the other two stand
@@ -157,3 +175,29 @@ def test_threshold_against_each_stage_alone(schematic_run, tmp_path):
     a_threshold = float(re.search(r"(?m)^a_threshold\s*=\s*(\S+)", output)[1])
     assert 0 < ab_threshold < 1.08
     assert schematic_run["lsdn_2_threshold_v"] == pytest.approx(a_threshold, rel=0.01)
+
+
+def crowbar_peak(folder, title, circuit, source, stop):
+    output = stage_run(folder, title, circuit, f".dc {source} 0 {stop} 0.001\n.meas dc peak max i(vvdd)\n.meas dc least min i(vvdd)")
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(peak|least)\s*=\s*(\S+)", output)}
+    assert len(values) == 2, output
+    return max(abs(values["peak"]), abs(values["least"]))
+
+
+def test_floating_input_against_each_stage_alone(schematic_run, tmp_path):
+    # With VDDH off and A swept, the input inverter's crowbar flows while A passes its threshold,
+    # and the output inverter's while ab passes its own. The whole cell peaks at least at the
+    # first and at most at their sum.
+    input_peak = crowbar_peak(tmp_path / "input", "hs_lsdn_2 input inverter", "\n".join([
+        "xn ab a 0 0 sg13_hv_nmos w=0.3u l=0.45u",
+        "xp ab a vdd vdd sg13_hv_pmos w=1.55u l=0.4u m=4",
+        "vvdd vdd 0 {vdd}", "va a 0 0",
+    ]), "va", "{vddh}")
+    output_peak = crowbar_peak(tmp_path / "output", "hs_lsdn_2 output inverter", "\n".join([
+        "xn y ab 0 0 sg13_lv_nmos w=0.74u l=0.13u m=2",
+        "xp y ab vdd vdd sg13_lv_pmos w=1.42u l=0.13u m=2",
+        "vvdd vdd 0 {vdd}", "vab ab 0 0",
+    ]), "vab", "{vdd}")
+    assert input_peak != output_peak
+    peak = schematic_run["lsdn_2_float_ivdd_peak_ua"] * 1e-6
+    assert input_peak <= peak <= input_peak + output_peak

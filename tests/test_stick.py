@@ -95,3 +95,38 @@ def test_each_row_keeps_its_gate_length(compile_cell, cases, tmp_path, case, nmo
     result = compile_cell(cases / "stick" / case, "--gds", gds)
     assert result.returncode == 0, result.stderr
     assert gate_lengths(gds) == {"nmos": [nmos], "pmos": [pmos]}
+
+
+# Notes
+def test_notes_reach_the_description_in_order(compile_cell, cases, tmp_path):
+    description = tmp_path / "tc_thick_inv.json"
+    result = compile_cell(cases / "stick" / "two_notes.stick", "--describe", description)
+    assert result.returncode == 0, result.stderr
+    assert json.loads(description.read_text())["notes"] == [
+        "The input pair is thick oxide, so A may swing to VDDH.",
+        "Both gates are drawn at the thick devices' least length.",
+    ]
+
+
+def test_cell_without_notes_has_an_empty_list(compile_cell, repo, tmp_path):
+    description = tmp_path / "hs_inv_1.json"
+    result = compile_cell(repo / "cells" / "hs_inv_1.stick", "--describe", description)
+    assert result.returncode == 0, result.stderr
+    assert json.loads(description.read_text())["notes"] == []
+
+
+def test_note_without_text_is_named(compile_cell, cases, tmp_path):
+    stick = cases / "stick" / "note_without_text.stick"
+    result = compile_cell(stick, "--gds", tmp_path / "out.gds", "--describe", tmp_path / "out.json")
+    assert result.returncode == 1
+    assert f"hasp-compile: {stick}:9: note takes a line of text" in result.stderr
+    assert not (tmp_path / "out.gds").exists() and not (tmp_path / "out.json").exists()
+
+
+# The description drops control characters, so a tab must not reach it as the only gap between two words
+def test_note_keeps_words_apart_across_a_tab(compile_cell, cases, tmp_path):
+    description = tmp_path / "tc_thick_inv.json"
+    result = compile_cell(cases / "stick" / "note_with_tab.stick", "--describe", description)
+    assert result.returncode == 0, result.stderr
+    notes = json.loads(description.read_text())["notes"]
+    assert [note.split() for note in notes] == [["The", "input", "pair", "is", "thick", "oxide."]]

@@ -1,9 +1,12 @@
+import csv
 import dataclasses
+import itertools
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from decimal import Decimal
 from pathlib import Path
 
@@ -557,3 +560,319 @@ def test_shifter_fixture_is_cut_from_the_installed_library(repo):
     lines = installed.read_text().splitlines()
     fixture = (repo / "tests" / "fixtures" / SHIFTER_LIB).read_text().splitlines()
     assert fixture[1:] == lines[:162] + lines[82665:82797] + ["}"]
+
+
+# Isolation cells and the shifter down to VDD
+BOUNDARY_CELLS = ("hs_isolo_1", "hs_isohi_1", "hs_lsdn_2")
+
+
+@pytest.fixture(scope="session")
+def boundary_gds(tmp_path_factory):
+    import klayout.db as db
+
+    folder = tmp_path_factory.mktemp("boundary")
+    found = {}
+    for name in BOUNDARY_CELLS:
+        layout = db.Layout()
+        cell = layout.create_cell(name)
+        cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 3840, 7560))
+        found[name] = folder / f"{name}.gds"
+        layout.write(str(found[name]))
+    return found
+
+
+# The functions and isolation pins come from the committed Liberty, and every figure that the tests check from the cases
+@pytest.fixture
+def boundary_sheet(repo, cases, boundary_gds, tmp_path):
+    def write(cell, **changes):
+        options = {
+            "lib": f"{repo}/views/lib/hasp_{{corner}}.lib",
+            "config": cases / "views" / "boundary_config.toml",
+            "results": cases / "views" / "boundary_values.csv",
+            "stress-results": cases / "views" / "shifter_stress_values.csv",
+            "stress-config": cases / "views" / "shifter_stress_config.toml",
+            "out-dir": tmp_path / "out",
+        }
+        options.update({key.replace("_", "-"): value for key, value in changes.items()})
+        arguments = [str(cases / "views" / f"{cell}.json"), str(boundary_gds[cell])]
+        for key, value in options.items():
+            arguments += [f"--{key}", str(value)]
+        status = datasheet.main(arguments)
+        page = tmp_path / "out" / f"{cell}.rst"
+        return status, page.read_text() if page.exists() else None
+
+    return write
+
+
+def recorded_table(cases, bench, prefix):
+    """Rows of a bench's table but their limits, read from the case configuration and results without datasheet.py."""
+    spec = tomllib.loads((cases / "views" / "boundary_config.toml").read_text())["spec"]
+    lines = (cases / "views" / "boundary_values.csv").read_text().splitlines()
+    results = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    rows = []
+    for row in spec:
+        if row["figure"].startswith(bench + ".") and row["name"].startswith(prefix + "_"):
+            for entry in results:
+                if entry["row"] == row["name"]:
+                    value = f"{float(entry['value']):g} {entry['unit']}"
+                    rows.append([row["about"], entry["where"], value, entry["netlist"]])
+    return rows
+
+
+def without_rows(cases, folder, dropped):
+    path = folder / "boundary_values.csv"
+    lines = (cases / "views" / "boundary_values.csv").read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not dropped(line)))
+    return path
+
+
+def edited_libraries(repo, folder, old, new):
+    folder.mkdir()
+    for path in (repo / "views" / "lib").glob("hasp_*.lib"):
+        text = path.read_text()
+        assert text.count(old) == 1
+        (folder / path.name).write_text(text.replace(old, new))
+    return f"{folder}/hasp_{{corner}}.lib"
+
+
+def without_limits(rows):
+    return [[figure, where, value, netlist] for figure, where, value, _, netlist in rows]
+
+
+def blocks(text):
+    return [" ".join(block.split()) for block in text.split("\n\n")]
+
+
+@pytest.mark.parametrize("cell, prefix, held", [("hs_isolo_1", "isolo_1", "0"), ("hs_isohi_1", "isohi_1", "1")])
+def test_isolation_page(cases, boundary_sheet, cell, prefix, held):
+    status, text = boundary_sheet(cell)
+    assert status == 0
+    flat = " ".join(text.split())
+    assert f"While ISO is asserted (high), the cell holds Y at {held}, whatever A does." in flat
+    assert "level shifter" not in flat
+
+    rows = datasheet_rows(text, "Limit")
+    assert without_limits(rows) == recorded_table(cases, "isolation", prefix)
+    other = "isohi_1" if prefix == "isolo_1" else "isolo_1"
+    assert not any(other in row[0] for row in rows)
+    assert "come from the signoff run of tc_hasp with made-up isolation and lsdn_input figures." in flat
+
+
+# The notes form one paragraph right after the function sentence
+def test_notes_follow_the_function(cases, boundary_sheet):
+    status, text = boundary_sheet("hs_isolo_1")
+    assert status == 0
+    found = blocks(text)
+    function = next(place for place, block in enumerate(found) if block.startswith("Isolation cell that clamps"))
+    assert found[function + 1] == ("A drives only the NAND, whose NMOS stack also takes the inverted ISO. "
+                                   "Every stage is sized to normal skew.")
+
+    status, text = boundary_sheet("hs_isohi_1")
+    assert status == 0
+    found = blocks(text)
+    function = next(place for place, block in enumerate(found) if block.startswith("Isolation cell that clamps"))
+    assert found[function + 1] == ".. image:: hs_isohi_1.svg"
+
+
+def test_isolation_page_fails_without_a_row(cases, boundary_sheet, capsys, tmp_path):
+    results = without_rows(cases, tmp_path, lambda line: line.startswith("isohi_1_iso_ivdd_peak_na,"))
+    status, text = boundary_sheet("hs_isohi_1", results=results)
+    assert status == 1
+    assert "no row isohi_1_iso_ivdd_peak_na" in capsys.readouterr().err
+    assert text is None
+
+
+# A row with its own corners still needs a value at each of them
+def test_isolation_page_fails_without_a_corner_of_a_row(cases, boundary_sheet, capsys, tmp_path):
+    results = without_rows(cases, tmp_path, lambda line: line.startswith("isolo_1_iso_settle_ns,slow_1p08V_3p00V_m40C,"))
+    status, text = boundary_sheet("hs_isolo_1", results=results)
+    assert status == 1
+    assert "row isolo_1_iso_settle_ns has no value at slow_1p08V_3p00V_m40C" in capsys.readouterr().err
+    assert text is None
+
+
+def test_isolation_page_fails_when_the_enable_does_not_hold(repo, boundary_sheet, capsys, tmp_path):
+    lib = edited_libraries(repo, tmp_path / "lib", 'function : "A & !ISO";', 'function : "A ^ ISO";')
+    status, text = boundary_sheet("hs_isolo_1", lib=lib)
+    assert status == 1
+    assert "Y = A ^ ISO is not held at one value while ISO is asserted" in capsys.readouterr().err
+    assert text is None
+
+
+@pytest.mark.parametrize("results, words", [("nokit.csv", "nokit.csv: cannot read"),
+                                            ("shifter_values_no_run.csv", "no '# run:' line names the run")])
+def test_isolation_page_needs_the_recorded_run(cases, boundary_sheet, capsys, results, words):
+    status, text = boundary_sheet("hs_isolo_1", results=cases / "views" / results)
+    assert status == 1
+    assert words in capsys.readouterr().err
+    assert text is None
+
+
+# Isolation section on its own, from pins in a case library. The description names hs_isolo_1 so that
+# the section finds that cell's recorded rows.
+@pytest.fixture(scope="session")
+def boundary_sources(cases, corners):
+    path = cases / "views" / "boundary_values.csv"
+    return {
+        "corners": corners,
+        "spec": datasheet.spec_rows(cases / "views" / "boundary_config.toml"),
+        "results": (path, *datasheet.read_results(path)),
+    }
+
+
+def isolation_section(cases, sources, cell):
+    group = liberty.cell(liberty.read(cases / "views" / "isolation_pins.lib"), cell)
+    ports = [{"name": pin.name, "use": pin.value("direction")} for pin in group.groups("pin")]
+    lines = datasheet.isolation_pages({"cell": "hs_isolo_1", "ports": ports}, group, sources)
+    return " ".join(" ".join(lines).split())
+
+
+def test_isolation_with_two_data_pins(cases, boundary_sources):
+    assert "the cell holds Y at 0, whatever A and B" in isolation_section(cases, boundary_sources, "tc_iso_two_data_held")
+
+
+@pytest.mark.parametrize(
+    "cell, words",
+    [
+        ("tc_iso_xor", "Y = A ^ ISO is not held at one value while ISO is asserted"),
+        ("tc_iso_two_data_open", "Y = (A ^ B) | !ISO is not held at one value while ISO is asserted"),
+        ("tc_iso_unmarked", "Y = (A & !ISO) | B is not held at one value while ISO is asserted"),
+        ("tc_iso_no_enable", "needs one isolation_cell_enable_pin and at least one isolation_cell_data_pin"),
+        ("tc_iso_two_enables", "needs one isolation_cell_enable_pin and at least one isolation_cell_data_pin"),
+        ("tc_iso_no_data", "needs one isolation_cell_enable_pin and at least one isolation_cell_data_pin"),
+    ],
+)
+def test_isolation_section_fails(cases, boundary_sources, cell, words):
+    with pytest.raises(liberty.LibertyError) as caught:
+        isolation_section(cases, boundary_sources, cell)
+    assert f"cell ({cell}): " in str(caught.value)
+    assert words in str(caught.value)
+
+
+# Liberty functions on 0 and 1, with the outputs listed for the inputs counting up from all zero
+@pytest.mark.parametrize(
+    "function, inputs, outputs",
+    [
+        ("A & !ISO", ("A", "ISO"), "0010"),
+        ("A | ISO", ("A", "ISO"), "0111"),
+        ("!(A ^ B)", ("A", "B"), "1001"),
+        ("A'", ("A",), "10"),
+        ("0", ("A",), "00"),
+        ("1", ("A",), "11"),
+        ("A | B & C", ("A", "B", "C"), "00011111"),
+    ],
+)
+def test_logic_value(function, inputs, outputs):
+    levels = itertools.product((0, 1), repeat=len(inputs))
+    assert "".join(str(datasheet.logic_value(function, inputs, dict(zip(inputs, values)))) for values in levels) == outputs
+
+
+@pytest.mark.parametrize("function", ["A &", "A ISO", "(A | ISO", "A % ISO", "B & ISO", ""])
+def test_garbled_logic_value_fails(function):
+    with pytest.raises(verilog_view.ViewError):
+        datasheet.logic_value(function, ("A", "ISO"), {"A": 1, "ISO": 0})
+
+
+# Rows of one bench for one cell
+def bench_rows(sources, bench, cell):
+    run, lines = datasheet.bench_table(sources, bench, cell)
+    assert run == "signoff run of tc_hasp with made-up isolation and lsdn_input figures"
+    return datasheet_rows("\n".join(lines), "Limit")
+
+
+def test_bench_table_takes_the_cell_rows_of_its_bench(boundary_sources, corners):
+    rows = bench_rows(boundary_sources, "isolation", "hs_isolo_1")
+    figures = [row[0] for row in rows]
+    assert figures == (["hs_isolo_1's Y against 0 V with ISO asserted"] * 4
+                       + ["peak VDD current of hs_isolo_1 with ISO asserted"] * 4
+                       + ["time for hs_isolo_1's Y to settle once ISO rises"] * 2)
+    assert [row[1] for row in rows[:4]] == corners
+    assert rows[4] == ["peak VDD current of hs_isolo_1 with ISO asserted", "typ_1p20V_3p30V_25C", "0.21 nA",
+                       "at most 100 nA", "layout"]
+    assert rows[8][2:4] == ["0.31 ns", "none (stretch)"]
+
+    # The fo4 row named isolo_1_* belongs to another bench, and the isohi_1 rows to another cell
+    assert "hs_isolo_1's rise delay at a fanout of four" not in figures
+    assert not any("hs_isohi_1" in figure for figure in figures)
+
+
+def test_bench_table_takes_a_row_at_its_own_corners(boundary_sources):
+    rows = bench_rows(boundary_sources, "isolation", "hs_isolo_1")
+    assert [row[1] for row in rows if row[0].startswith("time for")] == ["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_m40C"]
+
+
+def test_bench_table_without_rows_of_the_cell_fails(boundary_sources):
+    words = "hs_inv_1: no [[spec]] row of the isolation bench is named inv_1_*"
+    with pytest.raises(verilog_view.ViewError, match=re.escape(words)):
+        datasheet.bench_table(boundary_sources, "isolation", "hs_inv_1")
+
+
+# Negative delays of a shifter down to VDD
+NEGATIVE_CORNER = "typ_1p20V_3p30V_25C"
+KEPT = "The Liberty keeps negative delays as they are, and the Verilog model holds only the point at 96.6 ps and 23.4 fF: "
+
+
+def negative_sentences(cases, cell, corners=(NEGATIVE_CORNER,)):
+    library = liberty.read(cases / "views" / "negative_entries.lib")
+    description = {"cell": cell, "ports": [{"name": "A", "use": "input"}, {"name": "Y", "use": "output"}]}
+    return datasheet.negative_delays({corner: library for corner in corners}, list(corners), description,
+                                     liberty.cell(library, cell))
+
+
+@pytest.mark.parametrize(
+    "cell, sentence",
+    [
+        ("tc_least_at_larger_slew", f"A to Y rise at {NEGATIVE_CORNER} from an input slew of 0.6 ns, down to -250.0 ps"),
+        ("tc_least_at_smaller_slew", f"A to Y rise at {NEGATIVE_CORNER} from an input slew of 0.6 ns, down to -250.0 ps"),
+        ("tc_load_first", f"A to Y rise at {NEGATIVE_CORNER} from an input slew of 0.1 ns, down to -120.0 ps"),
+        ("tc_fall_negative", f"A to Y fall at {NEGATIVE_CORNER} from an input slew of 1.2 ns, down to -40.0 ps"),
+        ("tc_just_negative", f"A to Y rise at {NEGATIVE_CORNER} from an input slew of 1.2 ns, down to -1.0 ps"),
+    ],
+)
+def test_negative_delays(cases, cell, sentence):
+    assert negative_sentences(cases, cell) == [KEPT + sentence + "."]
+
+
+def test_no_negative_delay(cases):
+    assert negative_sentences(cases, "tc_no_negative") == ["No delay in the Liberty is negative."]
+
+
+def test_negative_delays_corner_by_corner(cases):
+    corners = (NEGATIVE_CORNER, "slow_1p08V_3p00V_125C")
+    assert negative_sentences(cases, "tc_fall_negative", corners) == [
+        KEPT + "; ".join(f"A to Y fall at {corner} from an input slew of 1.2 ns, down to -40.0 ps" for corner in corners) + "."
+    ]
+
+
+def test_down_shifter_page(repo, cases, boundary_sheet, corners):
+    status, text = boundary_sheet("hs_lsdn_2")
+    assert status == 0
+    flat = " ".join(text.split())
+    assert "It is a level shifter of type HL, with A on VDDH and Y on VDD." in flat
+    assert "Isolation" not in text
+
+    # The negative-delay sentences are those of the committed Liberty
+    libraries = {corner: liberty.read(repo / "views" / "lib" / f"hasp_{corner}.lib") for corner in corners}
+    description = verilog_view.read_cell(cases / "views" / "hs_lsdn_2.json")
+    sentences = datasheet.negative_delays(libraries, corners, description, liberty.cell(libraries[corners[0]], "hs_lsdn_2"))
+    assert " ".join(sentences) in flat
+
+    rows = datasheet_rows(text, "Limit")
+    assert without_limits(rows) == recorded_table(cases, "lsdn_input", "lsdn_2")
+    assert [row[3] for row in rows[::4]] == ["at most 10 nA", "at most 10 % of VDD", "none (stretch)"]
+    assert "Input threshold and overdrive" in text
+
+
+def test_down_shifter_page_fails_without_its_rows(cases, boundary_sheet, capsys, tmp_path):
+    results = without_rows(cases, tmp_path, lambda line: line.startswith("lsdn_2_"))
+    status, text = boundary_sheet("hs_lsdn_2", results=results)
+    assert status == 1
+    assert "no row lsdn_2_input_ivdd_na" in capsys.readouterr().err
+    assert text is None
+
+
+def test_down_shifter_page_fails_without_its_bench(cases, boundary_sheet, capsys):
+    status, text = boundary_sheet("hs_lsdn_2", config=cases / "views" / "shifter_config.toml")
+    assert status == 1
+    assert "no [[spec]] row of the lsdn_input bench is named lsdn_2_*" in capsys.readouterr().err
+    assert text is None

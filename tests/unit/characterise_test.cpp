@@ -291,6 +291,21 @@ const std::map<std::string, std::function<void()>> CHECKS{
          std::string text = merge_capacitors(".subckt x A B\nR1 A n 10\nC1 A B 1e-17\nC2 B A 2.00004e-17\nC3 n B 5e-18\n.ends x\n", "x.spice");
          expect(text == ".subckt x A B\nR1 A n 10\nCm0 A B 3e-17\nCm1 B n 5e-18\n.ends x\n", "one capacitor per pair, not '" + text + "'");
      }},
+    // Magic writes parallel pieces apart or as one capacitor depending on its run, and both must
+    // give the same netlist: 1.002e-17 + 2.6413e-16 is exactly 2.7415e-16, a tie at four digits
+    {"merge_split_equals_single",
+     [] {
+         std::string split = merge_capacitors(".subckt x A B\nC1 A B 1.002e-17\nC2 B A 2.6413e-16\n.ends x\n", "x.spice");
+         std::string single = merge_capacitors(".subckt x A B\nC1 A B 2.7415e-16\n.ends x\n", "x.spice");
+         expect(split == single && single == ".subckt x A B\nCm0 A B 2.742e-16\n.ends x\n", "one line for both, not '" + split + "'");
+     }},
+    {"merge_rounds_half_up_below_a_tie",
+     [] {
+         std::string text = merge_capacitors(".subckt x A B\nC1 A B 2.74149e-16\nC2 A n 9.9996E-17\n.ends x\n", "x.spice");
+         expect(text == ".subckt x A B\nCm0 A B 2.741e-16\nCm1 A n 1e-16\n.ends x\n", "rounded and carried, not '" + text + "'");
+     }},
+    {"merge_negative_capacitor",
+     [] { expect_throw([] { merge_capacitors(".subckt x A B\nC1 A B -1e-17\n.ends x\n", "x.spice"); }, "x.spice:2: cannot read the capacitor"); }},
     {"merge_garbled_capacitor",
      [] { expect_throw([] { merge_capacitors(".subckt x A B\nC1 A B 1e-17f\n.ends x\n", "x.spice"); }, "x.spice:2: cannot read the capacitor"); }},
     {"merge_without_ends", [] { expect_throw([] { merge_capacitors(".subckt x A B\nC1 A B 1e-17\n", "x.spice"); }, "x.spice: no .ends line"); }},

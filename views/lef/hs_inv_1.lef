@@ -29,6 +29,8 @@ MACRO hs_inv_1
         RECT 1.055 2.835 1.345 3.045 ;
         RECT 0.685 3.675 1.345 3.885 ;
         RECT 0.685 3.885 0.845 6.28 ;
+      LAYER Metal2 ;
+        RECT 1.1 2.795 1.3 3.925 ;
     END
   END Y
   PIN VDD
@@ -60,10 +62,6 @@ MACRO hs_inv_1
         RECT 0 3.24 1.44 3.48 ;
     END
   END VDDH
-  OBS
-    LAYER Metal2 ;
-      RECT 1.1 2.795 1.3 3.925 ;
-  END
 END hs_inv_1
 
 END LIBRARY

@@ -38,6 +38,8 @@ MACRO hs_isohi_1
         RECT 2.495 2.835 2.785 3.045 ;
         RECT 2.215 3.675 2.785 3.885 ;
         RECT 2.215 3.885 2.375 6.28 ;
+      LAYER Metal2 ;
+        RECT 2.54 2.795 2.74 3.925 ;
     END
   END Y
   PIN VDD
@@ -86,7 +88,6 @@ MACRO hs_isohi_1
       RECT 1.195 4.725 1.355 6.7 ;
     LAYER Metal2 ;
       RECT 1.58 2.795 1.78 3.925 ;
-      RECT 2.54 2.795 2.74 3.925 ;
   END
 END hs_isohi_1
 

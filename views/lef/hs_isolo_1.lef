@@ -14,7 +14,7 @@ MACRO hs_isolo_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.535 4.515 2.305 4.725 ;
+        RECT 2.015 4.515 2.785 4.725 ;
         RECT 1.91 4.095 2.24 4.305 ;
         RECT 2.08 4.305 2.24 4.515 ;
     END
@@ -38,6 +38,8 @@ MACRO hs_isolo_1
         RECT 3.455 2.835 3.745 3.045 ;
         RECT 3.235 3.675 3.745 3.885 ;
         RECT 3.235 3.885 3.395 6.28 ;
+      LAYER Metal2 ;
+        RECT 3.5 2.795 3.7 3.925 ;
     END
   END Y
   PIN VDD
@@ -87,13 +89,14 @@ MACRO hs_isolo_1
       RECT 1.055 3.675 1.345 3.885 ;
       RECT 1.12 3.885 1.28 4.515 ;
       RECT 0.175 4.515 1.28 4.725 ;
-      RECT 1.535 4.935 1.865 5.145 ;
+      RECT 1.535 4.515 1.825 4.725 ;
+      RECT 1.6 4.725 1.76 4.935 ;
+      RECT 1.6 4.935 1.865 5.145 ;
       RECT 0.175 4.725 0.335 5.71 ;
       RECT 1.705 5.145 1.865 6.28 ;
     LAYER Metal2 ;
       RECT 1.1 2.795 1.3 3.925 ;
-      RECT 3.5 2.795 3.7 3.925 ;
-      RECT 1.58 2.795 1.78 5.185 ;
+      RECT 1.58 2.795 1.78 4.765 ;
   END
 END hs_isolo_1
 

@@ -35,6 +35,8 @@ MACRO hs_lsdn_2
         RECT 0.175 4.515 1.355 4.725 ;
         RECT 0.175 4.725 0.335 6.28 ;
         RECT 1.195 4.725 1.355 6.28 ;
+      LAYER Metal2 ;
+        RECT 0.62 1.955 0.82 3.925 ;
     END
   END Y
   PIN VDD
@@ -83,7 +85,6 @@ MACRO hs_lsdn_2
       RECT 4.155 5.145 4.315 6.655 ;
       RECT 5.715 5.145 5.875 6.655 ;
     LAYER Metal2 ;
-      RECT 0.62 1.955 0.82 3.925 ;
       RECT 2.06 2.795 2.26 3.925 ;
   END
 END hs_lsdn_2

@@ -26,8 +26,8 @@ module hs_isolo_1 (
     assign Y = A & ~ISO;
 
     specify
-        (A => Y) = (0.125313, 0.137331);
-        (ISO => Y) = (0.17528, 0.19187);
+        (A => Y) = (0.125285, 0.137269);
+        (ISO => Y) = (0.175466, 0.192086);
     endspecify
 endmodule
 `endcelldefine

@@ -24,7 +24,7 @@ module hs_lsdn_2 (
     assign Y = A;
 
     specify
-        (A => Y) = (0.194962, 0.253212);
+        (A => Y) = (0.194966, 0.253216);
     endspecify
 endmodule
 `endcelldefine

@@ -24,7 +24,7 @@ module hs_lsup_1 (
     assign Y = A;
 
     specify
-        (A => Y) = (0.49641, 2.00739);
+        (A => Y) = (0.49641, 2.00741);
     endspecify
 endmodule
 `endcelldefine

@@ -51,7 +51,9 @@ and shows Y once both are up (see the datasheet of hs_lsup_1).
 
 hs_lsdn_2's input stage runs on VDD, so its switching threshold lies far below half of VDDH
 (0.60 to 0.71 V over the locked corners, in the run that doc/results/hasp_values.csv records). Its input must come from a 3.3 V CMOS output that
-swings to within a few hundred millivolts of VSS, and not from a TTL-level source.
+swings to within a few hundred millivolts of VSS, and not from a TTL-level source. While VDD is
+up, that input must be held at VSS whenever the 3.3 V side is off, because a floating input near
+the threshold makes the input stage conduct from VDD to VSS.
 
 ## Documents
 
