@@ -20,7 +20,10 @@ vvddh_off vddh_off 0 0
 xfloat a y_float vdd_float 0 vddh_off hs_lsdn_2
 visense_float vdd vdd_float 0
 
-.dc vshare 0 1 0.001
+* The output stage's crowbar current is a spike a few millivolts wide in A, because ab passes the
+* output inverter's threshold that fast. Steps of 0.33 mV at VDDH = 3.3 V read its peak within
+* 0.2 % of a run with half the step, where steps of 3.3 mV read it 19 % low.
+.dc vshare 0 1 0.0001
 
 * The overdriven cell does not depend on the sweep, so its first point is read. The current
 * counts in either direction, because A above VDD can also push current back into VDD.

@@ -460,9 +460,12 @@ OpenROAD or mismatch samples. Its four findings follow.
      - The datasheet and the README state that A must be held at VSS while VDD is up and its
        driver is off. The lsdn_input bench records the peak as the stretch row
        lsdn_2_float_ivdd_peak_ua at every corner.
-     - The stretch row in signoff/hasp.toml and signoff/hasp_stress.toml, and
-       ``test_floating_input_against_each_stage_alone``, which holds the peak between the input
-       stage's own crowbar current and the sum of both stages'.
+     - The stretch row in signoff/hasp.toml and signoff/hasp_stress.toml gives 30.8 uA at
+       typ_1p20V_3p30V_25C and 74.8 uA at fast_1p32V_3p60V_m40C, in the run that
+       doc/results/hasp_values.csv records. Its sweep steps A by 0.33 mV, because the output
+       stage's crowbar current is a spike a few millivolts wide in A: with 3.3 mV steps the same
+       row read 25.0 uA at typ. ``test_floating_input_against_each_stage_alone`` holds the peak
+       between the input stage's own crowbar current and the sum of both stages'.
    * - 31
      - hs_lsdn_2's datasheet said that negative delays reach the Verilog model. The model holds
        only the point at 96.6 ps and 23.4 fF, where the delays are positive.

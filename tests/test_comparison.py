@@ -326,7 +326,7 @@ def without_cell(text, cell):
     return text[:start] + text[end:]
 
 
-# The kit's figures by hand. 96.6 ps lies between sky130's slews 53.13 and 122.47 ps at a share of
+# The kit's figures, interpolated in this comment. 96.6 ps lies between sky130's slews 53.13 and 122.47 ps at a share of
 # 43.47 / 69.34 = 0.6269. 10 fF lies between its loads 9.203 and 24.298 fF for inputiso0p_1 (share
 # 0.797 / 15.095 = 0.0528) and between 9.078 and 23.858 fF for inputiso1p_1 (share 0.922 / 14.780 =
 # 0.0624). The load step is taken at both slews, then the slew step between the two results (ps):
@@ -347,7 +347,7 @@ KIT_BY_HAND = {
     ISOHI.kit_cell: (6.256, 151.91, 263.01, 154.06, 280.74),
 }
 
-# Ours by hand. 96.6 ps is one of our slews, so only the load step is taken, from 1 to 23.4 fF at a
+# Ours, interpolated in this comment. 96.6 ps is one of our slews, so only the load step is taken, from 1 to 23.4 fF at a
 # share of 9 / 22.4. hs_isolo_1's A rise goes from 62.0 to 162.8 ps, so 62.0 + 100.8 x 9 / 22.4 =
 # 102.5 ps. The other arcs, at 1 and 23.4 fF (ps):
 #
