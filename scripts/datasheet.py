@@ -471,10 +471,10 @@ def negative_delays(libraries, corners, description, cell_group):
             + "; ".join(found) + "."]
 
 
-def down_shifter_pages(description, libraries, corners, sources):
+def down_shifter_pages(description, libraries, corners, typical, sources):
     """The sections of a shifter from VDDH to VDD (type HL) beyond those of every cell."""
     name = description["cell"]
-    typical_cell = liberty.cell(libraries[corners[0]], name)
+    typical_cell = liberty.cell(libraries[typical], name)
     lines = heading("Level shifting", "-")
     lines += paragraph(
         "The input stage switches far below half of VDDH, because its PMOS sees only VDD as gate drive. With a slow "
@@ -662,7 +662,7 @@ def page(description, libraries, corners, typical, template, svg_name, processes
     elif kind == "HL":
         if sources is None:
             raise ViewError(f"{name}: a level shifter's page needs the committed results of the signoff runs")
-        lines += down_shifter_pages(description, libraries, corners, sources)
+        lines += down_shifter_pages(description, libraries, corners, typical, sources)
     if typical_cell.get("is_isolation_cell") == "true":
         if sources is None:
             raise ViewError(f"{name}: an isolation cell's page needs the committed results of the signoff run")
