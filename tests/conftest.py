@@ -1,6 +1,7 @@
 # Built tools, repository paths and the compiled library cells
 
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -97,11 +98,29 @@ def corner_header(name):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, deck):
-    # One ngspice run in its own folder with the kit's compiled models and one thread
+def spice_run(folder, deck, models=True):
+    # One ngspice run in its own folder with one thread, and the kit's compiled models unless the
+    # deck holds no device
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) + "set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) * models + "set num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+
+
+def run_ngspice(folder, deck):
+    result = spice_run(folder, deck)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
+
+
+def run_bench(name, folder, corner, cells, models=True):
+    # As signoff runs a bench deck: the corner's header after the title line, then the cells. Ideal
+    # cells hold no devices, so their runs leave out the kit's models, which take most of a run to read.
+    title, _, body = (REPO / "benches" / f"{name}.sp").read_text().partition("\n")
+    header = corner_header(corner) if models else re.sub(r"(?m)^\.lib .*\n", "", corner_header(corner))
+    return spice_run(folder, f"{title}\n{header}{cells}\n{body}", models)
+
+
+def schematic(cell):
+    # A committed schematic for ngspice, where the kit's devices are subcircuits
+    return re.sub(r"(?m)^M", "XM", (REPO / "cells" / f"{cell}.cdl").read_text())

@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import corner_header, run_ngspice
+from conftest import corner_header, run_ngspice, schematic
 
 UNIT_CHECKS = [
     "arcs_not_unate", "arcs_of_and_or", "arcs_of_inverter",
@@ -331,8 +331,7 @@ def test_negative_delay_is_written_as_it_is(fake_characterise, repo):
 # At 2.5 ns edges the input of hs_lsdn_2 switches the cell long before it reaches half of VDDH, so
 # Y rises ahead of A's 50 % point. The schematic stands in for the layout.
 def test_shift_down_rise_is_negative_at_slow_edges(tools, repo, tmp_path):
-    text = (repo / "cells" / "hs_lsdn_2.cdl").read_text()
-    (tmp_path / "hs_lsdn_2.spice").write_text(re.sub(r"(?m)^M", "X", text))
+    (tmp_path / "hs_lsdn_2.spice").write_text(schematic("hs_lsdn_2"))
     (tmp_path / "hs_lsdn_2.lef").write_text("MACRO hs_lsdn_2\n  SIZE 3.84 BY 7.56 ;\nEND hs_lsdn_2\n")
     command = [repo / "build" / "tools" / "hasp-char", "--jobs", "1", "--corner", TYPICAL, "--slews", "2.5074", "--loads", "0.0234",
                "--netlists", tmp_path, "--lef", tmp_path, "--out", tmp_path / "lib", "--work", tmp_path / "work",
@@ -382,8 +381,7 @@ def test_cell_without_isolation_has_none_of_its_attributes(fake_characterise, re
 @pytest.fixture(scope="module")
 def shifter_netlist(repo, tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
-    text = (repo / "cells" / "hs_lsup_1.cdl").read_text()
-    (folder / "hs_lsup_1.spice").write_text(re.sub(r"(?m)^M", "X", text))
+    (folder / "hs_lsup_1.spice").write_text(schematic("hs_lsup_1"))
     (folder / "hs_lsup_1.lef").write_text("MACRO hs_lsup_1\n  SIZE 5.76 BY 7.56 ;\nEND hs_lsup_1\n")
     (folder / "hs_lsup_1.stick").write_text(
         (repo / "tests" / "cases" / "liberty" / "tc_shift_up.stick").read_text().replace("tc_shift_up", "hs_lsup_1"))

@@ -4,7 +4,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
-from conftest import figures, run_ngspice
+from conftest import figures, run_ngspice, schematic
 
 STRESS_LIMITS = "signoff/hasp_stress.limits.toml"
 COLD_SF = "sf_1p08V_3p60V_m40C"
@@ -80,15 +80,15 @@ def test_missing_table_fails(contention, tmp_path):
 
 # Simulation
 
-def schematic(repo, folder, edits=()):
-    # The committed schematic as signoff hands it to a bench: the kit's MOS models are subcircuits
-    text = (repo / "cells" / "hs_lsup_1.cdl").read_text()
+def schematic_file(folder, edits=()):
+    # The committed schematic as signoff hands it to a bench, with the given edits
+    text = schematic("hs_lsup_1")
     for old, new in edits:
         assert old in text
         text = text.replace(old, new)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "hs_lsup_1.spice"
-    path.write_text(re.sub(r"(?m)^M", "XM", text))
+    path.write_text(text)
     return path
 
 
@@ -105,7 +105,7 @@ def test_sweep_needs_the_signoff_environment(contention, tmp_path):
 
 
 def test_unknown_kit_fails(contention, repo, tmp_path):
-    netlist = schematic(repo, tmp_path / "cell")
+    netlist = schematic_file(tmp_path / "cell")
     result = sweep(contention, repo, netlist, tmp_path / "run", "--kit", "nokit")
     assert result.returncode == 1
     assert "no such process kit" in result.stderr
@@ -119,7 +119,7 @@ def test_missing_netlist_fails(contention, repo, tmp_path):
 
 def test_failed_simulation_fails(contention, repo, cases, tmp_path):
     environment = dict(os.environ, SIGNOFF_HEADER=str(cases / "contention" / "header_without_models.spice"),
-                       SIGNOFF_NETLIST=str(schematic(repo, tmp_path / "cell")), SIGNOFF_DIR=str(tmp_path / "run"),
+                       SIGNOFF_NETLIST=str(schematic_file(tmp_path / "cell")), SIGNOFF_DIR=str(tmp_path / "run"),
                        SIGNOFF_CORNER=COLD_SF, SIGNOFF_VDD=str(CORNER_VDD), SIGNOFF_VDDH=str(CORNER_VDDH))
     result = subprocess.run([contention, "--steps-per-run", "2"], cwd=repo, capture_output=True, text=True, env=environment)
     assert result.returncode == 1
@@ -129,7 +129,7 @@ def test_failed_simulation_fails(contention, repo, cases, tmp_path):
 
 def test_swapped_inputs_fail_the_state_check(contention, repo, tmp_path):
     # With in and inb swapped the cell inverts, so Y is already high before the rising edge
-    netlist = schematic(repo, tmp_path / "cell", [("MN1 outb A ", "MN1 outb inb "), ("MN2 out inb ", "MN2 out A ")])
+    netlist = schematic_file(tmp_path / "cell", [("MN1 outb A ", "MN1 outb inb "), ("MN2 out inb ", "MN2 out A ")])
     result = sweep(contention, repo, netlist, tmp_path / "run", "--steps-per-run", "2")
     assert result.returncode == 1
     assert f"corner {COLD_SF}: the cell does not switch at the corner's own VDD: rising switch at 1.08 V: the state before" in result.stderr
@@ -138,7 +138,7 @@ def test_swapped_inputs_fail_the_state_check(contention, repo, tmp_path):
 
 def test_strong_pull_up_fails_at_the_corner_vdd(contention, repo, tmp_path):
     # Wide, short latch PMOS that the pull-downs cannot overcome even at the corner's VDD
-    netlist = schematic(repo, tmp_path / "cell", [("MP1 outb out VDDH VDDH sg13_hv_pmos W=0.3u L=2u", "MP1 outb out VDDH VDDH sg13_hv_pmos W=3u L=0.4u"),
+    netlist = schematic_file(tmp_path / "cell", [("MP1 outb out VDDH VDDH sg13_hv_pmos W=0.3u L=2u", "MP1 outb out VDDH VDDH sg13_hv_pmos W=3u L=0.4u"),
                                                   ("MP2 out outb VDDH VDDH sg13_hv_pmos W=0.3u L=2u", "MP2 out outb VDDH VDDH sg13_hv_pmos W=3u L=0.4u")])
     result = sweep(contention, repo, netlist, tmp_path / "run", "--steps-per-run", "2")
     assert result.returncode == 1
@@ -150,7 +150,7 @@ def test_strong_pull_up_fails_at_the_corner_vdd(contention, repo, tmp_path):
 @pytest.fixture(scope="module")
 def cold_sweep(contention, repo, tmp_path_factory):
     folder = tmp_path_factory.mktemp("contention")
-    netlist = schematic(repo, folder / "cell")
+    netlist = schematic_file(folder / "cell")
     result = sweep(contention, repo, netlist, folder / "run", "--jobs", "2")
     assert result.returncode == 0, result.stderr
     return folder, netlist, figures(result.stdout)

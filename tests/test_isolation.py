@@ -1,8 +1,7 @@
 import re
-import subprocess
 
 import pytest
-from conftest import KIT, OSDI, corner_header
+from conftest import corner_header, run_bench, run_ngspice, schematic
 
 TYPICAL = "typ_1p20V_3p30V_25C"
 SLOW_HOT = "slow_1p08V_3p00V_125C"
@@ -13,14 +12,7 @@ KNOBS = {f"{cell}_{knob}": 0 for cell in ("isolo", "isohi") for knob in ("y_at_v
 
 
 def run_deck(repo, folder, corner, cells, models=True):
-    # As signoff runs a deck: the corner's header after the title line, then the cells. Ideal cells
-    # hold no devices, so their runs leave out the kit's models, which take most of a run to read.
-    title, _, body = (repo / "benches" / "isolation.sp").read_text().partition("\n")
-    header = corner_header(corner) if models else re.sub(r"(?m)^\.lib .*\n", "", corner_header(corner))
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) * models + "set num_threads=1\n")
-    (folder / "deck.sp").write_text(f"{title}\n{header}{cells}\n{body}")
-    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    return run_bench("isolation", folder, corner, cells, models)
 
 
 def figures(output):
@@ -30,11 +22,6 @@ def figures(output):
 def ideal(cases, **settings):
     knobs = {"isolo_clamp": 1, "isohi_clamp": 1} | KNOBS | settings
     return ".param " + " ".join(f"{name}={value}" for name, value in knobs.items()) + "\n" + (cases / "isolation" / "ideal_cells.spice").read_text()
-
-
-def schematic(repo, cell):
-    # The kit's devices are subcircuits
-    return re.sub(r"(?m)^M", "XM", (repo / "cells" / f"{cell}.cdl").read_text())
 
 
 # Figures of ideal cells at VDD = 1.2 V. Offsets are in volts and currents in amperes, each
@@ -120,7 +107,7 @@ def test_cell_with_a_port_missing_fails(repo, cases, tmp_path):
 # A plain AND whose A inverter ISO does not gate. This run at typ peaks at 9.9 uA with A near VDD/2.
 
 def test_crowbar_and_fails_the_current_limit(repo, cases, tmp_path):
-    cells = (cases / "isolation" / "crowbar_and.spice").read_text() + schematic(repo, "hs_isohi_1")
+    cells = (cases / "isolation" / "crowbar_and.spice").read_text() + schematic("hs_isohi_1")
     result = run_deck(repo, tmp_path, TYPICAL, cells)
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result.stdout)
@@ -133,7 +120,7 @@ def test_crowbar_and_fails_the_current_limit(repo, cases, tmp_path):
 
 @pytest.fixture(scope="module")
 def schematic_run(repo, tmp_path_factory):
-    cells = schematic(repo, "hs_isolo_1") + schematic(repo, "hs_isohi_1")
+    cells = schematic("hs_isolo_1") + schematic("hs_isohi_1")
     result = run_deck(repo, tmp_path_factory.mktemp("isolation"), SLOW_HOT, cells)
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result.stdout)
@@ -147,8 +134,6 @@ def device_currents(tmp_path_factory):
     # or at VDD. The terminals that the cell ties or pulls to VDD share one source for each cell and
     # level of A. The on devices with VDD across their gate oxide are kept beside the off devices and
     # stacks, because their tunnelling current is about 1 % of the total at 125 C.
-    folder = tmp_path_factory.mktemp("devices")
-    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) + "set num_threads=1\n")
     groups = []
     for level, a in (("vss", "0"), ("vdd", "vdd")):
         isolo, isohi = f"isolo_{level}", f"isohi_{level}"
@@ -170,13 +155,12 @@ def device_currents(tmp_path_factory):
             f"v{isohi} {isohi} 0 {{vdd}}",
         ]
     sources = ("visolo_vss", "visolo_vdd", "visohi_vss", "visohi_vdd")
-    (folder / "deck.sp").write_text("* Devices of hs_isolo_1 and hs_isohi_1 with ISO asserted\n" + corner_header(SLOW_HOT)
-                                    + "vvdd vdd 0 {vdd}\n" + "\n".join(groups)
-                                    + "\n.control\nop\n" + "".join(f"print -i({source})\n" for source in sources) + ".endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    currents = {source[1:]: float(value) for source, value in re.findall(r"(?m)^-i\((\w+)\)\s*=\s*(\S+)", result.stdout)}
-    assert len(currents) == len(sources), result.stdout
+    output = run_ngspice(tmp_path_factory.mktemp("devices"),
+                         "* Devices of hs_isolo_1 and hs_isohi_1 with ISO asserted\n" + corner_header(SLOW_HOT)
+                         + "vvdd vdd 0 {vdd}\n" + "\n".join(groups)
+                         + "\n.control\nop\n" + "".join(f"print -i({source})\n" for source in sources) + ".endc\n.end\n")
+    currents = {source[1:]: float(value) for source, value in re.findall(r"(?m)^-i\((\w+)\)\s*=\s*(\S+)", output)}
+    assert len(currents) == len(sources), output
     return currents
 
 

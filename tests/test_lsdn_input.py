@@ -1,8 +1,7 @@
 import re
-import subprocess
 
 import pytest
-from conftest import KIT, OSDI, corner_header
+from conftest import corner_header, run_bench, run_ngspice, schematic
 
 TYPICAL = "typ_1p20V_3p30V_25C"
 SLOW_HOT = "slow_1p08V_3p00V_125C"
@@ -12,19 +11,8 @@ CURRENT_LIMIT_NA = 10
 Y_LIMIT_PCT = 10
 
 
-def ngspice(folder, deck, models=True):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) * models + "set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-
-
 def run_deck(repo, folder, corner, cell, models=True):
-    # As signoff runs a deck: the corner's header after the title line, then the cell. An ideal
-    # cell holds no devices, so its runs leave out the kit's models, which take most of a run to read.
-    title, _, body = (repo / "benches" / "lsdn_input.sp").read_text().partition("\n")
-    header = corner_header(corner) if models else re.sub(r"(?m)^\.lib .*\n", "", corner_header(corner))
-    return ngspice(folder, f"{title}\n{header}{cell}\n{body}", models)
+    return run_bench("lsdn_input", folder, corner, cell, models)
 
 
 def figures(output):
@@ -127,8 +115,7 @@ def test_thin_input_stage_fails_the_current_limit(repo, cases, tmp_path):
 
 @pytest.fixture(scope="module")
 def schematic_run(repo, tmp_path_factory):
-    cell = re.sub(r"(?m)^M", "XM", (repo / "cells" / "hs_lsdn_2.cdl").read_text())
-    result = run_deck(repo, tmp_path_factory.mktemp("lsdn_input"), SLOW_HOT, cell)
+    result = run_deck(repo, tmp_path_factory.mktemp("lsdn_input"), SLOW_HOT, schematic("hs_lsdn_2"))
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result.stdout)
     assert set(found) == set(FIGURES)
@@ -136,9 +123,7 @@ def schematic_run(repo, tmp_path_factory):
 
 
 def stage_run(folder, title, circuit, analysis):
-    result = ngspice(folder, f"* {title}\n{corner_header(SLOW_HOT)}{circuit}\n{analysis}\n.end\n")
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    return run_ngspice(folder, f"* {title}\n{corner_header(SLOW_HOT)}{circuit}\n{analysis}\n.end\n")
 
 
 def test_y_is_at_vdd(schematic_run):

@@ -1,9 +1,7 @@
-import os
 import re
-import subprocess
 
 import pytest
-from conftest import KIT, OSDI, corner_header
+from conftest import corner_header, run_bench, run_ngspice, schematic
 
 TYPICAL = "typ_1p20V_3p30V_25C"
 SLOW_HOT = "slow_1p08V_3p00V_125C"
@@ -11,12 +9,7 @@ FIGURES = ("lsup_1_seq_y_error_pct", "lsup_1_seq_ivddh_peak_ua", "lsup_1_seq_ivd
 
 
 def run_deck(repo, folder, corner, cell):
-    # As signoff runs a deck: the corner's header after the title line, then the cells
-    title, _, body = (repo / "benches" / "power_sequencing.sp").read_text().partition("\n")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) + "set num_threads=1\n")
-    (folder / "deck.sp").write_text(f"{title}\n{corner_header(corner)}{cell}\n{body}")
-    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    return run_bench("power_sequencing", folder, corner, cell)
 
 
 def figures(output):
@@ -61,8 +54,7 @@ def test_deck_without_the_cell_fails(repo, tmp_path):
 
 @pytest.fixture(scope="module")
 def schematic_run(repo, tmp_path_factory):
-    cell = re.sub(r"(?m)^M", "XM", (repo / "cells" / "hs_lsup_1.cdl").read_text())
-    result = run_deck(repo, tmp_path_factory.mktemp("power_sequencing"), SLOW_HOT, cell)
+    result = run_deck(repo, tmp_path_factory.mktemp("power_sequencing"), SLOW_HOT, schematic("hs_lsup_1"))
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result.stdout)
     assert set(found) == set(FIGURES)
@@ -73,9 +65,7 @@ def schematic_run(repo, tmp_path_factory):
 def device_currents(tmp_path_factory):
     # Off currents at |Vds| = VDDH, the output inverter's largest crowbar current and a latch PMOS
     # in saturation, all with the sizes of the schematic
-    folder = tmp_path_factory.mktemp("devices")
-    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'\n" for name in OSDI) + "set num_threads=1\n")
-    (folder / "deck.sp").write_text(f"""* HV device currents of hs_lsup_1
+    output = run_ngspice(tmp_path_factory.mktemp("devices"), f"""* HV device currents of hs_lsup_1
 {corner_header(SLOW_HOT)}
 xpulldown d1 0 0 0 sg13_hv_nmos w=2.2u l=0.45u
 xlatch 0 s2 s2 s2 sg13_hv_pmos w=0.3u l=2u
@@ -104,11 +94,9 @@ meas dc crowbar_max max crowbar
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = dict(re.findall(r"(?m)^-i\((\w+)\)\s*=\s*(\S+)", result.stdout))
-    crowbar = re.search(r"(?m)^crowbar_max\s*=\s*(\S+)", result.stdout)
-    assert crowbar and len(values) == 5, result.stdout
+    values = dict(re.findall(r"(?m)^-i\((\w+)\)\s*=\s*(\S+)", output))
+    crowbar = re.search(r"(?m)^crowbar_max\s*=\s*(\S+)", output)
+    assert crowbar and len(values) == 5, output
     names = {"vd1": "pulldown", "vs2": "latch", "vd3": "output_nmos", "vs4": "output_pmos", "vs5": "latch_on"}
     currents = {names[source]: float(value) for source, value in values.items()}
     currents["crowbar"] = float(crowbar.group(1))
