@@ -3,7 +3,7 @@
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-CELLS := hs_inv_1 hs_tap hs_lsup_1 hs_isolo_1 hs_isohi_1 hs_lsdn_2
+CELLS := hs_inv_1 hs_tap hs_lsup_1 hs_isolo_1 hs_isohi_1 hs_lsdn_2 hs_fill_1 hs_fill_2 hs_fill_4
 # Corners as the locked limits give them; the typical one has process tt
 LIMITS := signoff/hasp.limits.toml
 CORNERS := $(shell awk -F'"' '/^name = /{print $$2}' $(LIMITS))

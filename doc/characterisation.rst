@@ -180,6 +180,15 @@ schematic netlist (typical corner, 18.6 ps, 23.4 fF, one edge), VDDH delivers 36
 of which 255 fJ goes into the load, and VDD less than 1 fJ. While Y falls, VDDH delivers 142 fJ and
 VDD 12 fJ. The test requires each edge of the Liberty within 10 % of that simulation.
 
+Fills and dont_use
+------------------
+
+A cell with no device row, no tie and no signal port is a fill. Like hs_tap, it gets its area, its
+pg_pins and a leakage of 0, and it is also marked ``is_filler_cell : true``. Fills, level shifters
+and isolation cells carry ``dont_use : true``, because the block places them by name and synthesis
+must never map ordinary logic onto them. ABC skips every dont_use cell when it reads the Liberty,
+so hs_inv_1 is the one cell it can map onto for now. No other cell carries either attribute.
+
 Run time
 --------
 

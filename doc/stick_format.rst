@@ -79,6 +79,11 @@ Keywords
 A cell without ``group`` lines has one group, as hs_inv_1 does. Text after ``#`` is a comment. A line that cannot be read stops the compiler with the file and
 line number.
 
+A stick with no rows draws only the template, that is the rails, the VDDH strip, the NWell band
+and the pSD band. With ``tie`` lines it is a tap (LEF class CORE WELLTAP), and with no tie and no
+signal port it is a fill (CORE SPACER). hs_fill_2 holds nothing beyond its ``cell`` and ``about``
+lines, the three supply ports and ``sites 2``.
+
 The stick file is the only place that holds a cell's function, pin directions and pin supplies.
 ``hasp-compile --describe FILE`` writes them as JSON (``build/cells/CELL.json``) for the view
 generators, and ``hasp-char`` reads the stick file itself.

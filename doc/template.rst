@@ -100,14 +100,19 @@ rows of their own (``hv_nmos_bottom``, ``hv_pmos_bottom``). Island PMOS need no 
 They sit NW.c1 inside the island, centred on track 4 where they fit, which leaves 0.68 um of
 Activ for each finger.
 
-Taps and ties
--------------
+Taps, ties and fills
+--------------------
 
 Cells other than hs_tap have no ties, so their NWell and substrate reach VDD and VSS through the
 taps of the row. hs_tap is two sites wide. Its ties run the full cell width with one contact on
 each site centre, so ties of neighbouring and mirrored rows either merge or keep a whole site
 apart. A tapless cell labels its NWell band VDD and its substrate VSS, and the sign-off
 configuration declares those two ports as joined by the level above.
+
+hs_fill_1, hs_fill_2 and hs_fill_4 hold no device and no tie. They draw the rails, the VDDH strip,
+the NWell band and the pSD band across their width and nothing else, so a gap in a row that is
+closed with fills leaves every band unbroken. Their LEF class is CORE SPACER, where hs_tap's is
+CORE WELLTAP.
 
 Area beside the kit
 -------------------

@@ -542,9 +542,32 @@ def isolation_pages(description, cell_group, sources):
 
 
 # Page
+def is_fill(description, cell_group):
+    """Whether the Liberty marks the cell as a fill, which must then be dont_use and hold no tie or signal pin."""
+    value = cell_group.get("is_filler_cell", "false")
+    if value not in ("true", "false"):
+        cell_group.fail(f"is_filler_cell is {value!r}, not true or false")
+    if value == "false":
+        return False
+    if cell_group.get("dont_use") != "true":
+        cell_group.fail("a filler cell must be dont_use")
+    found = [f"pin {port['name']}" for port in description["ports"] if port["use"] not in SUPPLY_USES]
+    found += [f"tie {supply}" for supply in description.get("ties", [])]
+    if found:
+        raise ViewError(f"{description['cell']}: the Liberty marks it a filler cell, but it has {' and '.join(found)}")
+    return True
+
+
 def what_it_does(description, cell_group):
     name = description["cell"]
     ports = {port["name"]: port for port in description["ports"]}
+    if is_fill(description, cell_group):
+        return [
+            "It holds no device and no tie. It carries the VDD and VSS rails, the VDDH strip, the NWell band and "
+            "the pSD band of the template across its width, so a gap in a row that is closed with fills leaves "
+            "none of them broken.",
+            "The Liberty marks it ``is_filler_cell`` and ``dont_use``, so synthesis never maps logic onto it.",
+        ]
     sentences = []
     outputs = [port for port in description["ports"] if port["use"] in ("output", "inout")]
     for port in outputs:
@@ -603,7 +626,7 @@ def page(description, libraries, corners, typical, template, svg_name, processes
         lines += paragraph(f"Rows need a tap every {tap_pitch:f} um, the template's tap pitch.")
     lines += [f".. image:: {svg_name}", ""]
     lines += paragraph(
-        f"The cell is {sites:f} sites ({width:f} um) wide and {height:f} um tall, with an area "
+        f"The cell is {sites:f} site{'' if sites == 1 else 's'} ({width:f} um) wide and {height:f} um tall, with an area "
         f"of {width * height:f} um2."
     )
     lines += ["Pins", "----", ""]

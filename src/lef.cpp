@@ -57,9 +57,10 @@ std::string cell_lef(const Layout& layout, const Stick& stick) {
 
     std::ostringstream out;
     bool tap = stick.rows.empty() && !stick.ties.empty();
+    std::string subclass = stick.filler() ? " SPACER" : tap ? " WELLTAP" : "";
     out << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
     out << "MACRO " << layout.name << "\n";
-    out << "  CLASS CORE" << (tap ? " WELLTAP" : "") << " ;\n";
+    out << "  CLASS CORE" << subclass << " ;\n";
     out << "  ORIGIN 0 0 ;\n";
     out << "  FOREIGN " << layout.name << " 0 0 ;\n";
     out << "  SIZE " << lef_number(layout.width) << " BY " << lef_number(layout.height) << " ;\n";

@@ -137,15 +137,20 @@ std::string write_liberty(const Corner& corner, const std::vector<Corner>& libra
         const Stick& stick = *cell.stick;
         const CellResult& result = cell.result;
         out << "\n  cell (" << stick.name << ") {\n";
+        std::string shift = level_shifter_type(stick, corner);
+        bool isolation = !stick.isolation.empty();
         out << "    area : " << number(cell.area_um2) << ";\n";
         out << "    cell_leakage_power : " << number(worst_leakage(result.leakage)) << ";\n";
+
+        // Fills, level shifters and isolation cells are placed by name, so synthesis must never map logic onto them
+        if (stick.filler() || !shift.empty() || isolation) out << "    dont_use : true;\n";
+        if (stick.filler()) out << "    is_filler_cell : true;\n";
         if (result.leakage.size() > 1)
             for (const auto& state : result.leakage)
                 out << "    leakage_power () {\n      when : \"" << when_text(state.inputs) << "\";\n      value : "
                     << number(state.power_pw) << ";\n    }\n";
 
         // Level shifters, with their supplies' ranges over every corner of the library
-        std::string shift = level_shifter_type(stick, corner);
         std::vector<std::string> data_pins = shifted_inputs(stick);
         if (!shift.empty()) {
             std::vector<std::string> input_supplies, output_supplies;
@@ -163,7 +168,6 @@ std::string write_liberty(const Corner& corner, const std::vector<Corner>& libra
         }
 
         // Isolation cells, whose inputs other than the enable are data pins
-        bool isolation = !stick.isolation.empty();
         if (isolation) out << "    is_isolation_cell : true;\n";
 
         for (const auto& port : stick.ports) {

@@ -36,6 +36,8 @@ std::vector<std::string> Stick::outputs() const {
     return found;
 }
 
+bool Stick::filler() const { return rows.empty() && ties.empty() && inputs().empty() && outputs().empty(); }
+
 namespace {
 
 struct Reader {

@@ -77,6 +77,7 @@ struct Stick {
     const Function* function(const std::string& output) const;
     std::vector<std::string> inputs() const;
     std::vector<std::string> outputs() const;
+    bool filler() const;  // no device row, no tie and no signal port
 };
 
 Stick read_stick(const std::string& path);

@@ -64,7 +64,7 @@ def compile_cell(run):
 def built(compile_cell, run, tmp_path_factory):
     folder = tmp_path_factory.mktemp("built")
     views = {}
-    for cell in ("hs_inv_1", "hs_tap"):
+    for cell in ("hs_inv_1", "hs_tap", "hs_fill_1"):
         gds, lef = folder / f"{cell}.gds", folder / f"{cell}.lef"
         result = compile_cell(REPO / "cells" / f"{cell}.stick", "--gds", gds, "--lef", lef)
         assert result.returncode == 0, result.stderr

@@ -377,6 +377,26 @@ def test_cell_without_isolation_has_none_of_its_attributes(fake_characterise, re
         assert all(not names for names in isolation_attributes(cell).values()), corner
 
 
+# Fills, level shifters and isolation cells are dont_use, and only a cell with no row, tie or signal pin is a fill
+@pytest.mark.parametrize(
+    "stick, marked",
+    [
+        ("cells/hs_fill_1.stick", {"dont_use": "true", "is_filler_cell": "true"}),
+        ("cells/hs_tap.stick", {}),
+        ("tests/cases/stick/substrate_tie_only.stick", {}),
+        ("tests/cases/stick/pin_without_rows.stick", {}),
+        ("cells/hs_inv_1.stick", {}),
+        ("cells/hs_lsup_1.stick", {"dont_use": "true"}),
+        ("cells/hs_lsdn_2.stick", {"dont_use": "true"}),
+        ("cells/hs_isolo_1.stick", {"dont_use": "true"}),
+        ("tests/cases/liberty/tc_not_isolation.stick", {}),
+    ],
+)
+def test_dont_use_and_filler_cells(fake_characterise, repo, stick, marked):
+    for corner, cell in fake_characterise(repo / stick, "--corner", TYPICAL).items():
+        assert {name: cell.get(name) for name in ("dont_use", "is_filler_cell") if name in cell.simple} == marked, corner
+
+
 # hs_lsup_1 on its schematic, with the kit's subcircuit devices in place of the CDL's M lines
 @pytest.fixture(scope="module")
 def shifter_netlist(repo, tmp_path_factory):

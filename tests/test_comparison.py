@@ -146,9 +146,10 @@ def test_every_listed_cell_appears(ours, kit, installed):
     lines = [line.strip() for line in text.splitlines()]
     for our_name, kit_name, _ in comparison.COUNTERPARTS:
         row = lines.index(f"* - {our_name}")
-        status = "- compared" if our_name == "hs_inv_1" else "- not built yet"
+        status = "- compared" if our_name in ("hs_inv_1", "hs_fill_1") else "- not built yet"
         assert lines[row + 1 : row + 3] == [f"- {kit_name}", status]
     assert "no counterpart in the kit: hs_tap." in text
+    assert "sg13g2_fill_1 has no timing arc, so only area and leakage are compared." in text
     row = lines.index("* - hs_lsup_1")
     assert lines[row + 1 : row + 4] == ["- sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
                                         "- at most 43 um2, both edges at most 500 ps", "- not built yet"]
@@ -402,7 +403,7 @@ def test_isolation_section_in_the_document(repo, ours, kit, installed):
     assert ("Ours are read at typ_1p20V_3p30V_25C (1.2 V, 25 C) and the kit's at tt_025C_1v80 (1.8 V, 25 C) from "
             f"{repo / 'tests' / 'fixtures' / INSTALLED_LIB}.") in flat
     assert "(sky130_fd_sc_hvl) is not installed under $PDK_ROOT, so hs_lsdn_2 is not set beside" in flat
-    assert "no counterpart in the kit: hs_tap." in flat
+    assert "no counterpart in the kit: hs_tap, hs_fill_1." in flat
     assert flat.index("Level shifters") < flat.index("Isolation cells") < flat.index("FO4 bench")
 
     # 18.144 / 7.5072 = 2.42, 102.5 / 173.75 = 0.59, 82.0 / 207.30 = 0.40, 88.5 / 251.97 = 0.35, 57.0 / 216.87 = 0.26

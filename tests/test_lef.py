@@ -41,7 +41,7 @@ def bar_faults(rect, width):
     return faults
 
 
-@pytest.mark.parametrize("cell, signals", [("hs_inv_1", {"A", "Y"}), ("hs_tap", set())])
+@pytest.mark.parametrize("cell, signals", [("hs_inv_1", {"A", "Y"}), ("hs_tap", set()), ("hs_fill_1", set())])
 def test_signal_pins_start_with_a_bar(built, cell, signals):
     (width, _), pins = read_macro(built[cell]["lef"])
     assert {name for name, pin in pins.items() if pin["use"] == "SIGNAL"} == signals
@@ -58,11 +58,31 @@ def test_one_column_pin_is_refused(compile_cell, cases, tmp_path):
     assert not lef.exists()
 
 
-@pytest.mark.parametrize("cell", ["hs_inv_1", "hs_tap"])
+@pytest.mark.parametrize("cell", ["hs_inv_1", "hs_tap", "hs_fill_1"])
 def test_cell_size_is_whole_sites(built, cell):
     (width, height), _ = read_macro(built[cell]["lef"])
     assert width > 0 and width % SITE == 0
     assert height == HEIGHT
+
+
+# A fill has no row, no tie and no signal pin; one tie alone makes a tap, one pin alone a plain core cell
+@pytest.mark.parametrize(
+    "stick, expected",
+    [
+        ("cells/hs_fill_1.stick", "CORE SPACER"),
+        ("cells/hs_fill_4.stick", "CORE SPACER"),
+        ("cells/hs_tap.stick", "CORE WELLTAP"),
+        ("tests/cases/stick/substrate_tie_only.stick", "CORE WELLTAP"),
+        ("tests/cases/stick/pin_without_rows.stick", "CORE"),
+        ("cells/hs_inv_1.stick", "CORE"),
+    ],
+)
+def test_macro_class(compile_cell, repo, tmp_path, stick, expected):
+    lef = tmp_path / "cell.lef"
+    result = compile_cell(repo / stick, "--lef", lef)
+    assert result.returncode == 0, result.stderr
+    classes = [line.split()[1:-1] for line in lef.read_text().splitlines() if line.split()[:1] == ["CLASS"]]
+    assert classes == [expected.split()]
 
 
 def test_site_size(built):

@@ -134,6 +134,16 @@ def test_worst_leakage(libs, cell, worst):
     assert liberty.worst_leakage(liberty.cell(library, cell)) == Decimal(worst)
 
 
+# Only fills, level shifters and isolation cells are dont_use, and only fills are filler cells
+def test_dont_use_in_the_committed_liberty(repo, corners):
+    fills = {"hs_fill_1", "hs_fill_2", "hs_fill_4"}
+    for corner in corners:
+        cells = liberty.read(repo / "views" / "lib" / f"hasp_{corner}.lib").groups("cell")
+        marked = {name: {cell.name for cell in cells if cell.get(name) == "true"} for name in ("dont_use", "is_filler_cell")}
+        assert marked == {"dont_use": fills | {"hs_lsup_1", "hs_lsdn_2", "hs_isolo_1", "hs_isohi_1"}, "is_filler_cell": fills}
+        assert {"hs_inv_1", "hs_tap"} <= {cell.name for cell in cells}
+
+
 # Verilog view
 def test_specify_delay_is_the_table_value(cases, typical, tmp_path):
     status, output = generate_verilog(cases, "hs_inv_1", typical, tmp_path)
@@ -186,11 +196,12 @@ def test_missing_cell_or_table_fails(cases, libs, tmp_path, capsys, lib, words):
     assert not output.exists()
 
 
-def test_tap_has_only_supply_ports(cases, typical, tmp_path):
-    status, output = generate_verilog(cases, "hs_tap", typical, tmp_path)
+@pytest.mark.parametrize("cell", ["hs_tap", "hs_fill_1"])
+def test_supply_cells_have_only_supply_ports(cases, typical, tmp_path, cell):
+    status, output = generate_verilog(cases, cell, typical, tmp_path)
     assert status == 0
     text = output.read_text()
-    header = text[text.index("module hs_tap (") : text.index(");")]
+    header = text[text.index(f"module {cell} (") : text.index(");")]
     assert re.findall(r"^\s+(\w+),?$", header, re.M) == ["VDD", "VSS", "VDDH"]
     assert "specify" not in text and "assign" not in text
 
@@ -223,7 +234,7 @@ def test_supply_ports_keep_the_cdl_order(cases, libs, tmp_path):
     assert re.findall(r"^\s*,?\s*(\w+),?$", header, re.M) == ["VDD", "A", "VSS", "B", "VDDH"]
 
 
-@pytest.mark.parametrize("cell", ["hs_inv_1", "hs_tap"])
+@pytest.mark.parametrize("cell", ["hs_inv_1", "hs_tap", "hs_fill_1"])
 def test_view_of_the_compiler_description(repo, run, typical, tmp_path, cell):
     description = tmp_path / f"{cell}.json"
     result = run("hasp-compile", "--describe", description, repo / "cells" / f"{cell}.stick")
@@ -323,6 +334,54 @@ def test_datasheet_of_the_tap(cases, libs, built, tmp_path):
     assert "a substrate tie under VSS and an NWell tie under VDD" in text
     assert "a tap every 36 um" in text
     assert "Delay rise" not in text
+
+
+def test_datasheet_of_a_fill(cases, libs, built, tmp_path):
+    assert write_datasheet("hs_fill_1", cases, libs, built["hs_fill_1"]["gds"], tmp_path) == 0
+    text = " ".join((tmp_path / "hs_fill_1.rst").read_text().split())
+    assert "Fill of one site for a gap in a row. It holds no device and no tie." in text
+    assert "the VDD and VSS rails, the VDDH strip, the NWell band and the pSD band" in text
+    assert "marks it ``is_filler_cell`` and ``dont_use``" in text
+    assert "1 site (0.48 um) wide" in text
+    assert "tap" not in text and "no logic" not in text
+
+
+def fill_libraries(libs, folder, old, new):
+    folder.mkdir()
+    for path in libs.glob("hasp_*.lib"):
+        text = path.read_text()
+        start = text.index("  cell (hs_fill_1) {")
+        assert text.count(old, start) == 1
+        (folder / path.name).write_text(text[:start] + text[start:].replace(old, new))
+    return folder
+
+
+# is_filler_cell false gives the page of any cell without logic, and a garbled or inconsistent fill stops the page
+@pytest.mark.parametrize(
+    "old, new, words",
+    [
+        ("is_filler_cell : true;", "is_filler_cell : false;", None),
+        ("is_filler_cell : true;", "is_filler_cell : yes;", "is_filler_cell is 'yes', not true or false"),
+        ("dont_use : true;", "", "a filler cell must be dont_use"),
+    ],
+)
+def test_datasheet_of_a_garbled_fill(cases, libs, built, tmp_path, capsys, old, new, words):
+    folder = fill_libraries(libs, tmp_path / "lib", old, new)
+    status = write_datasheet("hs_fill_1", cases, folder, built["hs_fill_1"]["gds"], tmp_path / "out")
+    page = tmp_path / "out" / "hs_fill_1.rst"
+    if words is None:
+        assert status == 0 and "hs_fill_1 has no logic." in " ".join(page.read_text().split())
+    else:
+        assert status == 1 and words in capsys.readouterr().err
+        assert not page.exists()
+
+
+def test_datasheet_of_a_fill_with_a_tie(cases, libs, built, tmp_path, capsys):
+    (tmp_path / "views").mkdir()
+    text = (cases / "views" / "hs_fill_1.json").read_text()
+    (tmp_path / "views" / "hs_fill_1.json").write_text(text.replace('"ties": []', '"ties": ["VSS"]'))
+    assert write_datasheet("hs_fill_1", tmp_path, libs, built["hs_fill_1"]["gds"], tmp_path / "out") == 1
+    assert "the Liberty marks it a filler cell, but it has tie VSS" in capsys.readouterr().err
 
 
 def test_datasheet_fails_without_a_corner(cases, libs, built, corners, tmp_path, capsys):

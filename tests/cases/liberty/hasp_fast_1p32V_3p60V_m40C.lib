@@ -184,4 +184,22 @@ library (hasp_fast_1p32V_3p60V_m40C) {
       voltage_name : VSS;
     }
   }
+  cell (hs_fill_1) {
+    area : 3.6288;
+    cell_leakage_power : 0;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      voltage_name : VDDH;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
 }
