@@ -28,7 +28,7 @@ DATASHEETS := $(CELLS:%=build/views/datasheets/%.rst) $(CELLS:%=build/views/data
 .PHONY: all tools cells extract characterise generated reports views test clean
 .DELETE_ON_ERROR:
 
-all: tools cells characterise generated
+all: tools cells characterise generated block
 
 # C++ tools
 tools: $(TOOLS)
@@ -70,7 +70,7 @@ build/views/datasheets/%.rst build/views/datasheets/%.svg &: build/cells/%.json 
 	$(PYTHON) scripts/datasheet.py $< build/gds/$*.gds --shifter-lib $(SHIFTER_LIB) --out-dir $(@D)
 
 # The k sweep report, the kit comparison and the recorded figures of whole signoff runs
-reports: $(TYPICAL_LIB)
+reports: $(TYPICAL_LIB) build/block/hs_block.summary.csv
 	test -f build/signoff/hasp/report.json || { echo "reports need a whole run of signoff/hasp.toml first"; exit 1; }
 	test -f build/signoff/hasp_stress/report.json || { echo "reports need a whole run of signoff/hasp_stress.toml first"; exit 1; }
 	$(PYTHON) scripts/k_report.py --run build/signoff/hasp --limits $(LIMITS) --out build/doc/k_sweep.rst
@@ -80,6 +80,7 @@ reports: $(TYPICAL_LIB)
 	mkdir -p doc/results
 	cp build/doc/k_sweep.rst build/doc/comparison.rst doc/
 	cp build/doc/results/hasp_values.csv build/doc/results/hasp_stress_values.csv doc/results/
+	cp build/block/hs_block.summary.csv doc/results/hs_block.csv
 
 # Committed copies of the built views
 views: all
@@ -88,6 +89,8 @@ views: all
 	cp $(LIBERTY) views/lib/
 	cp $(VERILOG) views/verilog/
 	cp $(DATASHEETS) doc/datasheets/
+
+include block/block.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests

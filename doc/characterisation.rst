@@ -187,7 +187,8 @@ A cell with no device row, no tie and no signal port is a fill. Like hs_tap, it 
 pg_pins and a leakage of 0, and it is also marked ``is_filler_cell : true``. Fills, level shifters
 and isolation cells carry ``dont_use : true``, because the block places them by name and synthesis
 must never map ordinary logic onto them. ABC skips every dont_use cell when it reads the Liberty,
-so hs_inv_1 is the one cell it can map onto for now. No other cell carries either attribute.
+which leaves it too few cells to map onto for now, so the block maps its inversions onto hs_inv_1
+with a techmap (block/README.md, section Synthesis). No other cell carries either attribute.
 
 Run time
 --------

@@ -1,0 +1,25 @@
+/* A pin without a direction */
+
+library (no_direction) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+
+  cell (hs_inv_1) {
+    area : 10.8864;
+    pin (A) {
+      capacitance : 0.004;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+
+  cell (hs_tap) {
+    area : 7.2576;
+  }
+}

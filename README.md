@@ -13,7 +13,7 @@ four locked corners, from which the Verilog models and the datasheets are genera
 
 | Command | What it does |
 |---|---|
-| `make` | builds the C++ tools, every cell (GDS under `build/gds`), its extracted netlist, its Liberty at every corner and its other views (under `build/views`) |
+| `make` | builds the C++ tools, every cell (GDS under `build/gds`), its extracted netlist, its Liberty at every corner and its other views (under `build/views`), then places and routes the block hs_block (under `build/block`) |
 | `make test` | runs pytest, then `signoff run signoff/hasp.toml` and `signoff run signoff/hasp_stress.toml`, each whole |
 
 `make views` copies the built LEF, Liberty and Verilog into `views/` and the datasheets into
@@ -29,7 +29,8 @@ that the build and tests use, then runs both commands and prints the time of eac
 | KLayout 0.30, Magic, netgen, ngspice 45 | run by `signoff` on the kit's decks and models, and ngspice by `hasp-char` |
 | CMake, g++ (C++17), Boost.Polygon, Boost.Graph, Boost.PropertyTree | the compiler and router |
 | Python with pytest and the `klayout` module | the view generators in `scripts/` and the tests |
-| Icarus Verilog, Yosys | read the generated Verilog in the tests |
+| Yosys, OpenROAD | synthesise, place and route hs_block, the block that uses every row cell (`block/`) |
+| Icarus Verilog | runs the block's testbench on the RTL and on the routed netlist, and reads the generated Verilog in the tests |
 
 The process kit is read from `$PDK_ROOT/ihp-sg13g2` at run time.
 
@@ -64,3 +65,4 @@ the threshold makes the input stage conduct from VDD to VSS.
 - `doc/k_sweep.rst`: k for each device and supply pairing at every corner, generated from a signoff run
 - `doc/comparison.rst`: our cells beside the kit's, generated from the Liberty and a signoff run
 - `doc/design_review.rst`: the design review's findings and what covers each one
+- `block/README.md`: hs_block, its ports, its OpenROAD flow and the flow's own checks
