@@ -29,8 +29,8 @@ only faults it could show. Every finding below was accepted, and the architectur
        fast_1p32V_3p60V_m40C (limit 100 uA) and settles to 37.5 pA at slow_1p08V_3p00V_125C
        (limit 100 pA), in the run that doc/results/hasp_values.csv records. hs_lsup_1's
        datasheet and the README state the condition of use, and the datasheets of hs_isolo_1
-       and hs_isohi_1 say that they need VDD up and do not define Y while it is off. The block notes come with the
-       block (pending row ``project:block``).
+       and hs_isohi_1 say that they need VDD up and do not define Y while it is off. block/README.md states the condition
+       for hs_block's 3.3 V outputs.
    * - 2
      - A 3.3 V block port is wired straight to a thin gate. Nothing in the layout pulls that
        net up, so a deck that seeds domains only from pull-up paths finds no VDDH net and
@@ -84,8 +84,9 @@ only faults it could show. Every finding below was accepted, and the architectur
      - The RTL instantiates one of every logic cell and keeps it through synthesis, and one of
        each fill width is placed as a fixed instance. The flow stops and names the cell if the
        netlist before routing lacks any row cell (the architecture, section The block).
-     - The block flow's cell census and signoff's routed check. Not built yet, pending rows
-       ``project:block`` and ``hasp:routed``.
+     - The block flow's census, which stops the flow when the placed block lacks a cell of our
+       LEF (tests of row 35), and signoff's routed check, which passes on hs_block with every row
+       cell in it. The core is mapped by a techmap until ABC can map onto the library (row 34).
    * - 7
      - If the generators write into views/, [[rebuilt]] compares each file with itself. A pin
        moved in the stick source with the LEF left stale then passes CI.
@@ -482,3 +483,158 @@ slow corner), its thresholds, power-up with VDDH up and VDD off, 10 fF of coupli
 aggressor onto A, that A reaches only thick gates, the lsdn_input current limit against the worst
 recorded 4.31 nA at fs_1p08V_3p60V_125C, OpenSTA keeping the negative delays (-0.2427 ns at typ,
 2.5074 ns and 23.4 fF), and the datasheet figures it spot-checked.
+
+The third review: the routed block
+----------------------------------
+
+Before the block, the switch-level run and the shifter study, the plan was reviewed once more by
+a reviewer with no part in it, who worked them through OpenROAD, Yosys, Icarus, ngspice and
+signoff on the six cells that existed then. Its four findings were accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A four-row block with the OpenROAD probe's pdngen settings puts a VDDH TopMetal1 strap at
+       x = 36.18 to 38.38 um, with a Via1 stack whose Metal2 pad (x = 36.36 to 38.20, y =
+       10.775 to 11.065 um) lies on row 0's strip. An hs_inv_1 placed at (35.52, 7.56) R0 has
+       its Y bridge (Metal2 x = 36.62 to 36.82, y = 10.355 to 11.485) under that pad, so Y is
+       shorted to VDDH, and detailed_route still reports no violation. Straps over taps can't
+       help, because tapcell's checkerboard puts the taps at a different x in every row.
+       Without ``-skip_trim``, pdngen also removed every VDDH shape of the block (PDN-0213).
+     - high
+     - A placement blockage covers every strap's via stack before placement, the flow stops
+       when a cell with Metal2 overlaps one, and pdngen runs with ``-skip_trim``. Taps and fill
+       hold no Metal2 and may stand under a stack (the architecture, section The block).
+     - ``test_cell_under_a_strap_stops_the_flow`` places hs_inv_1 there with place_inst and sees
+       the place step stop, ``test_cell_beside_a_strap_via`` holds the check one site either side
+       of a stack, and ``test_trimmed_stripes_stop_the_flow`` removes ``-skip_trim`` in a copy
+       of the flow. signoff's routed check passes the block through the kit's DRC and LVS.
+   * - 33
+     - With tests/faults/swapped_inputs.patch applied to a copy, ``signoff extract`` prints "the
+       layout does not match the schematic" for hs_lsup_1 and writes no netlist, so a
+       switch-level model built on it can never show the planted swap in simulation.
+     - high
+     - Switch-level models come from our own KLayout extraction with the kit's device names, and
+       the fault's build regenerates the model from the faulted layout (the architecture, section
+       The block).
+     - Not built yet, pending rows ``project:views:switch_level`` and
+       ``project:fault:swapped_inputs``.
+   * - 34
+     - With dont_use on the shifters and isolation cells, ``abc -liberty`` on ``assign y = ~a``
+       stops with "ABC: Error: Current library is not available", and ``global_placement
+       -timing_driven`` stops with RSZ-0022 (no buffers). The block can't run on the cells that
+       exist.
+     - high
+     - While hs_inv_1 is the only plain logic cell, a Yosys techmap maps every inversion onto
+       it. Placement is not timing-driven until a buffer exists, and the route step prints the
+       worst path at typ either way. ABC was found to need a buffer as well as a two-input cell
+       (it fails with an inverter, NAND2 and NOR2 alone), so ``scripts/block_mapping.py`` picks
+       ``abc -liberty`` only once the Liberty has an inverter, a buffer and a cell of two inputs
+       without dont_use.
+     - tests/test_block_synth.py: the mapping for each kind of library, a techmap synthesis on
+       the typical Liberty, an abc synthesis on a library with an inverter, a buffer and a NAND2,
+       ABC failing on one without the buffer, and the techmap path stopping on an unmapped
+       AND. The block step in CI synthesises with the techmap today.
+   * - 35
+     - signoff's routed check only notes a missing row cell whose schematic has no device, so a
+       block with no two-site gap, and so no hs_fill_2, passes routed although every cell must
+       be used.
+     - medium
+     - One fixed instance of each fill width, and the flow's census stops the flow, naming the
+       cell, when the block lacks any cell of our LEF.
+     - ``test_block_without_hs_fill_2_stops`` and ``test_block_without_a_tap_stops`` remove the
+       cell from a copy of the finished block and see the census stop, and
+       ``test_built_block_holds_every_row_cell`` compares the census with the LEF files.
+
+The reviewer also found sound the VDDH stripe offsets landing on the strips in OpenROAD, the
+island 1.80 um from the VDD band and from the mirrored island, pdngen's TopVia1 stack on the
+0.24 um strip, a switch-level latch flipping both ways in Icarus and becoming an inverter under
+the swap, the kit's sg13g2_LevelUp figures, and the block's step times against the budget.
+
+Review of hs_block as built
+---------------------------
+
+The block flow chose its own strap pitch, blockages, tap distance and mapping rule, so the block
+as built, its flow, tests and documents and the requirements were given to one more reviewer
+with no part in them. It rebuilt the block in a copy, ran OpenROAD at other core widths and row
+counts, the kit's DRC decks (the main deck and the one with latch-up rules) on the results, and
+mutants of the flow against its tests. It did not run signoff or the kit's LVS. Its five
+findings were accepted. They are numbered after the plan review's rows 36 to 39, which the
+table takes up with the work that acts on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - Straps moved right by 0.28 um, so that a VDDH via stack's box starts on a site boundary
+       (x = 21.12 um), and hs_inv_1 fixed at (19.68, 7.56) um: the flow's strap check looked
+       for overlap only and passed, detailed_route reported no violation, and the kit's DRC
+       found M2.b between the stack's Metal2 pad and the inverter's Y bridge (0.185 um against
+       0.21 um).
+     - medium
+     - Every via stack is grown by Mn.b, from the kit's rule table, for both the placement
+       blockage and the check.
+     - ``test_straps_on_a_site_boundary`` runs that case in a copy of the flow and sees the place
+       step stop. ``test_cell_beside_a_strap_via`` places the cell at the first site clear of
+       the grown stack and one site further in.
+   * - 41
+     - The strap tests took the first stack that the flow listed, a VDD stack on a rail, where
+       a cell shorts nothing. A copy of the flow that left the VDDH stacks out of the blockages
+       and the check still passed every strap test, and let an hs_inv_1 stand with its Y bridge
+       under a VDDH pad.
+     - medium
+     - The tests take the VDDH stack on the lowest strip, and a test holds every VDDH stack
+       under blockages or taps.
+     - ``test_cell_under_a_strap_stops_the_flow``, ``test_cell_beside_a_strap_via`` and
+       ``test_every_vddh_via_is_kept_clear``.
+   * - 42
+     - The deliberate test bug that runs pdngen without ``-skip_trim`` said that the stripes
+       were trimmed back from the row ends. On the 110-site block pdngen removes every VDDH
+       shape instead (PDN-0213), and only on a core of 200 sites, with two VDDH straps, does it
+       trim the stripes (to x = 20.70 to 62.82 um in a row from 5.76 to 101.76 um).
+     - low
+     - The patch says what it does in both cases, and a second test runs it on a 200-site core.
+     - ``test_trimmed_stripes_stop_the_flow`` and
+       ``test_trimmed_stripes_on_a_wide_core_stop_the_flow``.
+   * - 43
+     - The tap check allowed sqrt(20^2 - 2.94^2) = 19.78 um along an NWell band, taking off the
+       band's height. The kit's LU.a grows each tie inside NWell in 0.1 um steps that keep
+       corners square, so its reach is 20.00 um at any height. Taps at sites 0 and 85 of a row
+       (19.92 um from the middle of the gap) stopped the flow, where both kit decks passed the
+       placed and routed block.
+     - low
+     - The reach along the band is LU.a itself, measured from the tap's tie Activ, which spans
+       the tap's width.
+     - ``test_tap_distance_along_a_band`` with the taps at sites 0 and 85 (passes) and 0 and 86
+       (stops), and cases just inside and past the limit at either end of the band.
+   * - 44
+     - The block's README said that ABC maps the core once any two-input cell exists, where
+       ``scripts/block_mapping.py`` also waits for a buffer, which ABC needs. The floorplan put
+       the pins on the left and right edges by its comment and at the top edge in fact. The
+       README named a results file that only ``make reports`` writes, and did not say that the
+       switch-level run is missing.
+     - low
+     - The README and the comment follow the code and the DEF, the README names the missing
+       run and its pending row, and doc/results/hs_block.csv is written by ``make reports``
+       from the flow's summary.
+     - block/README.md, sections Synthesis, Place and route and Running it.
+
+The reviewer also found sound the floorplan checks at 41 to 200 sites and at 2 to 8 rows (a
+single row stops in pdngen, PDN-0185), blocks of 5 x 200 and 3 x 110 sites clean in both kit
+decks, the VDDH stripes on the strips for odd row counts, the stacks' Metal1 inside the rails and
+strips, every cell's Metal2 out of reach of the VDD and VSS pads, the taps' tie Activ and the
+island's own tie, the mapping rule against Yosys and ABC, and the testbench's expected values
+against the block's function.
