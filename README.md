@@ -38,9 +38,12 @@ The process kit is read from `$PDK_ROOT/ihp-sg13g2` at run time.
 holds the level shifters to five skewed corners (sf and fs at VDD 1.08 V and VDDH 3.6 V, cold
 and hot, and typical), where a ratioed latch is hardest to flip and hs_lsdn_2's input sees the
 highest VDDH against the lowest VDD.
-`signoff run signoff/hasp.toml` ends with `SIGNOFF OPEN` while `signoff/pending` holds rows.
-Those rows list every check, cell, study and planted fault that is not built or not met yet,
-each with its reason. CI prints that list.
+A run ends with `SIGNOFF OPEN` when a check that it runs fails under a row of
+`signoff/pending`, as hs_tap's lvs item in `signoff/hasp_stress.toml` does (a row whose reason
+starts with 'tool:'). The rows under `project:` list every cell, check, study and planted fault
+of our own that is not built or not met yet, each with its reason. signoff does not judge them,
+so `signoff run signoff/hasp.toml` ends with `SIGNOFF PASS` while they stand, and no release is
+cut until the list is empty. CI prints that list.
 
 ## Condition of use for the level shifters
 
