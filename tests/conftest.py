@@ -77,6 +77,12 @@ def built(compile_cell, run, tmp_path_factory):
     return views
 
 
+def apply_patch(folder, patch):
+    # A deliberate test bug or another case, applied to a copy in folder
+    applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+
 def figures(output):
     """{name: value} of the 'name = number' lines a bench prints; any other line fails."""
     found = {}

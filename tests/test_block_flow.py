@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, apply_patch
 
 BLOCK = REPO / "build" / "block"
 ENVIRONMENT = {
@@ -55,9 +55,7 @@ def patched_flow(tmp_path, *patches):
     shutil.copytree(REPO / "block", copy / "block")
     shutil.copytree(REPO / "template", copy / "template")
     for patch in patches:
-        applied = subprocess.run(["patch", "-p1", "-i", str(REPO / "tests" / "cases" / "block" / patch)], cwd=copy,
-                                 capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
+        apply_patch(copy, REPO / "tests" / "cases" / "block" / patch)
     run = tmp_path / "run"
     run.mkdir()
     return copy / "block" / "flow", run
@@ -127,11 +125,7 @@ set covers [lmap blockage [[ord::get_db_block] getBlockages] {
     set box [$blockage getBBox]
     list [$box xMin] [$box yMin] [$box xMax] [$box yMax]
 }]
-foreach inst [[ord::get_db_block] getInsts] {
-    if {[[$inst getMaster] getName] ne "hs_tap"} continue
-    set box [$inst getBBox]
-    lappend covers [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
-}
+lappend covers {*}[instance_boxes hs_tap]
 set count 0
 foreach footprint [lsort -unique [lsearch -all -inline -index 4 [strap_footprints] VDDH]] {
     if {[subtract_boxes [lrange $footprint 0 3] $covers] ne {}} {

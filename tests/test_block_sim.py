@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, apply_patch
 
 TESTBENCH = REPO / "block" / "tb" / "hs_block_tb.v"
 RTL = REPO / "block" / "rtl" / "hs_block.v"
@@ -90,9 +90,7 @@ def test_planted_bug_is_caught(views, cases, tmp_path, patch, outputs, isolated_
     copy = tmp_path / "copy"
     (copy / "block" / "rtl").mkdir(parents=True)
     shutil.copy(RTL, copy / "block" / "rtl")
-    applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(cases / "block" / f"{patch}.patch")], cwd=copy,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    apply_patch(copy, cases / "block" / f"{patch}.patch")
 
     result = simulate(tmp_path, copy / "block" / "rtl" / "hs_block.v", views)
     found = failures(result)

@@ -37,10 +37,7 @@ proc has_metal2 {master} {
 # Stop when the block lacks a row cell of our LEF: signoff's routed check only notes a missing
 # cell that has no device, such as hs_tap or a fill
 proc check_census {} {
-    set used {}
-    foreach inst [[ord::get_db_block] getInsts] {
-        dict incr used [[$inst getMaster] getName]
-    }
+    set used [instance_counts]
     foreach lib [[ord::get_db] getLibs] {
         foreach master [$lib getMasters] {
             set name [$master getName]
@@ -110,12 +107,11 @@ proc check_tap_distance {} {
         set left [tcl::mathfunc::min {*}[lmap box $rows {lindex $box 0}]]
         set right [tcl::mathfunc::max {*}[lmap box $rows {lindex $box 2}]]
         set taps {}
-        foreach inst [$block getInsts] {
-            if {[[$inst getMaster] getName] ne "hs_tap"} continue
-            set box [$inst getBBox]
+        foreach box [instance_boxes hs_tap] {
+            lassign $box tap0 bottom tap1 top
             foreach row $rows {
-                if {[$box yMin] == [lindex $row 1] && [$box yMax] == [lindex $row 3]} {
-                    lappend taps [list [$box xMin] [$box xMax]]
+                if {$bottom == [lindex $row 1] && $top == [lindex $row 3]} {
+                    lappend taps [list $tap0 $tap1]
                 }
             }
         }

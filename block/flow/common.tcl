@@ -45,7 +45,7 @@ set strap_offset 8.64
 set signal_layers Metal2-Metal4
 
 proc read_views {} {
-    global kit block_dir
+    global kit
     read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
     # The site first, because every cell's LEF names it
     read_lef $::env(LEF_DIR)/hs_site.lef
@@ -83,8 +83,26 @@ proc row_box {row} {
 }
 
 proc box_microns {box} {
-    set units [[ord::get_db_tech] getDbUnitsPerMicron]
-    return [join [lmap value $box {expr {double($value) / $units}}] " "]
+    return [join [lmap value $box {microns $value}] " "]
+}
+
+# Instances per cell, and the boxes of one cell's instances
+proc instance_counts {} {
+    set counts {}
+    foreach inst [[ord::get_db_block] getInsts] {
+        dict incr counts [[$inst getMaster] getName]
+    }
+    return $counts
+}
+
+proc instance_boxes {master} {
+    set boxes {}
+    foreach inst [[ord::get_db_block] getInsts] {
+        if {[[$inst getMaster] getName] ne $master} continue
+        set box [$inst getBBox]
+        lappend boxes [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+    }
+    return $boxes
 }
 
 # Boxes in database units that a cell's Metal2 must keep clear of: every via stack under a strap,

@@ -56,14 +56,9 @@ check_tap_distance
 
 # Keep cells out from under the strap vias. A tap holds no Metal2 and may stay under one, so the
 # blockage leaves out the taps' own boxes.
-set taps [lmap inst [[ord::get_db_block] getInsts] {
-    if {[[$inst getMaster] getName] ne "hs_tap"} continue
-    set box [$inst getBBox]
-    list [$box xMin] [$box yMin] [$box xMax] [$box yMax]
-}]
 set count 0
 foreach footprint [strap_footprints] {
-    foreach piece [subtract_boxes [lrange $footprint 0 3] $taps] {
+    foreach piece [subtract_boxes [lrange $footprint 0 3] [instance_boxes hs_tap]] {
         odb::dbBlockage_create [ord::get_db_block] {*}$piece
         incr count
     }

@@ -23,19 +23,15 @@ def merged(def_path, lef_paths, gds_paths, map_path, top):
         raise ValueError(f"{def_path}: no design {top}")
 
     # Abstracts out, layouts in: a cell read from GDS adds its shapes to the emptied cell of its name
-    masters = {layout.cell(index).name for index in top_cell.each_child_cell()}
-    drawn = set()
-    for path in gds_paths:
-        cells = db.Layout()
-        cells.read(str(path))
-        drawn |= {cell.name for cell in cells.top_cells()}
-    missing = sorted(name for name in masters if name not in drawn and not name.startswith("VIA"))
-    if missing:
-        raise ValueError(f"no GDS for {', '.join(missing)}")
-    for name in masters & drawn:
-        layout.cell(name).clear()
+    masters = [layout.cell(index) for index in top_cell.each_child_cell()]
+    masters = [cell for cell in masters if not cell.name.startswith("VIA")]
+    for cell in masters:
+        cell.clear()
     for path in gds_paths:
         layout.read(str(path))
+    missing = sorted(cell.name for cell in masters if cell.is_empty())
+    if missing:
+        raise ValueError(f"no GDS for {', '.join(missing)}")
 
     # Only the design's own tree goes out
     out = db.Layout()
