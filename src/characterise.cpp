@@ -236,6 +236,21 @@ std::vector<Arc> find_arcs(const Stick& stick) {
     return arcs;
 }
 
+std::vector<std::string> drawn_supplies(const Stick& stick) {
+    std::vector<std::string> found;
+    for (const auto& supply : supplies(stick)) {
+        bool drawn = std::find(stick.ties.begin(), stick.ties.end(), supply) != stick.ties.end();
+        for (const auto& row : stick.rows) {
+            // PMOS bodies: the NWell band is on VDD and each island on VDDH
+            if ((row.kind == 'p' && supply == "VDD") || (row.kind == 'i' && supply == "VDDH")) drawn = true;
+            for (int d = 0; d <= row.gates(); ++d)
+                if (2 * d < static_cast<int>(row.tokens.size()) && row.diffusion(d) == supply) drawn = true;
+        }
+        if (drawn) found.push_back(supply);
+    }
+    return found;
+}
+
 ProbePlan plan_probe(const CellSource& source, const Corner& corner, const CharSettings& settings, const std::string& kit_root,
                      const std::string& deck_folder) {
     const Stick& stick = source.stick;
@@ -415,7 +430,8 @@ CellPlan plan_cell(const CellSource& source, const Corner& corner, const CharSet
         }
         deck << "op\n";
 
-        // Gate leakage flows in from a high input and through the cell, so it counts with the supplies
+        // Gate leakage flows in from a high input and through the cell, so it counts with the
+        // supply of that input's driver
         std::string name = "leak_" + std::to_string(code);
         deck << "let " << name << " = 0";
         for (const auto& supply : powers) deck << " - " << number(corner.supply(supply)) << "*i(vsup_" << supply << ")";
@@ -423,6 +439,15 @@ CellPlan plan_cell(const CellSource& source, const Corner& corner, const CharSet
             if (levels[i] > 0) deck << " - " << number(levels[i]) << "*i(vin_" << inputs[i] << ")";
         deck << "\necho \"" << name << " = $&" << name << "\"\n";
         job.expected.push_back(name);
+        for (const auto& supply : powers) {
+            std::string part = name + "_" + lower(supply);
+            deck << "let " << part << " = 0 - " << number(corner.supply(supply)) << "*i(vsup_" << supply << ")";
+            for (size_t i = 0; i < inputs.size(); ++i)
+                if (levels[i] > 0 && port_of(stick, inputs[i]).supply == supply)
+                    deck << " - " << number(levels[i]) << "*i(vin_" << inputs[i] << ")";
+            deck << "\necho \"" << part << " = $&" << part << "\"\n";
+            job.expected.push_back(part);
+        }
     }
     deck << "quit\n.endc\n.end\n";
     job.deck = (folder / "leakage.sp").string();
@@ -443,6 +468,37 @@ Table worst_of(const Table& first, const Table& second) {
     return result;
 }
 
+double max_capacitance(const std::vector<Table>& transitions, const TableAxes& axes, const std::string& what) {
+    const auto& loads = axes.loads_pf;
+    double limit = axes.slews_ns.back();
+    if (transitions.empty()) throw InputError(what + ": no slew table");
+    for (size_t j = 0; j < loads.size(); ++j)
+        if (!std::isfinite(loads[j]) || loads[j] <= 0 || (j > 0 && loads[j] <= loads[j - 1]))
+            throw InputError(what + ": the loads do not rise");
+    double least = loads.back();
+    for (const auto& table : transitions) {
+        if (table.size() != axes.slews_ns.size()) throw InputError(what + ": a slew table has " + std::to_string(table.size()) + " rows for " + std::to_string(axes.slews_ns.size()) + " input slews");
+        for (const auto& row : table) {
+            if (row.size() != loads.size()) throw InputError(what + ": a slew table row has " + std::to_string(row.size()) + " entries for " + std::to_string(loads.size()) + " loads");
+            for (double slew : row)
+                if (!std::isfinite(slew) || slew <= 0) throw InputError(what + ": slew " + number(slew) + " ns is not a time");
+            if (row.front() > limit) {
+                least = loads.front();
+                continue;
+            }
+
+            // The first crossing counts, so a slew that comes back under the limit does not help
+            for (size_t j = 1; j < row.size(); ++j)
+                if (row[j] > limit) {
+                    double share = (limit - row[j - 1]) / (row[j] - row[j - 1]);
+                    least = std::min(least, loads[j - 1] + share * (loads[j] - loads[j - 1]));
+                    break;
+                }
+        }
+    }
+    return std::floor(least * 1e4 + 1e-9) / 1e4;
+}
+
 CellResult assemble(const CellPlan& plan, const CharSettings& settings, const std::vector<Measurements>& results) {
     const Stick& stick = plan.source->stick;
     const Corner& corner = *plan.corner;
@@ -461,6 +517,10 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
         for (Table* table : {&blank.cell_rise, &blank.cell_fall, &blank.rise_transition, &blank.fall_transition, &blank.rise_energy,
                              &blank.fall_energy})
             table->assign(rows, std::vector<double>(columns, 0));
+        for (const auto& supply : powers) {
+            blank.rise_energy_by_supply[supply].assign(rows, std::vector<double>(columns, 0));
+            blank.fall_energy_by_supply[supply].assign(rows, std::vector<double>(columns, 0));
+        }
         per_state[a].assign(plan.arcs[a].side_states.size(), blank);
     }
 
@@ -488,18 +548,21 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
             // Supply energy per window, less the static power and the load's charge. The charge is
             // the load's own integrated current rather than C V2, because at 300 fF the internal
             // energy is 2 % of the total and the two integrals' step errors then cancel.
-            double energy1 = 0, energy2 = 0, static1 = 0, static2 = 0;
+            const std::string& output_supply = port_of(stick, arc.output).supply;
+            double energy1 = 0, energy2 = 0;
+            std::map<std::string, double> supply1, supply2;
             for (const auto& supply : powers) {
                 double volts = corner.supply(supply);
                 std::string name = lower(supply);
-                energy1 -= volts * get("q1_" + name);
-                energy2 -= volts * get("q2_" + name);
-                static1 -= volts * get("i1_" + name);
-                static2 -= volts * get("i2_" + name);
+                supply1[supply] = -volts * get("q1_" + name) + volts * get("i1_" + name) * (time.t2 - time.t1);
+                supply2[supply] = -volts * get("q2_" + name) + volts * get("i2_" + name) * (time.t3 - time.t2);
             }
-            energy1 -= static1 * (time.t2 - time.t1);
-            energy2 -= static2 * (time.t3 - time.t2);
-            (rises_first ? energy1 : energy2) -= vout * std::fabs(get(rises_first ? "qload1" : "qload2"));
+            if (!supply1.count(output_supply)) throw InputError(stick.name + ": output " + arc.output + " is on " + output_supply + ", which is no power port");
+            (rises_first ? supply1 : supply2)[output_supply] -= vout * std::fabs(get(rises_first ? "qload1" : "qload2"));
+            for (const auto& supply : powers) {
+                energy1 += supply1[supply];
+                energy2 += supply2[supply];
+            }
 
             double rise_delay = rises_first ? get("d1") : get("d2"), fall_delay = rises_first ? get("d2") : get("d1");
             double rise_slew = rises_first ? get("s1") : get("s2"), fall_slew = rises_first ? get("s2") : get("s1");
@@ -510,6 +573,10 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
             tables.fall_transition[point.slew][j] = fall_slew * 1e9;
             tables.rise_energy[point.slew][j] = (rises_first ? energy1 : energy2) * 1e12;
             tables.fall_energy[point.slew][j] = (rises_first ? energy2 : energy1) * 1e12;
+            for (const auto& supply : powers) {
+                tables.rise_energy_by_supply[supply][point.slew][j] = (rises_first ? supply1 : supply2)[supply] * 1e12;
+                tables.fall_energy_by_supply[supply][point.slew][j] = (rises_first ? supply2 : supply1)[supply] * 1e12;
+            }
 
             if (point.slew == axes.capacitance_slew && j == axes.capacitance_load) {
                 auto& pin = cell.pins[arc.input];
@@ -529,6 +596,19 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
             worst.rise_energy = worst_of(worst.rise_energy, state.rise_energy);
             worst.fall_energy = worst_of(worst.fall_energy, state.fall_energy);
         }
+
+        // Each entry's split over the supplies is that of the side state with the most energy
+        // there, so the split adds up to the total
+        worst.rise_energy_by_supply = per_state[a].front().rise_energy_by_supply;
+        worst.fall_energy_by_supply = per_state[a].front().fall_energy_by_supply;
+        for (size_t i = 0; i < rows; ++i)
+            for (size_t j = 0; j < columns; ++j)
+                for (const auto& state : per_state[a]) {
+                    if (state.rise_energy[i][j] == worst.rise_energy[i][j])
+                        for (const auto& supply : powers) worst.rise_energy_by_supply[supply][i][j] = state.rise_energy_by_supply.at(supply)[i][j];
+                    if (state.fall_energy[i][j] == worst.fall_energy[i][j])
+                        for (const auto& supply : powers) worst.fall_energy_by_supply[supply][i][j] = state.fall_energy_by_supply.at(supply)[i][j];
+                }
         cell.tables.push_back(worst);
     }
 
@@ -538,6 +618,8 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
         LeakageState state;
         for (size_t i = 0; i < inputs.size(); ++i) state.inputs[inputs[i]] = (code >> i) & 1u;
         state.power_pw = leakage.at("leak_" + std::to_string(code)) * 1e12;
+        for (const auto& supply : powers)
+            state.supply_pw[supply] = leakage.at("leak_" + std::to_string(code) + "_" + lower(supply)) * 1e12;
         cell.leakage.push_back(state);
     }
     return cell;

@@ -37,8 +37,12 @@ struct Arc {
 
 std::vector<Arc> find_arcs(const Stick& stick);
 
+// Power ports that some device's diffusion or well connects to, in port order
+std::vector<std::string> drawn_supplies(const Stick& stick);
+
 struct ArcTables {
     Table cell_rise, cell_fall, rise_transition, fall_transition, rise_energy, fall_energy;  // ns, ns, pJ
+    std::map<std::string, Table> rise_energy_by_supply, fall_energy_by_supply;  // pJ, adding up to the totals
 };
 
 struct PinCapacitance {
@@ -48,6 +52,7 @@ struct PinCapacitance {
 struct LeakageState {
     std::map<std::string, bool> inputs;
     double power_pw = 0;
+    std::map<std::string, double> supply_pw;  // adding up to power_pw
 };
 
 struct CellResult {
@@ -112,5 +117,11 @@ CellResult assemble(const CellPlan& plan, const CharSettings& settings, const st
 
 // Entry-by-entry worst of two tables of one shape
 Table worst_of(const Table& first, const Table& second);
+
+// Largest load in pF at which every output slew of the tables stays within the last slew index,
+// interpolated linearly between loads and rounded down to 0.1 fF. The last load where no slew
+// gets there, and the least load where a slew is past it already there. what names the tables
+// in errors.
+double max_capacitance(const std::vector<Table>& transitions, const TableAxes& axes, const std::string& what);
 
 }  // namespace hasp

@@ -145,10 +145,17 @@ std::string write_liberty(const Corner& corner, const std::vector<Corner>& libra
         // Fills, level shifters and isolation cells are placed by name, so synthesis must never map logic onto them
         if (stick.filler() || !shift.empty() || isolation) out << "    dont_use : true;\n";
         if (stick.filler()) out << "    is_filler_cell : true;\n";
-        if (result.leakage.size() > 1)
+        // Leakage and internal power per supply that a device draws from
+        std::vector<std::string> rails = drawn_supplies(stick);
+        if (result.leakage.size() > 1 || rails.size() > 1)
             for (const auto& state : result.leakage)
-                out << "    leakage_power () {\n      when : \"" << when_text(state.inputs) << "\";\n      value : "
-                    << number(state.power_pw) << ";\n    }\n";
+                for (const auto& rail : rails) {
+                    auto found = state.supply_pw.find(rail);
+                    if (found == state.supply_pw.end()) throw InputError(stick.name + ": no leakage was measured on " + rail);
+                    out << "    leakage_power () {\n";
+                    if (result.leakage.size() > 1) out << "      when : \"" << when_text(state.inputs) << "\";\n";
+                    out << "      related_pg_pin : " << rail << ";\n      value : " << number(found->second) << ";\n    }\n";
+                }
 
         // Level shifters, with their supplies' ranges over every corner of the library
         std::vector<std::string> data_pins = shifted_inputs(stick);
@@ -174,7 +181,9 @@ std::string write_liberty(const Corner& corner, const std::vector<Corner>& libra
             if (port.use != "power" && port.use != "ground") continue;
             out << "    pg_pin (" << port.name << ") {\n";
             out << "      pg_type : " << (port.use == "power" ? "primary_power" : "primary_ground") << ";\n";
-            out << "      voltage_name : " << port.name << ";\n    }\n";
+            out << "      voltage_name : " << port.name << ";\n";
+            if (!shift.empty() && port.name == MAIN_RAIL) out << "      std_cell_main_rail : true;\n";
+            out << "    }\n";
         }
         const Port* ground = nullptr;
         for (const auto& port : stick.ports)
@@ -205,7 +214,9 @@ std::string write_liberty(const Corner& corner, const std::vector<Corner>& libra
                 const Function* function = stick.function(port.name);
                 if (!function) throw InputError(stick.name + ": output " + port.name + " has no function");
                 out << "      function : \"" << liberty_text(*function->expression) << "\";\n";
-                out << "      max_capacitance : " << number(axes.loads_pf.back()) << ";\n";
+                auto limit = cell.max_capacitance_pf.find(port.name);
+                if (limit == cell.max_capacitance_pf.end()) throw InputError(stick.name + ": output " + port.name + " has no max_capacitance");
+                out << "      max_capacitance : " << number(limit->second) << ";\n";
                 std::vector<std::string> inputs;
                 function->expression->inputs(inputs);
                 for (const auto& input : inputs) {
@@ -226,11 +237,18 @@ std::string write_liberty(const Corner& corner, const std::vector<Corner>& libra
                     table(out, "cell_fall", "delay_7x7", tables->cell_fall);
                     table(out, "fall_transition", "delay_7x7", tables->fall_transition);
                     out << "      }\n";
-                    out << "      internal_power () {\n";
-                    out << "        related_pin : \"" << input << "\";\n";
-                    table(out, "rise_power", "energy_7x7", tables->rise_energy);
-                    table(out, "fall_power", "energy_7x7", tables->fall_energy);
-                    out << "      }\n";
+                    if (rails.empty()) throw InputError(stick.name + ": " + port.name + " has an arc but no device draws from a supply");
+                    for (const auto& rail : rails) {
+                        auto rise = tables->rise_energy_by_supply.find(rail), fall = tables->fall_energy_by_supply.find(rail);
+                        if (rise == tables->rise_energy_by_supply.end() || fall == tables->fall_energy_by_supply.end())
+                            throw InputError(stick.name + ": no energy from " + rail + " was measured for " + input + " to " + port.name);
+                        out << "      internal_power () {\n";
+                        out << "        related_pin : \"" << input << "\";\n";
+                        out << "        related_pg_pin : " << rail << ";\n";
+                        table(out, "rise_power", "energy_7x7", rise->second);
+                        table(out, "fall_power", "energy_7x7", fall->second);
+                        out << "      }\n";
+                    }
                 }
             }
             out << "    }\n";

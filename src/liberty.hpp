@@ -1,6 +1,7 @@
 // Liberty writer for one corner of the library
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -12,7 +13,11 @@ struct LibertyCell {
     const Stick* stick = nullptr;
     double area_um2 = 0;
     CellResult result;
+    std::map<std::string, double> max_capacitance_pf;  // per output, over every corner characterised
 };
+
+// The power port of the Metal1 rail at the cell's top edge, which the row's rail joins
+const char* const MAIN_RAIL = "VDD";
 
 // A cell with an output on another supply than an input of its function is a level shifter.
 // Its type at the corner is LH, HL or HL_LH, and empty for any other cell.

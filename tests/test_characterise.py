@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import corner_header, run_ngspice, schematic
+from conftest import KIT, corner_header, run_ngspice, schematic
 
 UNIT_CHECKS = [
     "arcs_not_unate", "arcs_of_and_or", "arcs_of_inverter",
@@ -27,6 +27,14 @@ UNIT_CHECKS = [
     "worst_leakage_first_larger", "worst_leakage_no_state", "worst_leakage_second_larger",
     "worst_of_first_larger", "worst_of_second_larger", "worst_of_shapes_differ",
     "worst_state_first", "worst_state_last",
+    "drawn_supplies_nmos_source", "drawn_supplies_one_rail", "drawn_supplies_shifter", "drawn_supplies_tie",
+    "energy_by_supply", "energy_split_first_state", "energy_split_last_state", "energy_split_rails_disagree",
+    "liberty_missing_max_capacitance", "liberty_missing_rail_leakage", "liberty_power_one_rail",
+    "liberty_power_per_rail",
+    "max_capacitance_at_the_limit", "max_capacitance_first_crossing", "max_capacitance_first_lower",
+    "max_capacitance_just_past", "max_capacitance_never_reached", "max_capacitance_no_table",
+    "max_capacitance_not_a_number", "max_capacitance_past_at_least_load", "max_capacitance_ragged",
+    "max_capacitance_rounds_down", "max_capacitance_second_lower", "max_capacitance_short", "max_capacitance_worst_row",
 ]
 FAST = "fast_1p32V_3p60V_m40C"
 TYPICAL = "typ_1p20V_3p30V_25C"
@@ -192,14 +200,90 @@ def test_energy_of_each_edge_against_a_second_simulation(repo, netlist, tmp_path
     import liberty
 
     library = liberty.read(repo / "build" / "views" / "lib" / "hasp_typ_1p20V_3p30V_25C.lib")
-    power = liberty.power_groups(liberty.cell(library, "hs_inv_1"), "Y", "A")[0]
+    [power] = liberty.power_groups(liberty.cell(library, "hs_inv_1"), "Y", "A")
+    assert power.get("related_pg_pin") == "VDD"
     rise_power = liberty.table(library, power, "rise_power").at(slew=0.0186, load=0.0234) * 1e3
     fall_power = liberty.table(library, power, "fall_power").at(slew=0.0186, load=0.0234) * 1e3
 
-    rise = sum(single_edge_energy(netlist, tmp_path / "rise", input_falls=True)) - 23.4e-15 * 1.2**2 * 1e15
-    fall = sum(single_edge_energy(netlist, tmp_path / "fall", input_falls=False))
+    # VDD alone: the VDDH strip over the cell only couples to Y, and gives back on the fall what it
+    # took on the rise
+    rise_core, rise_strip = single_edge_energy(netlist, tmp_path / "rise", input_falls=True)
+    fall_core, fall_strip = single_edge_energy(netlist, tmp_path / "fall", input_falls=False)
+    rise = rise_core - 23.4e-15 * 1.2**2 * 1e15
     assert rise_power == pytest.approx(rise, rel=0.1)
-    assert abs(fall_power - fall) < 0.1 * rise
+    assert abs(fall_power - fall_core) < 0.1 * rise
+    assert abs(rise_strip + fall_strip) < 0.01 * rise
+
+
+def one_edge_charges(folder, cell_text, ports, rising, sources=()):
+    # Charge (fC) into each source over one edge of A from 0 to 3.3 V or back and 10 ns after it,
+    # less the static current, at 18.6 ps and 1 fF at the typical corner with a 1 ps step
+    start, settle, ramp = 1e-10, 10e-9, 0.0186e-9 / 0.6
+    end = start + ramp + settle
+    before, after = ("0", "3.3") if rising else ("3.3", "0")
+    names = ["dd", "a", *(name for name, _ in sources)]
+    extra = "".join(f"v{name} {node} 0 1.2\n" for name, node in sources)
+    measures = "".join(f".meas tran q_{name} INTEG i(v{name}) FROM={start} TO={end}\n"
+                       f".meas tran i_{name} FIND i(v{name}) AT={end - 1e-12}\n" for name in names)
+    deck = f"""* hs_lsdn_2, one edge of A, for the energy check
+{corner_header(TYPICAL)}{cell_text}
+.options method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16
+vdd VDD 0 1.2
+vddh VDDH 0 3.3
+vss VSS 0 0
+{extra}va A 0 pwl(0 {before} {start} {before} {start + ramp} {after})
+x0 {ports}
+cl Y 0 1f
+.tran 0.1p {end} 0 1p
+{measures}.end
+"""
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", run_ngspice(folder, deck))}
+    return {name: (values[f"q_{name}"] - values[f"i_{name}"] * (end - start)) * 1e15 for name in names}
+
+
+# hs_lsdn_2's rise_power is negative: A's swing to 3.3 V pushes charge through the gates of the
+# thick input PMOS into VDD, and takes it back on the fall
+def test_lsdn_2_rise_returns_charge_to_vdd(repo, extracted, tmp_path):
+    sys.path.insert(0, str(repo / "scripts"))
+    import liberty
+
+    library = liberty.read(repo / "build" / "views" / "lib" / f"hasp_{TYPICAL}.lib")
+    groups = {group.get("related_pg_pin"): group for group in liberty.power_groups(liberty.cell(library, "hs_lsdn_2"), "Y", "A")}
+    assert sorted(groups) == ["VDD"]
+    rise_power = liberty.table(library, groups["VDD"], "rise_power").at(slew=0.0186, load=0.001) * 1e3
+    fall_power = liberty.table(library, groups["VDD"], "fall_power").at(slew=0.0186, load=0.001) * 1e3
+
+    # The extracted cell: VDD's energy over each edge, less the load's C V2 on the rise
+    netlist = extracted("hs_lsdn_2").read_text()
+    ports = "A Y VDD VSS VDDH hs_lsdn_2"
+    rise = -1.2 * one_edge_charges(tmp_path / "rise", netlist, ports, True)["dd"] - 1e-15 * 1.2**2 * 1e15
+    fall = -1.2 * one_edge_charges(tmp_path / "fall", netlist, ports, False)["dd"]
+    print(f"hs_lsdn_2 at {TYPICAL}, 18.6 ps, 1 fF: VDD rise {rise:.2f} fJ (Liberty {rise_power:.2f}), "
+          f"fall {fall:.2f} fJ (Liberty {fall_power:.2f})")
+    assert rise < 0 and rise_power < 0
+    assert rise_power == pytest.approx(rise, rel=0.1) and fall_power == pytest.approx(fall, rel=0.1)
+    assert rise + fall > 0
+
+    # The schematic with the input PMOS sources on VDDS and their NWell on VNW, both at VDD
+    text = schematic("hs_lsdn_2").replace("hs_lsdn_2 A Y VDD VSS VDDH", "hs_lsdn_2_split A Y VDD VSS VDDH VDDS VNW")
+    text, inputs = re.subn(r"(?m)^(XMP\d+ ab A) VDD VDD", r"\1 VDDS VNW", text)
+    text = text.replace(".ENDS hs_lsdn_2", ".ENDS hs_lsdn_2_split")
+    assert inputs == 4
+    split = one_edge_charges(tmp_path / "split", text, "A Y VDD VSS VDDH VDDS VNW hs_lsdn_2_split", True,
+                             (("dds", "VDDS"), ("nw", "VNW")))
+    returned = split["dds"] + split["nw"]
+    print(f"split: {split['dds']:.2f} fC back through the input PMOS sources, {split['nw']:.2f} fC through their NWell, "
+          f"{-split['dd']:.2f} fC drawn by the output stage and the load")
+    assert returned > -split["dd"] > 0
+
+    # By hand: at most Cox W L (VDDH - VDD) of gate charge, with the kit's oxide thickness of sg13_hv_pmos
+    models = (KIT / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_parm.lib").read_text()
+    tox = {float(value) for value in re.findall(r"toxo\s*=\s*'([\d.e+-]+)\*sg13g2_hv_pmos_toxo'", models)}
+    assert len(tox) == 1
+    area = sum(float(w) * float(l) for w, l in re.findall(r"(?m)^XMP\d+ ab A VDDS VNW sg13_hv_pmos W=([\d.]+)u L=([\d.]+)u", text))
+    bound = 3.9 * 8.854e-12 / tox.pop() * 1e-12 * area * (3.3 - 1.2) * 1e15
+    print(f"hand bound {bound:.1f} fC over {area:.2f} um2 of gate")
+    assert 0.5 * bound < returned < bound
 
 
 # Level shifters
@@ -240,7 +324,7 @@ for line in deck.splitlines():
         else:
             value = 1e-10
         print(f"{name} = {value:g}")
-    leakage = re.match(r'echo "(leak_\d+) = ', line)
+    leakage = re.match(r'echo "(leak_\d+(?:_\w+)?) = ', line)
     if leakage:
         print(f"{leakage.group(1)} = 1e-10")
 '''
@@ -403,8 +487,7 @@ def shifter_netlist(repo, tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
     (folder / "hs_lsup_1.spice").write_text(schematic("hs_lsup_1"))
     (folder / "hs_lsup_1.lef").write_text("MACRO hs_lsup_1\n  SIZE 5.76 BY 7.56 ;\nEND hs_lsup_1\n")
-    (folder / "hs_lsup_1.stick").write_text(
-        (repo / "tests" / "cases" / "liberty" / "tc_shift_up.stick").read_text().replace("tc_shift_up", "hs_lsup_1"))
+    (folder / "hs_lsup_1.stick").write_text((repo / "cells" / "hs_lsup_1.stick").read_text())
     return folder
 
 
@@ -445,14 +528,18 @@ def test_shifter_energy_from_both_supplies(tools, repo, shifter_netlist, tmp_pat
     import liberty
 
     library = liberty.read(tmp_path / f"hasp_{TYPICAL}.lib")
-    power = liberty.power_groups(liberty.cell(library, "hs_lsup_1"), "Y", "A")[0]
-    rise_power = liberty.table(library, power, "rise_power").at(slew=0.0186, load=0.0234) * 1e3
-    fall_power = liberty.table(library, power, "fall_power").at(slew=0.0186, load=0.0234) * 1e3
+    groups = {group.get("related_pg_pin"): group for group in liberty.power_groups(liberty.cell(library, "hs_lsup_1"), "Y", "A")}
+    assert sorted(groups) == ["VDD", "VDDH"]
+    table = {(supply, kind): liberty.table(library, groups[supply], kind).at(slew=0.0186, load=0.0234) * 1e3
+             for supply in groups for kind in ("rise_power", "fall_power")}
 
+    # Each supply on its own, VDDH less the load's C V2 on the rise
     core, io = single_edge_energy(shifter_netlist / "hs_lsup_1.spice", tmp_path / "rise", False, "hs_lsup_1", 15e-9)
-    rise = core + io - 23.4e-15 * 3.3**2 * 1e15
+    io -= 23.4e-15 * 3.3**2 * 1e15
     assert io > core
-    assert rise_power == pytest.approx(rise, rel=0.1)
+    assert table["VDDH", "rise_power"] == pytest.approx(io, rel=0.1)
+    assert abs(table["VDD", "rise_power"] - core) < 0.1 * (core + io)
     core, io = single_edge_energy(shifter_netlist / "hs_lsup_1.spice", tmp_path / "fall", True, "hs_lsup_1", 15e-9)
     assert io > core
-    assert fall_power == pytest.approx(core + io, rel=0.1)
+    assert table["VDDH", "fall_power"] == pytest.approx(io, rel=0.1)
+    assert abs(table["VDD", "fall_power"] - core) < 0.1 * (core + io)

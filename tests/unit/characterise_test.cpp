@@ -55,18 +55,59 @@ const Corner TYPICAL{"tc_typical", "tt", 1.2, 25, {{"vddh", 3.3}}};
 const Corner SLOW{"tc_slow", "ss", 1.08, 125, {{"vddh", 3.0}}};
 const Corner FAST{"tc_fast", "ff", 1.32, -40, {{"vddh", 3.6}}};
 
-// Liberty text of one cell with made-up figures
-std::string liberty_of(const Stick& stick, const Corner& corner, const std::vector<Corner>& library_corners) {
-    LibertyCell cell{&stick, 10, {}};
+// Device rows for each supply of the cell's signal ports: PMOS in the band on VDD, in an island on VDDH
+Stick with_rows(Stick stick) {
+    for (const char* supply : {"VDD", "VDDH"})
+        for (const auto& port : stick.ports)
+            if (port.supply == supply) {
+                DeviceRow row;
+                row.kind = port.supply == "VDD" ? 'p' : 'i';
+                row.tokens = {supply, "A", "x"};
+                stick.rows.push_back(row);
+                break;
+            }
+    return stick;
+}
+
+// Liberty text of one cell with made-up figures: energies 0.1 pJ from VDD and 0.2 pJ from VDDH,
+// leakage 1 and 2 pW from VDD and 10 and 20 pW from VDDH
+std::string liberty_of(const Stick& given, const Corner& corner, const std::vector<Corner>& library_corners) {
+    Stick stick = given.rows.empty() ? with_rows(given) : given;
+    LibertyCell cell{&stick, 10, {}, {}};
     cell.result.arcs = find_arcs(stick);
     ArcTables tables;
     for (Table* table : {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition, &tables.rise_energy,
                          &tables.fall_energy})
         table->assign(7, std::vector<double>(7, 0.1));
+    for (auto [supply, energy] : {std::pair<std::string, double>{"VDD", 0.1}, {"VDDH", 0.2}}) {
+        tables.rise_energy_by_supply[supply].assign(7, std::vector<double>(7, energy));
+        tables.fall_energy_by_supply[supply].assign(7, std::vector<double>(7, energy));
+    }
     cell.result.tables.assign(cell.result.arcs.size(), tables);
     for (const auto& input : stick.inputs()) cell.result.pins[input] = {0.003, 0.003};
-    cell.result.leakage = {{{{"A", false}}, 1}, {{{"A", true}}, 2}};
+    cell.result.leakage = {{{{"A", false}}, 11, {{"VDD", 1}, {"VDDH", 10}}}, {{{"A", true}}, 22, {{"VDD", 2}, {"VDDH", 20}}}};
+    for (const auto& output : stick.outputs()) cell.max_capacitance_pf[output] = 0.1234;
     return write_liberty(corner, library_corners, TableAxes{}, {cell}, "unit");
+}
+
+size_t count_of(const std::string& text, const std::string& part) {
+    size_t count = 0;
+    for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
+    return count;
+}
+
+// Slew tables of the default axes, every row the given one
+Table rows_of(const std::vector<double>& row) { return Table(TableAxes{}.slews_ns.size(), row); }
+
+// max_capacitance of two tables that cross 2.5074 ns at 0.05 and 0.15 pF, in the given order
+void check_max_capacitance_order(bool lower_first) {
+    TableAxes axes;
+    axes.loads_pf = {0.01, 0.1, 0.2};
+    axes.slews_ns = {0.1, 2.5};
+    Table early(2, {1, 2.5 + 0.5, 4}), late(2, {1, 2, 3});
+    double found = max_capacitance(lower_first ? std::vector<Table>{early, late} : std::vector<Table>{late, early}, axes, "tc/Y");
+    // early crosses 2.5 between 0.01 pF (1 ns) and 0.1 pF (3 ns): 0.01 + 0.75 * 0.09
+    expect(std::fabs(found - 0.0775) < 1e-12, "0.0775 pF from the table that crosses first, in either order");
 }
 
 bool holds(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
@@ -132,6 +173,56 @@ void check_worst_state(const std::vector<double>& state_delays) {
     double worst = *std::max_element(state_delays.begin(), state_delays.end());
     expect(std::fabs(result.tables[0].cell_rise[0][0] - worst * 1e9) < 1e-9, "the slowest side state's delay");
     expect(std::fabs(result.pins["A"].rise - worst * 1e-3 / 1.2 * 1e12) < 1e-9, "the largest side state's charge");
+}
+
+// An up-shifter whose window 1 draws 2 fC from VDD and 1 fC from VDDH, and whose load takes
+// 0.5 fC in window 1: the rise must get 2.4 fJ from VDD and 3.3 - 1.65 fJ from VDDH
+void check_energy_by_supply() {
+    static Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
+    Stick stick = with_rows(shifter("VDD", "VDDH"));
+    CellSource source{stick, "unit.spice"};
+    CharSettings settings;
+    settings.axes.slews_ns = {0.1};
+    settings.axes.loads_pf = {0.01};
+    settings.axes.capacitance_slew = settings.axes.capacitance_load = 0;
+    CellPlan plan = plan_cell(source, corner, settings, "/nokit", "/tmp/unit_decks");
+    auto results = fake_results(plan, {1e-11}, {{"q1_vdd_", -2e-15}, {"q2_vdd_", -1e-15}, {"q1_vddh_", -1e-15}, {"q2_vddh_", 0},
+                                                {"qload1", 5e-16}, {"qload2", -5e-16}, {"y1_", 3.3}});
+    CellResult result = assemble(plan, settings, results);
+    const ArcTables& tables = result.tables[0];
+    double vdd = tables.rise_energy_by_supply.at("VDD")[0][0], vddh = tables.rise_energy_by_supply.at("VDDH")[0][0];
+    expect(std::fabs(vdd - 2.4e-3) < 1e-12, "2.4 fJ from VDD on the rise");
+    expect(std::fabs(vddh - (3.3e-3 - 1.65e-3)) < 1e-12, "3.3 fJ from VDDH less the load's 1.65 fJ on the rise");
+    expect(std::fabs(tables.rise_energy[0][0] - vdd - vddh) < 1e-12, "the supplies add up to the rise's total");
+    expect(std::fabs(tables.fall_energy_by_supply.at("VDD")[0][0] - 1.2e-3) < 1e-12, "1.2 fJ from VDD on the fall");
+    expect(std::fabs(tables.fall_energy_by_supply.at("VDDH")[0][0]) < 1e-12, "nothing from VDDH on the fall");
+}
+
+// A & (B | C), with A's three side states drawing the given fC from VDD in window 1 and the
+// opposite order from VDDH: the split must be that of the state with the largest total
+void check_energy_split_state(const std::vector<double>& vdd_fc, const std::vector<double>& vddh_fc) {
+    static Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
+    static Stick stick = with_rows(cell_with({"A", "B", "C"}, "A & (B | C)"));
+    static CellSource source{stick, "unit.spice"};
+    CharSettings settings;
+    settings.axes.slews_ns = {0.1};
+    settings.axes.loads_pf = {0.01};
+    settings.axes.capacitance_slew = settings.axes.capacitance_load = 0;
+    CellPlan plan = plan_cell(source, corner, settings, "/nokit", "/tmp/unit_decks");
+    auto results = fake_results(plan, {1e-11, 1e-11, 1e-11}, {{"q1_", 0}, {"q2_", 0}, {"qload", 0}});
+    size_t worst = 0;
+    for (size_t k = 0; k < plan.points.size(); ++k) {
+        if (plan.points[k].arc != 0) continue;
+        size_t state = plan.points[k].state;
+        results[k]["q1_vdd_0"] = -vdd_fc.at(state) * 1e-15;
+        results[k]["q1_vddh_0"] = -vddh_fc.at(state) * 1e-15;
+    }
+    for (size_t state = 1; state < vdd_fc.size(); ++state)
+        if (1.2 * vdd_fc[state] + 3.3 * vddh_fc[state] > 1.2 * vdd_fc[worst] + 3.3 * vddh_fc[worst]) worst = state;
+    CellResult result = assemble(plan, settings, results);
+    const ArcTables& tables = result.tables[0];
+    expect(std::fabs(tables.rise_energy_by_supply.at("VDD")[0][0] - 1.2e-3 * vdd_fc[worst]) < 1e-12, "VDD's share of the worst state");
+    expect(std::fabs(tables.rise_energy_by_supply.at("VDDH")[0][0] - 3.3e-3 * vddh_fc[worst]) < 1e-12, "VDDH's share of the worst state");
 }
 
 // Window 1 (input rising) draws 2 fC from VDD and window 2 draws 10 fC, with no load current,
@@ -202,6 +293,115 @@ const std::map<std::string, std::function<void()>> CHECKS{
          expect(holds(text, "input_voltage_range (3, 3.6);") && holds(text, "output_voltage_range (1.08, 1.32);"), "ranges of VDDH in, VDD out");
          expect(holds(text, "input_signal_level : VDDH;"), "A at the VDDH level");
      }},
+    {"liberty_power_per_rail",
+     [] {
+         std::string text = liberty_of(with_rows(shifter("VDD", "VDDH")), TYPICAL, {TYPICAL, SLOW, FAST});
+         expect(count_of(text, "internal_power ()") == 2, "two internal_power groups");
+         expect(holds(text, "related_pin : \"A\";\n        related_pg_pin : VDD;\n        rise_power (energy_7x7) {\n          values ( \\\n            \"0.1,"),
+                "VDD's energy under related_pg_pin VDD");
+         expect(holds(text, "related_pin : \"A\";\n        related_pg_pin : VDDH;\n        rise_power (energy_7x7) {\n          values ( \\\n            \"0.2,"),
+                "VDDH's energy under related_pg_pin VDDH");
+         expect(holds(text, "when : \"A\";\n      related_pg_pin : VDDH;\n      value : 20;"), "leakage of VDDH with A high");
+         expect(holds(text, "when : \"!A\";\n      related_pg_pin : VDD;\n      value : 1;"), "leakage of VDD with A low");
+         expect(count_of(text, "leakage_power ()") == 4, "two states on two rails");
+         expect(holds(text, "pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : VDD;\n      std_cell_main_rail : true;"),
+                "VDD as the main rail");
+         expect(count_of(text, "std_cell_main_rail") == 1, "one main rail");
+         expect(holds(text, "max_capacitance : 0.1234;"), "the output's own max_capacitance");
+     }},
+    {"liberty_power_one_rail",
+     [] {
+         std::string text = liberty_of(with_rows(shifter("VDD", "VDD")), TYPICAL, {TYPICAL, SLOW, FAST});
+         expect(count_of(text, "internal_power ()") == 1 && count_of(text, "related_pg_pin : VDD;") == 3, "VDD's groups only");
+         expect(!holds(text, "VDDH;\n      value") && !holds(text, "std_cell_main_rail"), "nothing on VDDH and no main rail");
+     }},
+    {"liberty_missing_max_capacitance",
+     [] {
+         Stick stick = with_rows(cell_with({"A"}, "!A"));
+         LibertyCell cell{&stick, 10, {}, {}};
+         cell.result.arcs = find_arcs(stick);
+         cell.result.pins["A"] = {0.003, 0.003};
+         cell.result.leakage = {{{{"A", false}}, 1, {{"VDD", 1}}}, {{{"A", true}}, 2, {{"VDD", 2}}}};
+         Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
+         expect_throw([&] { write_liberty(corner, {corner}, TableAxes{}, {cell}, "unit"); }, "output Y has no max_capacitance");
+     }},
+    {"liberty_missing_rail_leakage",
+     [] {
+         Stick stick = with_rows(shifter("VDD", "VDDH"));
+         LibertyCell cell{&stick, 10, {}, {{"Y", 0.3}}};
+         cell.result.pins["A"] = {0.003, 0.003};
+         cell.result.leakage = {{{{"A", false}}, 1, {{"VDD", 1}}}, {{{"A", true}}, 2, {{"VDD", 2}}}};
+         Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
+         expect_throw([&] { write_liberty(corner, {corner}, TableAxes{}, {cell}, "unit"); }, "no leakage was measured on VDDH");
+     }},
+    {"drawn_supplies_shifter", [] { expect(drawn_supplies(with_rows(shifter("VDD", "VDDH"))) == std::vector<std::string>{"VDD", "VDDH"}, "VDD and VDDH"); }},
+    {"drawn_supplies_one_rail", [] { expect(drawn_supplies(with_rows(shifter("VDD", "VDD"))) == std::vector<std::string>{"VDD"}, "VDD alone"); }},
+    {"drawn_supplies_nmos_source",
+     [] {
+         Stick stick = shifter("VDD", "VDD");
+         DeviceRow row;
+         row.tokens = {"VDDH", "A", "Y"};
+         stick.rows.push_back(row);
+         expect(drawn_supplies(stick) == std::vector<std::string>{"VDDH"}, "VDDH from an NMOS drain on it");
+     }},
+    {"drawn_supplies_tie",
+     [] {
+         Stick stick = cell_with({}, "1");
+         stick.ties = {"VSS", "VDD"};
+         expect(drawn_supplies(stick) == std::vector<std::string>{"VDD"}, "VDD from the NWell tie");
+         stick.ties.clear();
+         expect(drawn_supplies(stick).empty(), "nothing without rows or ties");
+     }},
+    {"energy_by_supply", [] { check_energy_by_supply(); }},
+    {"energy_split_first_state", [] { check_energy_split_state({3, 1, 1}, {1, 0.5, 0.2}); }},
+    {"energy_split_last_state", [] { check_energy_split_state({1, 1, 3}, {0.2, 0.5, 1}); }},
+    {"energy_split_rails_disagree", [] { check_energy_split_state({5, 1, 1}, {0.1, 2, 0.1}); }},
+    {"max_capacitance_first_lower", [] { check_max_capacitance_order(true); }},
+    {"max_capacitance_second_lower", [] { check_max_capacitance_order(false); }},
+    {"max_capacitance_never_reached",
+     [] { expect(max_capacitance({rows_of({0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 2.0})}, TableAxes{}, "tc/Y") == 0.3, "the last load"); }},
+    {"max_capacitance_at_the_limit",
+     [] { expect(max_capacitance({rows_of({0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 2.5074})}, TableAxes{}, "tc/Y") == 0.3, "the last load at 2.5074 ns"); }},
+    {"max_capacitance_just_past",
+     [] {
+         double found = max_capacitance({rows_of({0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 2.5075})}, TableAxes{}, "tc/Y");
+         expect(found < 0.3 && found >= 0.2999, "just under the last load at 2.5075 ns");
+     }},
+    {"max_capacitance_rounds_down",
+     [] {
+         // 1 to 3 ns between 0.18 and 0.3 pF crosses 2.5074 at 0.270444 pF
+         double found = max_capacitance({rows_of({0.1, 0.2, 0.3, 0.5, 0.8, 1, 3})}, TableAxes{}, "tc/Y");
+         expect(std::fabs(found - 0.2704) < 1e-12, "0.2704 pF, rounded down");
+     }},
+    {"max_capacitance_first_crossing",
+     [] {
+         double found = max_capacitance({rows_of({0.1, 0.2, 0.3, 0.5, 3.5, 2.0, 2.0})}, TableAxes{}, "tc/Y");
+         expect(found < 0.108 && found > 0.0648, "the first crossing, where the slew comes back");
+     }},
+    {"max_capacitance_worst_row",
+     [] {
+         Table table = rows_of({0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 2.0});
+         table.back() = {0.1, 0.2, 0.3, 0.5, 0.8, 3.0, 4.0};
+         double found = max_capacitance({table}, TableAxes{}, "tc/Y");
+         expect(found < 0.18 && found > 0.108, "the largest input slew's row decides");
+     }},
+    {"max_capacitance_past_at_least_load",
+     [] {
+         Table table = rows_of({0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 2.0});
+         table.back() = {2.6, 2.7, 2.8, 2.9, 3, 3.1, 3.2};
+         expect(max_capacitance({rows_of({0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 2.0}), table}, TableAxes{}, "tc/Y") == 0.001, "the least load");
+     }},
+    {"max_capacitance_no_table", [] { expect_throw([] { max_capacitance({}, TableAxes{}, "tc/Y"); }, "tc/Y: no slew table"); }},
+    {"max_capacitance_ragged",
+     [] {
+         Table table = rows_of({0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 2.0});
+         table[3].pop_back();
+         expect_throw([&] { max_capacitance({table}, TableAxes{}, "tc/Y"); }, "6 entries for 7 loads");
+     }},
+    {"max_capacitance_short",
+     [] { expect_throw([] { max_capacitance({Table(3, std::vector<double>(7, 0.1))}, TableAxes{}, "tc/Y"); }, "3 rows for 7 input slews"); }},
+    {"max_capacitance_not_a_number",
+     [] { expect_throw([] { max_capacitance({rows_of({0.1, 0.2, std::nan(""), 0.5, 0.8, 1.2, 2.0})}, TableAxes{}, "tc/Y"); }, "is not a time"); }},
     {"liberty_not_a_shifter",
      [] {
          std::string text = liberty_of(shifter("VDD", "VDD"), TYPICAL, {TYPICAL, SLOW, FAST});
@@ -263,9 +463,9 @@ const std::map<std::string, std::function<void()>> CHECKS{
      }},
     {"worst_of_shapes_differ", [] { expect_throw([] { worst_of({{1, 2}}, {{1, 2, 3}}); }, "different shapes"); }},
     {"worst_leakage_first_larger",
-     [] { expect(worst_leakage({{{{"A", false}}, 80}, {{{"A", true}}, 40}}) == 80, "80 pW, the larger state"); }},
+     [] { expect(worst_leakage({{{{"A", false}}, 80, {}}, {{{"A", true}}, 40, {}}}) == 80, "80 pW, the larger state"); }},
     {"worst_leakage_second_larger",
-     [] { expect(worst_leakage({{{{"A", false}}, 40}, {{{"A", true}}, 80}}) == 80, "80 pW, the larger state"); }},
+     [] { expect(worst_leakage({{{{"A", false}}, 40, {}}, {{{"A", true}}, 80, {}}}) == 80, "80 pW, the larger state"); }},
     {"worst_leakage_no_state", [] { expect_throw([] { worst_leakage({}); }, "no leakage state"); }},
     {"arcs_of_inverter",
      [] {
@@ -325,17 +525,17 @@ const std::map<std::string, std::function<void()>> CHECKS{
     {"liberty_missing_arc",
      [] {
          Stick stick = cell_with({"A"}, "!A");
-         LibertyCell cell{&stick, 10, {}};
+         LibertyCell cell{&stick, 10, {}, {{"Y", 0.3}}};
          cell.result.pins["A"] = {0.003, 0.003};
-         cell.result.leakage = {{{{"A", false}}, 1}, {{{"A", true}}, 2}};
+         cell.result.leakage = {{{{"A", false}}, 1, {}}, {{{"A", true}}, 2, {}}};
          Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
          expect_throw([&] { write_liberty(corner, {corner}, TableAxes{}, {cell}, "unit"); }, "no arc from A to Y");
      }},
     {"liberty_missing_capacitance",
      [] {
          Stick stick = cell_with({"A"}, "!A");
-         LibertyCell cell{&stick, 10, {}};
-         cell.result.leakage = {{{{"A", false}}, 1}};
+         LibertyCell cell{&stick, 10, {}, {{"Y", 0.3}}};
+         cell.result.leakage = {{{{"A", false}}, 1, {}}};
          Corner corner{"tc_corner", "tt", 1.2, 25, {{"vddh", 3.3}}};
          expect_throw([&] { write_liberty(corner, {corner}, TableAxes{}, {cell}, "unit"); }, "input A has no measured capacitance");
      }},
