@@ -93,12 +93,15 @@ int main(int argc, char** argv) {
         Kit kit = read_kit(pdk_root, kit_name);
         Stick stick = read_stick(stick_path);
         Layout layout = compile(stick, grid, kit);
+
+        // The abstract is made first, so that a cell it refuses leaves no GDS behind
+        std::string lef = lef_path.empty() ? "" : cell_lef(layout, stick);
         if (!gds_path.empty()) {
             if (auto folder = std::filesystem::path(gds_path).parent_path(); !folder.empty())
                 std::filesystem::create_directories(folder);
             write_gds(gds_path, layout.name, {to_gds(layout, kit)});
         }
-        if (!lef_path.empty()) write_text(lef_path, cell_lef(layout, stick));
+        if (!lef_path.empty()) write_text(lef_path, lef);
         if (!describe_path.empty()) write_text(describe_path, describe_json(stick, layout));
     } catch (const std::exception& error) {
         std::cerr << "hasp-compile: " << error.what() << "\n";
