@@ -12,7 +12,7 @@ ifneq ($(words $(TYPICAL)),1)
 $(error $(LIMITS) must hold exactly one corner of process tt)
 endif
 
-TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char build/tools/hasp-ksweep build/tools/hasp-unit build/tools/hasp-contention
+TOOLS := build/tools/hasp-compile build/tools/hasp-route build/tools/hasp-gds build/tools/hasp-char build/tools/hasp-ksweep build/tools/hasp-unit build/tools/hasp-unit-lef build/tools/hasp-contention
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/hs_site.lef
 DESCRIPTIONS := $(CELLS:%=build/cells/%.json)
