@@ -12,6 +12,8 @@ MACRO hs_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2808 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.095 1.575 0.865 1.785 ;
@@ -20,6 +22,7 @@ MACRO hs_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7344 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.575 0.735 1.345 0.945 ;

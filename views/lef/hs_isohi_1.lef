@@ -12,6 +12,8 @@ MACRO hs_isohi_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3146 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.575 4.095 1.345 4.305 ;
@@ -20,6 +22,8 @@ MACRO hs_isohi_1
   PIN ISO
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3146 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.095 1.575 0.865 1.785 ;
@@ -28,6 +32,7 @@ MACRO hs_isohi_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7344 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.015 1.575 2.785 1.785 ;

@@ -12,6 +12,8 @@ MACRO hs_isolo_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.377 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.015 4.515 2.785 4.725 ;
@@ -22,6 +24,8 @@ MACRO hs_isolo_1
   PIN ISO
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1898 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.095 4.095 0.865 4.305 ;
@@ -30,6 +34,7 @@ MACRO hs_isolo_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7344 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.975 1.575 3.745 1.785 ;

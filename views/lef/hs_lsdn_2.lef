@@ -12,6 +12,8 @@ MACRO hs_lsdn_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 2.615 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.855 4.515 6.625 4.725 ;
@@ -21,6 +23,7 @@ MACRO hs_lsdn_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.4688 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.095 4.095 0.865 4.305 ;

@@ -12,6 +12,8 @@ MACRO hs_lsup_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.2331 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.095 4.515 0.865 4.725 ;
@@ -22,6 +24,7 @@ MACRO hs_lsup_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3332 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 10.655 1.155 11.425 1.365 ;
