@@ -112,6 +112,15 @@ the build with the cell and net named.
 Pin bars are 0.21 um tall, so they hold a Via1 with its endcap on any column they span, and the
 LEF lists each signal pin with its bars first and the rest of the net's Metal1 after them.
 
+Each signal pin also carries its antenna areas, which the compiler measures on the drawn layout.
+GatPoly over Activ is gate and the rest of the Activ is diffusion, and each piece takes its net
+from the Metal1 over its contacts. ANTENNAGATEAREA is the gate area on the pin's net, thin and
+thick oxide together, and ANTENNADIFFAREA the diffusion area on it. As in the kit's LEF, the
+areas are in um2 with four decimals (rounded down here), an area of zero is left out, and the gate
+area stands under ANTENNAMODEL OXIDE1, the only oxide model in the kit's technology LEF. For example,
+hs_inv_1's A shows 0.2808 um2 of gate and its Y 0.7344 um2 of diffusion, and hs_lsdn_2's
+A shows 2.615 um2, all of it thick. A gate whose poly reaches no contact stops the build.
+
 Thick oxide and the VDDH island
 -------------------------------
 
