@@ -159,6 +159,37 @@ def port_list(ports):
     return lines
 
 
+def supply_condition(ports, output, function):
+    """Verilog test that every supply the output needs is at its level.
+
+    An output needs its own supply, the supplies of the inputs its function reads and every
+    ground. A shifter's output thus needs both of its supplies. An isolation cell's inputs are on
+    its own VDD, and its function alone clamps an A that floats (x or z) while ISO is asserted.
+    """
+    by_name = {port["name"]: port for port in ports}
+    read = {item for item in function_tokens(function) if item[0].isalpha() or item[0] == "_"}
+    needed = set()
+    for name in sorted(read | {output}):
+        supply = by_name[name].get("supply")
+        if supply is None:
+            raise ViewError(f"port {name} has no supply")
+        if by_name.get(supply, {}).get("use") not in SUPPLY_USES:
+            raise ViewError(f"port {name} has supply {supply!r}, which is not a supply port of the cell")
+        needed.add(supply)
+    grounds = [port["name"] for port in ports if port["use"] == "ground"]
+    if not grounds:
+        raise ViewError("no ground port")
+    needed.update(grounds)
+
+    # Case equality, so that a supply at x or z counts as down
+    tests = []
+    for port in ports:
+        if port["name"] in needed:
+            level = "1'b1" if port["use"] == "power" else "1'b0"
+            tests.append(f"{port['name']} === {level}")
+    return " && ".join(tests)
+
+
 def specify_paths(library, cell_group, outputs):
     paths = []
     for output in outputs:
@@ -189,11 +220,15 @@ def verilog(description, library):
     outputs = [port["name"] for port in signals if port["use"] in ("output", "inout")]
 
     assigns = []
+    powered = []
     for output in outputs:
         function = liberty.pin(cell_group, output).get("function")
         if function is None:
             liberty.pin(cell_group, output).fail("no function")
-        assigns.append(f"    assign {output} = {verilog_function(function, inputs)};")
+        expression = verilog_function(function, inputs)
+        assigns.append(f"    assign {output} = {expression};")
+        condition = supply_condition(ports, output, function)
+        powered.append(f"    assign {output} = ({condition}) ? {expression} : 1'bx;")
     paths = specify_paths(library, cell_group, outputs)
 
     lines = [
@@ -204,7 +239,9 @@ def verilog(description, library):
         f"// the kit's table point nearest a fanout of four of {POINT_REFERENCE}.",
         "`timescale 1ns/1ps",
         "",
+        "// A black box to Yosys, so that synthesis keeps each cell as an instance",
         "`celldefine",
+        "(* blackbox *)",
         f"module {name} (",
         *port_list(ports),
         ");",
@@ -218,7 +255,15 @@ def verilog(description, library):
         lines.append("`endif")
 
     if assigns:
-        lines += ["", *assigns]
+        lines += [
+            "",
+            "    // x unless every supply the output needs is at its level",
+            "`ifdef USE_POWER_PINS",
+            *powered,
+            "`else",
+            *assigns,
+            "`endif",
+        ]
     if paths:
         lines += ["", "    specify"]
         for related, output, rise, fall in paths:

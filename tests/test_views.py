@@ -1,6 +1,7 @@
 import csv
 import dataclasses
 import itertools
+import json
 import os
 import re
 import shutil
@@ -232,6 +233,52 @@ def test_supply_ports_keep_the_cdl_order(cases, libs, tmp_path):
     text = output.read_text()
     header = text[text.index("module tc_ports (") : text.index(");")]
     assert re.findall(r"^\s*,?\s*(\w+),?$", header, re.M) == ["VDD", "A", "VSS", "B", "VDDH"]
+
+
+# A shifter's output needs both supplies, every other output only its own, and each needs VSS
+@pytest.mark.parametrize(
+    "cell, powered",
+    [
+        ("hs_inv_1", "assign Y = (VDD === 1'b1 && VSS === 1'b0) ? ~A : 1'bx;"),
+        ("hs_isolo_1", "assign Y = (VDD === 1'b1 && VSS === 1'b0) ? A & ~ISO : 1'bx;"),
+        ("hs_isohi_1", "assign Y = (VDD === 1'b1 && VSS === 1'b0) ? A | ISO : 1'bx;"),
+        ("hs_lsup_1", "assign Y = (VDD === 1'b1 && VSS === 1'b0 && VDDH === 1'b1) ? A : 1'bx;"),
+        ("hs_lsdn_2", "assign Y = (VDD === 1'b1 && VSS === 1'b0 && VDDH === 1'b1) ? A : 1'bx;"),
+    ],
+)
+def test_output_needs_its_supplies(repo, cases, tmp_path, cell, powered):
+    status, output = generate_verilog(cases, cell, repo / "views" / "lib" / "hasp_typ_1p20V_3p30V_25C.lib", tmp_path)
+    assert status == 0
+    body = output.read_text().split("`ifdef USE_POWER_PINS\n")[-1]
+    assert body.startswith(f"    {powered}\n`else\n")
+    assert "(* blackbox *)\nmodule " in output.read_text()
+
+
+@pytest.mark.parametrize(
+    "port, key, value, words",
+    [
+        ("Y", "supply", None, "port Y has no supply"),
+        ("A", "supply", None, "port A has no supply"),
+        ("A", "supply", "VDDX", "port A has supply 'VDDX', which is not a supply port"),
+        ("A", "supply", "Y", "port A has supply 'Y', which is not a supply port"),
+        ("VSS", "use", "power", "no ground port"),
+    ],
+)
+def test_garbled_supply_fails(repo, cases, tmp_path, capsys, port, key, value, words):
+    description = json.loads((cases / "views" / "hs_lsup_1.json").read_text())
+    for entry in description["ports"]:
+        if entry["name"] == port:
+            if value is None:
+                del entry[key]
+            else:
+                entry[key] = value
+    (tmp_path / "hs_lsup_1.json").write_text(json.dumps(description))
+    output = tmp_path / "hs_lsup_1.v"
+    typical = repo / "views" / "lib" / "hasp_typ_1p20V_3p30V_25C.lib"
+    status = verilog_view.main([str(tmp_path / "hs_lsup_1.json"), str(typical), str(output)])
+    assert status == 1
+    assert words in capsys.readouterr().err
+    assert not output.exists()
 
 
 @pytest.mark.parametrize("cell", ["hs_inv_1", "hs_tap", "hs_fill_1"])

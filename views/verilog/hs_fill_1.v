@@ -3,7 +3,9 @@
 // the kit's table point nearest a fanout of four of sg13g2_inv_1.
 `timescale 1ns/1ps
 
+// A black box to Yosys, so that synthesis keeps each cell as an instance
 `celldefine
+(* blackbox *)
 module hs_fill_1 (
 `ifdef USE_POWER_PINS
     VDD,

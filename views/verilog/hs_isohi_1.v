@@ -3,7 +3,9 @@
 // the kit's table point nearest a fanout of four of sg13g2_inv_1.
 `timescale 1ns/1ps
 
+// A black box to Yosys, so that synthesis keeps each cell as an instance
 `celldefine
+(* blackbox *)
 module hs_isohi_1 (
     A
     , ISO
@@ -23,7 +25,12 @@ module hs_isohi_1 (
     inout VDDH;
 `endif
 
+    // x unless every supply the output needs is at its level
+`ifdef USE_POWER_PINS
+    assign Y = (VDD === 1'b1 && VSS === 1'b0) ? A | ISO : 1'bx;
+`else
     assign Y = A | ISO;
+`endif
 
     specify
         (A => Y) = (0.150677, 0.148147);
