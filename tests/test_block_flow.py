@@ -276,3 +276,22 @@ def test_tap_distance_along_a_band(block, tmp_path, first, second, verdict):
         stopped(result, r"the NWell band on the VDD rail at y = 15.12 um")
     else:
         passed(result)
+
+
+# Antenna ratios after routing
+
+def test_routed_block_meets_the_antenna_rules(block, tmp_path):
+    passed(check(tmp_path, block / "hs_block.odb", f"check_antenna_ratios {tmp_path / 'antenna.rpt'}"))
+
+
+# check_antennas stands in for OpenROAD's with a count given here, to test our reading of it
+@pytest.mark.parametrize("count, verdict", [("0", None), ("1", "1 nets break the antenna rules"),
+                                            ("3", "3 nets break the antenna rules"), ("many", "check_antennas returned 'many'")])
+def test_antenna_count(block, tmp_path, count, verdict):
+    result = check(tmp_path, block / "hs_block.odb",
+                   f"rename check_antennas {{}}\nproc check_antennas {{args}} {{ return {count} }}\n"
+                   f"check_antenna_ratios {tmp_path / 'antenna.rpt'}")
+    if verdict:
+        stopped(result, verdict)
+    else:
+        passed(result)

@@ -168,3 +168,15 @@ proc check_filled {} {
         }
     }
 }
+
+# Stop when a routed net breaks the kit's antenna rules, with our pins' gate and diffusion areas
+# from the LEF
+proc check_antenna_ratios {report} {
+    set nets [check_antennas -report_file $report]
+    if {![string is integer -strict $nets]} {
+        stop "check_antennas returned '$nets', not a count of nets"
+    }
+    if {$nets != 0} {
+        stop "$nets nets break the antenna rules, listed in [file tail $report]"
+    }
+}

@@ -35,6 +35,7 @@ puts "detailed_route violations: $violations"
 if {$violations != 0} {
     stop "detailed_route left $violations violations, listed in 3_route_drc.rpt"
 }
+check_antenna_ratios [file join $block_dir 3_route_antenna.rpt]
 
 write_step $top
 write_def [file join $block_dir $top.def]
