@@ -41,19 +41,44 @@ stops the run, because no cell needs that yet.
    * - rise_transition, fall_transition
      - 20 % to 80 % of the output swing, written as measured (slew_derate_from_library is 1)
    * - rise_power, fall_power
-     - energy from every supply in the window of that output edge, less the static power of the
-       settled state over the window and, for a rising output, less the energy that went into
-       the load (its integrated current times the output swing, which is C V\ :sup:`2` once the
-       output has settled)
+     - one internal_power group per supply that the cell draws from, named by related_pg_pin:
+       the energy from that supply in the window of that output edge, less its static power in
+       the settled state over the window and, for a rising output, less the energy that went into
+       the load from the output's own supply (its integrated current times the output swing,
+       which is C V\ :sup:`2` once the output has settled)
+   * - max_capacitance
+     - the largest load at which every rise_transition and fall_transition of the output stays
+       within the last input slew index (2.5074 ns), at every corner of the run, interpolated
+       linearly between the loads and rounded down to 0.1 fF
    * - capacitance
      - input charge over the input swing, at 0.0966 ns and 23.4 fF, the worst side state for each
        edge, and the mean of the two edges
    * - leakage_power
-     - an operating point in every input state, with the power of the supplies and of the high
-       inputs (gate leakage flows in from a high input and through the cell);
-       cell_leakage_power is the worst state
+     - an operating point in every input state, one group per state and per supply that the cell
+       draws from, named by related_pg_pin; the power of a high input (gate leakage flows in from
+       it and through the cell) counts with that input's supply, where its driver sits;
+       cell_leakage_power is the worst state's total
    * - area
      - the SIZE of the cell's LEF
+
+A cell draws from a supply when a device's source or drain, a PMOS body (the NWell band on VDD,
+a VDDH island on VDDH) or a well tie is on it, as its stick file says. The VDDH strip crosses
+every cell, but in hs_inv_1 and the isolation cells it only couples to the signal nets, so they
+get groups for VDD alone. That coupling moves charge into VDDH on one edge and back on the next,
+so it adds nothing over a cycle: for hs_inv_1 at the typical corner the two edges differ by
+less than 1 % of the rise energy, which ``test_energy_of_each_edge_against_a_second_simulation``
+requires. The energy tables of an arc take the worst side state for each entry, and the split of
+that entry over the supplies is the one of the same state, so the groups add up to it.
+
+An output's slew grows with its load, and past the last input slew of the tables no tool can
+look up the next stage's delay. max_capacitance is therefore set at the load where the output's
+slew reaches 2.5074 ns, the worst of all arcs, edges, input slews and corners deciding, so the
+same value stands in every corner's file. hs_lsup_1's Y gets 107.8 fF, set at
+slow_1p08V_3p00V_125C, and every other output keeps 300 fF, the largest load of the tables, because
+its slew stays within 2.5074 ns up to there. ``tests/test_liberty_sta.py`` loads each output in
+OpenSTA with its max_capacitance and the largest input slew at every corner and requires no slew
+violation, then 0.2 fF more and requires a capacitance violation on every output. An output
+with no arc (a tie) keeps the largest load.
 
 The load's own charge is used rather than C V\ :sup:`2` because at 300 fF the internal energy is
 only 2 % of what the supply delivers, and the two integrals then share their step errors. With
@@ -168,17 +193,74 @@ carries none of them:
    * - pin, data inputs
      - level_shifter_data_pin
      - true
+   * - pg_pin (VDD)
+     - std_cell_main_rail
+     - true
 
 The Liberty Reference Manual puts the two voltage ranges in the cell group, as the sky130 kit's
-shifters have them. related_power_pin stays each pin's own supply, VDD on A and VDDH on Y.
+shifters have them. related_power_pin stays each pin's own supply, VDD on A and VDDH on Y. Both
+supplies are primary_power, and std_cell_main_rail marks the one that the row's rail joins. In
+every cell that is VDD, the Metal1 rail at the top edge, while VDDH is the strip that the block
+feeds with its own stripes, so VDD is the main rail of both shifters.
 signoff's liberty check, which reads the Liberty with OpenSTA and Yosys, judges these attributes
 on every run, and it passes on hs_lsup_1 in the run that doc/results/hasp_values.csv records.
 
-The energy of each edge is summed over every supply of the cell, and for hs_lsup_1 VDDH gives
-most of it. In the second simulation that ``test_shifter_energy_from_both_supplies`` runs on the
-schematic netlist (typical corner, 18.6 ps, 23.4 fF, one edge), VDDH delivers 363 fJ while Y rises,
-of which 255 fJ goes into the load, and VDD less than 1 fJ. While Y falls, VDDH delivers 142 fJ and
-VDD 12 fJ. The test requires each edge of the Liberty within 10 % of that simulation.
+hs_lsup_1 draws from both supplies, so each of its arcs has an internal_power group for VDD and
+one for VDDH, and its leakage has both in every state. VDDH gives most of the energy. In the
+second simulation that ``test_shifter_energy_from_both_supplies`` runs on the schematic netlist
+(typical corner, 18.6 ps, 23.4 fF, one edge), VDDH delivers 363 fJ while Y rises, of which 255 fJ
+goes into the load, and VDD less than 1 fJ. While Y falls, VDDH delivers 142 fJ and VDD 12 fJ.
+The test requires VDDH's group within 10 % of that simulation on each edge, and VDD's within
+10 % of the edge's total. OpenSTA reads the groups with their rails, and its power debug
+(``sta::set_debug power 2``) prints the internal power and the leakage of each rail, which
+``test_shifter_power_per_rail`` checks against the totals of ``report_power``.
+
+Negative energy on hs_lsdn_2's rise
+-----------------------------------
+
+Every rise_power entry of hs_lsdn_2 is negative, and the charge really does flow back into VDD.
+A is driven from 0 to 3.3 V, and its input inverter's four thick PMOS fingers (2.48 um\ :sup:`2`
+of gate) have their sources and their NWell on VDD at 1.2 V. While A passes VDD the channel
+couples A to the sources, and above VDD the gate over the NWell is in accumulation, so A's
+driver pushes charge through the gate capacitance into VDD. That is more than the output stage
+draws for Y's rise. On the falling edge the same charge is taken back from VDD, so the fall is
+larger by as much and the cycle is positive. The energy comes from A's driver on VDDH, which
+the Liberty counts with the driving cell, as it does for any input pin's charge.
+
+``test_lsdn_2_rise_returns_charge_to_vdd`` shows it with a second simulation at one point
+(typical corner, 18.6 ps, 1 fF). Its run of 2026-12-20 on that day's Liberty printed these
+figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Simulation
+     - Liberty
+   * - VDD's energy on the rise of Y, extracted netlist, less the load's C V\ :sup:`2`
+     - -9.20 fJ
+     - -9.22 fJ
+   * - VDD's energy on the fall of Y, extracted netlist
+     - 41.86 fJ
+     - 41.85 fJ
+   * - Charge back into VDD through the input PMOS sources on the rise (schematic)
+     - 6.46 fC
+     -
+   * - Charge back into VDD through their NWell on the rise (schematic)
+     - 14.83 fC
+     -
+   * - Charge drawn from VDD by the output stage and the load on the rise (schematic)
+     - 9.59 fC
+     -
+
+In the schematic run the input PMOS sources and bodies are moved onto their own 1.2 V sources,
+so the charge through them is measured apart from the output stage's. By hand, A can push at
+most C\ :sub:`ox` W L (VDDH - VDD) through those gates, with the kit's oxide thickness of
+6.945 nm for sg13_hv_pmos: 4.97 fF/um\ :sup:`2` x 2.48 um\ :sup:`2` x 2.1 V = 25.9 fC. The
+21.3 fC returned lies between half of that bound and the bound, as the test requires, and the
+test also requires each Liberty edge within 10 % of the extracted run. The input stage of
+hs_lsdn_2 is to move onto VDDH (design review rows 36 to 38), which will change these figures.
 
 Fills and dont_use
 ------------------
