@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import liberty
+import precision
 from rst import heading, list_table, paragraph
 import signoff_run
 from verilog_view import SLEW_NS
@@ -57,7 +58,8 @@ SHIFTERS = (
             "(1.24 um) from the HV NMOS on either side and holds the two 2.0 um latch gates, so the lower half of the "
             "cell is 15 um long, while the band above holds only the thin input PMOS.",
             "delay fall": "A falling input waits for the long latch PMOS to pull the inner node up to VDDH. It is "
-            "that long so that the latch still flips at VDD = 0.85 V at sf -40 C (design review, row 16).",
+            "that long so that the latch still flips with VDD at 0.85 V at every stress corner (design review, rows "
+            "16 and 24).",
         },
     ),
 )
@@ -92,6 +94,7 @@ ISOLATION_AREA = (
 )
 
 FO4_FIGURE = "fo4.{cell}_{edge}_ps"
+FO4_UNIT = "ps"
 EDGES = ("rise", "fall")
 TIMING_TABLES = (
     ("cell_rise", "delay rise", "ps"),
@@ -470,11 +473,37 @@ def read_fo4(path):
     return run.strip(), figures
 
 
+def bench_figure(value):
+    try:
+        return precision.rounded(value, FO4_UNIT)
+    except precision.PrecisionError as error:
+        raise ComparisonError(f"fo4 bench: {error}") from None
+
+
 def fo4_figure(figures, path, cell, edge):
     name = FO4_FIGURE.format(cell=cell, edge=edge)
     if name not in figures:
         raise ComparisonError(f"{path}: no figure {name}")
     return figures[name]
+
+
+def names(items):
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
+
+
+def without_counterpart(our_cells, listed, shifters=SHIFTERS):
+    """Sentences on our cells that no kit standard cell matches, and which of them meet an installed sky130 cell."""
+    others = [name for name in our_cells if name not in listed]
+    if not others:
+        return []
+    installed = {shifter.cell for shifter in shifters} | {isolation.cell for isolation in ISOLATION}
+    beside = [name for name in others if name in installed]
+    sentences = [f"HASP cells with no counterpart among the kit's standard cells: {names(others)}."]
+    if beside:
+        sentences.append(f"{names(beside)} {'is' if len(beside) == 1 else 'are'} set beside installed sky130 cells "
+                         "in the sections below.")
+    return sentences
 
 
 # Document
@@ -520,10 +549,7 @@ def document(ours_library, kit_library, shifter_library, fo4=None, fo4_missing=N
         state = "compared" if our_name in our_cells else "not built yet"
         status.append((our_name, kit_name, state))
     lines += list_table(("HASP cell", "Kit cell", "Status"), status)
-    beside_installed = {shifter.cell for shifter in shifters} | {isolation.cell for isolation in ISOLATION}
-    others = [name for name in our_cells if name not in listed | beside_installed]
-    if others:
-        lines += paragraph(f"HASP cells with no counterpart in the kit: {', '.join(others)}.")
+    lines += paragraph(*without_counterpart(our_cells, listed, shifters))
 
     for our_name, kit_name, pins in built:
         rows, point = compare_pair(ours_library, kit_library, our_name, kit_name, pins)
@@ -559,19 +585,19 @@ def document(ours_library, kit_library, shifter_library, fo4=None, fo4_missing=N
         path, run, figures = fo4
         timed = [entry for entry in built if output_arcs(liberty.cell(kit_library, entry[1]))]
         lines += paragraph(
-            f"The delays below are the fo4 bench's figures from {run}. Each cell drives four copies of "
+            f"The delays below are the fo4 bench's figures from {run}, rounded to the "
+            f"{precision.digits(FO4_UNIT)} significant digits that the bench repeats. Each cell drives four copies of "
             "itself, so a larger input capacitance counts against it here, where the table point above "
-            "gives both cells the same load."
+            "gives both cells the same load. The ratio is taken before rounding."
         )
         bench_rows = []
         for our_name, kit_name, _ in timed:
             for edge in EDGES:
-                ours = fo4_figure(figures, path, our_name, edge)
-                kit = fo4_figure(figures, path, kit_name, edge)
-                share = ratio(ours, kit)
+                ours = bench_figure(fo4_figure(figures, path, our_name, edge))
+                kit = bench_figure(fo4_figure(figures, path, kit_name, edge))
+                share = ratio(float(ours), float(kit))
                 bench_rows.append(
-                    (our_name, kit_name, edge, f"{ours:g}", f"{kit:g}",
-                     "n/a" if share is None else f"{share:.2f}")
+                    (our_name, kit_name, edge, ours, kit, "n/a" if share is None else f"{share:.2f}")
                 )
         lines += list_table(
             ("HASP cell", "Kit cell", "Edge", "HASP (ps)", "Kit (ps)", "HASP/kit"), bench_rows

@@ -99,6 +99,9 @@ average delay (section 1.3) and is printed for comparison only.
 Results
 -------
 
+Each figure is given to three significant digits. ``hasp-ksweep`` prints five, and every recorded run
+of the bench has given the same five.
+
 {table(("Pairing", "Corner", "k", "Least average delay at", "sqrt(k)"), result_rows)}
 With copies of itself as loads, the HV pair on VDD has a larger k than its ratio of saturation
 currents. Half of VDD lies under the HV PMOS threshold, so while the stage output rises from 0 to
@@ -114,7 +117,7 @@ slew and load it really has.
 
 hs_inv_1 as extracted is put in the lv_vdd bench in place of the swept inverter, with the same
 input edges and four copies of itself as load. Its rise over fall delay shows where its
-drawn P/N sits against k (1 at P/N = k):
+drawn P/N sits against k (1 at P/N = k), to three decimals:
 
 {table(("Corner", "Rise / fall"), cell_rows)}"""
 

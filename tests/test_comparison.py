@@ -148,13 +148,64 @@ def test_every_listed_cell_appears(ours, kit, installed):
         row = lines.index(f"* - {our_name}")
         status = "- compared" if our_name in ("hs_inv_1", "hs_fill_1") else "- not built yet"
         assert lines[row + 1 : row + 3] == [f"- {kit_name}", status]
-    assert "no counterpart in the kit: hs_tap." in text
+    flat = " ".join(text.split())
+    assert ("HASP cells with no counterpart among the kit's standard cells: hs_tap, hs_isolo_1 and hs_isohi_1. "
+            "hs_isolo_1 and hs_isohi_1 are set beside installed sky130 cells in the sections below.") in flat
     assert "sg13g2_fill_1 has no timing arc, so only area and leakage are compared." in text
     row = lines.index("* - hs_lsup_1")
     assert lines[row + 1 : row + 4] == ["- sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
                                         "- at most 43 um2, both edges at most 500 ps", "- not built yet"]
     assert "twice the kit's height, so area is the figure to watch" in " ".join(text.split())
     assert "the fo4 bench is not written yet." in text
+
+
+# Cells without a kit counterpart, from the library and the lists, whatever order they come in
+@pytest.mark.parametrize(
+    "cells, sentences",
+    [
+        (["hs_inv_1", "hs_tap", "hs_lsup_1", "hs_isolo_1", "hs_lsdn_2"],
+         ["HASP cells with no counterpart among the kit's standard cells: hs_tap, hs_lsup_1, hs_isolo_1 and hs_lsdn_2.",
+          "hs_lsup_1 and hs_isolo_1 are set beside installed sky130 cells in the sections below."]),
+        (["hs_lsdn_2", "hs_isolo_1", "hs_inv_1"],
+         ["HASP cells with no counterpart among the kit's standard cells: hs_lsdn_2 and hs_isolo_1.",
+          "hs_isolo_1 is set beside installed sky130 cells in the sections below."]),
+        (["hs_tap"], ["HASP cells with no counterpart among the kit's standard cells: hs_tap."]),
+        (["hs_inv_1", "hs_fill_1"], []),
+    ],
+)
+def test_cells_without_a_counterpart(cells, sentences):
+    listed = {entry[0] for entry in comparison.COUNTERPARTS}
+    assert comparison.without_counterpart(cells, listed) == sentences
+
+
+# The built library: every shifter and isolation cell is listed, so no later section contradicts the list
+def test_cells_without_a_counterpart_in_the_built_library(repo):
+    library = liberty.read(repo / "views" / "lib" / "hasp_typ_1p20V_3p30V_25C.lib")
+    cells = [group.name for group in library.groups("cell")]
+    sentences = comparison.without_counterpart(cells, {entry[0] for entry in comparison.COUNTERPARTS})
+    for cell in ("hs_tap", "hs_lsup_1", "hs_lsdn_2", "hs_isolo_1", "hs_isohi_1"):
+        assert cell in sentences[0]
+    assert "hs_lsdn_2" not in sentences[1]
+
+
+# FO4 bench figures to the digits that the bench repeats, each just either side of a rounding boundary,
+# with the ratio of the figures shown
+def test_fo4_figures_are_rounded(cases, ours, kit, installed):
+    figures = {"fo4.hs_inv_1_rise_ps": 70.05001, "fo4.hs_inv_1_fall_ps": 76.34999,
+               "fo4.sg13g2_inv_1_rise_ps": 63.84999, "fo4.sg13g2_inv_1_fall_ps": 68.45001}
+    text = comparison.document(ours, kit, installed, fo4=("run", "a made-up run", figures), counterparts=INVERTER)
+    lines = [line.strip() for line in text[text.index("FO4 bench") :].splitlines()]
+    row = lines.index("- rise")
+    assert lines[row + 1 : row + 4] == ["- 70.1", "- 63.8", "- 1.10"]
+    row = lines.index("- fall")
+    assert lines[row + 1 : row + 4] == ["- 76.3", "- 68.5", "- 1.11"]
+    assert "rounded to the 3 significant digits that the bench repeats" in " ".join(text.split())
+
+
+def test_shifter_reason_names_no_single_corner():
+    reason = comparison.SHIFTERS[0].reasons["delay fall"]
+    assert "every stress corner" in reason
+    assert "sf -40 C" not in reason
 
 
 @pytest.mark.parametrize("name", ["fo4.csv", "fo4.json"])
@@ -403,7 +454,8 @@ def test_isolation_section_in_the_document(repo, ours, kit, installed):
     assert ("Ours are read at typ_1p20V_3p30V_25C (1.2 V, 25 C) and the kit's at tt_025C_1v80 (1.8 V, 25 C) from "
             f"{repo / 'tests' / 'fixtures' / INSTALLED_LIB}.") in flat
     assert "(sky130_fd_sc_hvl) is not installed under $PDK_ROOT, so hs_lsdn_2 is not set beside" in flat
-    assert "no counterpart in the kit: hs_tap, hs_fill_1." in flat
+    assert ("no counterpart among the kit's standard cells: hs_tap, hs_fill_1, hs_isolo_1 and hs_isohi_1. "
+            "hs_isolo_1 and hs_isohi_1 are set beside installed sky130 cells") in flat
     assert flat.index("Level shifters") < flat.index("Isolation cells") < flat.index("FO4 bench")
 
     # 18.144 / 7.5072 = 2.42, 102.5 / 173.75 = 0.59, 82.0 / 207.30 = 0.40, 88.5 / 251.97 = 0.35, 57.0 / 216.87 = 0.26
