@@ -19,7 +19,15 @@ DESCRIPTIONS := $(CELLS:%=build/cells/%.json)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/views/lib/hasp_%.lib)
 TYPICAL_LIB := build/views/lib/hasp_$(TYPICAL).lib
-KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# Files of the two kits under PDK_ROOT. The IHP kit gives the layers, rules and models of every
+# cell; the sky130 kit gives only the Liberty of the installed shifter and isolation cells that
+# the comparison and the datasheets set ours beside.
+IHP_KIT := $(PDK_ROOT)/ihp-sg13g2
+KIT_LAYERS := $(IHP_KIT)/libs.tech/klayout/tech/sg13g2.lyp
+KIT_RULES := $(IHP_KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+KIT_MODELS := $(IHP_KIT)/libs.tech/ngspice/models/cornerMOSlv.lib $(IHP_KIT)/libs.tech/ngspice/models/cornerMOShv.lib
+KIT_LIB := $(IHP_KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SHIFTER_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RESULTS := doc/results/hasp_values.csv doc/results/hasp_stress_values.csv
 VERILOG := $(CELLS:%=build/views/verilog/%.v)
@@ -27,6 +35,13 @@ DATASHEETS := $(CELLS:%=build/views/datasheets/%.rst) $(CELLS:%=build/views/data
 
 .PHONY: all tools cells extract characterise generated reports views test clean
 .DELETE_ON_ERROR:
+
+# A kit file that is missing stops the first rule that reads it, naming the file and its kit
+$(KIT_LAYERS) $(KIT_RULES) $(KIT_MODELS) $(KIT_LIB):
+	@echo "$@ is missing: the IHP SG13G2 kit (ihp-sg13g2) must be installed under PDK_ROOT ($(or $(PDK_ROOT),not set))" >&2; exit 1
+
+$(SHIFTER_LIB):
+	@echo "$@ is missing: the sky130 kit (sky130A, library sky130_fd_sc_hd) must be installed under PDK_ROOT ($(or $(PDK_ROOT),not set)) for the comparison and the datasheets" >&2; exit 1
 
 all: tools cells characterise generated block
 
@@ -40,10 +55,11 @@ $(TOOLS) &: CMakeLists.txt $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp)
 # Cells from their stick diagrams
 cells: $(GDS) $(LEF) $(DESCRIPTIONS)
 
-build/gds/%.gds build/views/lef/%.lef build/cells/%.json &: cells/%.stick template/hs_template.json build/tools/hasp-compile
+build/gds/%.gds build/views/lef/%.lef build/cells/%.json &: cells/%.stick template/hs_template.json build/tools/hasp-compile \
+		| $(KIT_LAYERS) $(KIT_RULES)
 	build/tools/hasp-compile --gds build/gds/$*.gds --lef build/views/lef/$*.lef --describe build/cells/$*.json $<
 
-build/views/lef/hs_site.lef: template/hs_template.json build/tools/hasp-compile
+build/views/lef/hs_site.lef: template/hs_template.json build/tools/hasp-compile | $(KIT_LAYERS) $(KIT_RULES)
 	build/tools/hasp-compile --site-lef $@
 
 # Netlists with parasitics, exactly as signoff's own checks simulate them
@@ -55,7 +71,7 @@ $(NETLISTS) &: $(GDS) $(CELLS:%=cells/%.cdl) signoff/hasp.toml
 # Liberty at every locked corner
 characterise: $(LIBERTY)
 
-$(LIBERTY) &: $(NETLISTS) $(LEF) $(CELLS:%=cells/%.stick) $(LIMITS) build/tools/hasp-char
+$(LIBERTY) &: $(NETLISTS) $(LEF) $(CELLS:%=cells/%.stick) $(LIMITS) build/tools/hasp-char | $(KIT_MODELS)
 	build/tools/hasp-char --jobs $(JOBS) $(CELLS:%=cells/%.stick)
 
 # Verilog and datasheets from the Liberty
@@ -66,17 +82,19 @@ build/views/verilog/%.v: build/cells/%.json $(TYPICAL_LIB) scripts/verilog_view.
 
 build/views/datasheets/%.rst build/views/datasheets/%.svg &: build/cells/%.json build/gds/%.gds $(LIBERTY) \
 		$(LIMITS) signoff/hasp.toml signoff/hasp_stress.limits.toml $(wildcard $(RESULTS)) $(SHIFTER_LIB) \
-		template/hs_template.json scripts/datasheet.py scripts/comparison.py scripts/signoff_run.py scripts/verilog_view.py scripts/liberty.py
+		template/hs_template.json scripts/datasheet.py scripts/comparison.py scripts/precision.py scripts/signoff_run.py \
+		scripts/verilog_view.py scripts/liberty.py | $(KIT_LAYERS)
 	$(PYTHON) scripts/datasheet.py $< build/gds/$*.gds --shifter-lib $(SHIFTER_LIB) --out-dir $(@D)
 
 # The k sweep report, the kit comparison and the recorded figures of whole signoff runs
-reports: $(TYPICAL_LIB) build/block/hs_block.summary.csv
+reports: $(TYPICAL_LIB) build/block/hs_block.summary.csv | $(KIT_LIB) $(SHIFTER_LIB)
 	test -f build/signoff/hasp/report.json || { echo "reports need a whole run of signoff/hasp.toml first"; exit 1; }
 	test -f build/signoff/hasp_stress/report.json || { echo "reports need a whole run of signoff/hasp_stress.toml first"; exit 1; }
 	$(PYTHON) scripts/k_report.py --run build/signoff/hasp --limits $(LIMITS) --out build/doc/k_sweep.rst
 	$(PYTHON) scripts/comparison.py $(TYPICAL_LIB) $(KIT_LIB) -o build/doc/comparison.rst --run build/signoff/hasp --corner $(TYPICAL) --shifter-lib $(SHIFTER_LIB)
 	$(PYTHON) scripts/datasheet.py --record-run build/signoff/hasp build/doc/results/hasp_values.csv
-	$(PYTHON) scripts/datasheet.py --record-run build/signoff/hasp_stress build/doc/results/hasp_stress_values.csv
+	$(PYTHON) scripts/datasheet.py --record-run build/signoff/hasp_stress build/doc/results/hasp_stress_values.csv \
+		--config signoff/hasp_stress.toml --limits signoff/hasp_stress.limits.toml
 	mkdir -p doc/results
 	cp build/doc/k_sweep.rst build/doc/comparison.rst doc/
 	cp build/doc/results/hasp_values.csv build/doc/results/hasp_stress_values.csv doc/results/
