@@ -588,7 +588,7 @@ def document(ours_library, kit_library, shifter_library, fo4=None, fo4_missing=N
             f"The delays below are the fo4 bench's figures from {run}, rounded to the "
             f"{precision.digits(FO4_UNIT)} significant digits that the bench repeats. Each cell drives four copies of "
             "itself, so a larger input capacitance counts against it here, where the table point above "
-            "gives both cells the same load. The ratio is taken before rounding."
+            "gives both cells the same load."
         )
         bench_rows = []
         for our_name, kit_name, _ in timed:

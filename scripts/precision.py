@@ -1,7 +1,7 @@
 """Figures of a signoff run, rounded to the digits that their benches repeat."""
 
 import math
-from decimal import ROUND_CEILING, ROUND_FLOOR, ROUND_HALF_EVEN, Decimal, InvalidOperation
+from decimal import ROUND_CEILING, ROUND_FLOOR, ROUND_HALF_UP, Decimal, InvalidOperation
 
 # Significant digits by unit: the digits in which two extractions of the same layout agreed, less
 # one. Figures that no extraction moved keep their bench's step (V) or, for delays, the digits of
@@ -48,8 +48,10 @@ def rounding(value, minimum=None, maximum=None):
     Between two limits the figure is rounded towards the nearer one, and a figure without a limit
     to the nearest digit.
     """
+    # A tie goes away from zero, so that 346.5, which the contention bench printed for 346.537,
+    # rounds as 346.537 and the 346.6 of another extraction do
     if minimum is None and maximum is None:
-        return ROUND_HALF_EVEN
+        return ROUND_HALF_UP
     if minimum is None:
         return ROUND_CEILING
     if maximum is None:
