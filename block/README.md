@@ -46,16 +46,17 @@ build/block:
 | global and detailed routing, worst path at typ | `flow/route.tcl` | hs_block.odb, hs_block.def, hs_block.routed.v |
 | GDS with every cell's own layout and labelled ports | `flow/merge.py` (KLayout) | hs_block.gds |
 
-Rows of hs_site alternate R0 and MX, so neighbours share a rail and the NWell bands of a
-VDD-shared pair merge. The Metal1 and Metal2 tracks and every height come from
-template/hs_template.json. VDD and VSS run on the rails, VDDH on Metal1 stripes that lie exactly
-on the cells' strips from one core edge to the other, and TopMetal1 straps feed all three. VDDH
-is given to OpenROAD with `set_voltage_domain -secondary_power VDDH`, because OpenROAD does not
-route a secondary supply pin to a strap and the strips carry it by abutment instead. Signals
-route on Metal2 to Metal4, and place_pins puts the pins on Metal3 and Metal4 at the die's edges.
-Placement is not timing-driven, because OpenROAD's timing-driven placement stops without a
-buffer in the library (RSZ-0022). The route step still reads the typical Liberty and prints the
-worst path.
+The core holds rows of hs_site only, and no row of the kit's 3.78 um cells (the library's
+README, section Rows, says how a block that holds both must be laid out). Rows of hs_site
+alternate R0 and MX, so neighbours share a rail and the NWell bands of a VDD-shared pair merge.
+The Metal1 and Metal2 tracks and every height come from template/hs_template.json. VDD and VSS
+run on the rails, VDDH on Metal1 stripes that lie exactly on the cells' strips from one core
+edge to the other, and TopMetal1 straps feed all three. VDDH is given to OpenROAD with
+`set_voltage_domain -secondary_power VDDH`, because OpenROAD does not route a secondary supply
+pin to a strap and the strips carry it by abutment instead. Signals route on Metal2 to Metal4,
+and place_pins puts the pins on Metal3 and Metal4 at the die's edges. Placement is not timing-
+driven, because OpenROAD's timing-driven placement stops without a buffer in the library
+(RSZ-0022). The route step still reads the typical Liberty and prints the worst path.
 
 The flow stops, naming the place, when any of its own checks fails:
 
@@ -77,9 +78,9 @@ detailed_route leaves no violation, in the run that doc/results/hs_block.csv rec
 
 | Cell | Instances |
 |---|---|
-| hs_fill_1 | 8 |
-| hs_fill_2 | 7 |
-| hs_fill_4 | 71 |
+| hs_fill_1 | 6 |
+| hs_fill_2 | 6 |
+| hs_fill_4 | 72 |
 | hs_inv_1 | 4 |
 | hs_isohi_1 | 1 |
 | hs_isolo_1 | 1 |
