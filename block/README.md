@@ -54,8 +54,8 @@ run on the rails, VDDH on Metal1 stripes that lie exactly on the cells' strips f
 edge to the other, and TopMetal1 straps feed all three. VDDH is given to OpenROAD with
 `set_voltage_domain -secondary_power VDDH`, because OpenROAD does not route a secondary supply
 pin to a strap and the strips carry it by abutment instead. Signals route on Metal2 to Metal4,
-and place_pins puts the pins on Metal3 and Metal4 at the die's edges. Placement is not timing-
-driven, because OpenROAD's timing-driven placement stops without a buffer in the library
+and place_pins puts the pins on Metal3 and Metal4 at the die's edges. Placement is not
+timing-driven, because OpenROAD's timing-driven placement stops without a buffer in the library
 (RSZ-0022). The route step still reads the typical Liberty and prints the worst path.
 
 The flow stops, naming the place, when any of its own checks fails:
