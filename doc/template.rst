@@ -144,8 +144,9 @@ Area beside the kit
 hs_inv_1 is as wide as the kit's inverter and twice as tall, so it takes twice the area.
 hs_lsup_1 is set by the lower half of the cell, where all of its PMOS on VDDH must sit in the
 island (its datasheet gives the reasons and the comparison with a shifter of another kit). Its
-PMOS is 1.42 um wide against the kit's 1.12 um, at P/N = 1.92, the k that ``benches/k_sweep``
-measures for sg13_lv devices on VDD at typ_1p20V_3p30V_25C (doc/k_sweep.rst). 0.74 um times
+PMOS is 1.42 um wide against the kit's 1.12 um, at P/N = 1.92, the k that the k sweep bench
+(``hasp-ksweep``) measures for sg13_lv devices on VDD at typ_1p20V_3p30V_25C (P/N ratio k for
+SG13G2, section Results). 0.74 um times
 1.917 is 1.419 um, which the 5 nm grid rounds to 1.42 um.
 
 Sign-off time

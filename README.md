@@ -150,12 +150,12 @@ reported apart. Each shifter names its main rail with `std_cell_main_rail`.
 
 The Verilog models are for simulation. Each module holds the cell's function and a specify block
 with cell_rise and cell_fall of the typical corner at 96.6 ps and 23.4 fF, the kit's point
-nearest a fanout of four, so a gate-level simulation shows plausible delays but no corner and
-no load. With `USE_POWER_PINS` defined, every module also has the ports VDD, VSS and VDDH, in the
-order of the cell's schematic. Under `USE_POWER_PINS` an output is driven to x while a supply that
-it needs is down. Each module carries a blackbox attribute that Yosys honours and simulators
-ignore, so synthesis that reads the models keeps the cells as they are. Timing comes from the
-Liberty, never from the models.
+nearest a fanout of four, so a gate-level simulation shows that one delay per edge whatever the
+load. Timing at the corners and loads of a real block comes from the Liberty. With
+`USE_POWER_PINS` defined, every module also has the ports VDD, VSS and VDDH, in the order of the
+cell's schematic. Under `USE_POWER_PINS` an output is driven to x while a supply that it needs
+is down. Each module carries a blackbox attribute that Yosys honours and simulators ignore, so
+synthesis that reads the models keeps the cells as they are.
 
 ### Rows
 
