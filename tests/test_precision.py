@@ -181,3 +181,20 @@ def test_committed_figures_are_rounded(repo, name, config):
         limits = {} if spec.get("stretch") else {"minimum": spec.get("min"), "maximum": spec.get("max")}
         for _, value, unit, _ in entries:
             assert float(precision.rounded(value, unit, **limits)) == value, (row, value)
+
+
+# The pairs that two extractions of the same layout gave, each rounded as its row is
+@pytest.mark.parametrize(
+    "first, second, unit, limits",
+    [
+        ("0.0100472", "0.0100641", "pA", {"maximum": 100}),
+        ("0.558903", "0.55887", "pA", {"maximum": 100}),
+        ("0.0566089", "0.0566153", "nA", {"maximum": 10}),
+        ("0.0333387", "0.0333333", "nA", {"maximum": 10}),
+        ("346.5", "346.6", "ns", {}),
+        ("39.5092", "39.5088", "uA", {"maximum": 100}),
+        ("2.46131e-07", "2.46136e-07", "% of VDD", {"maximum": 10}),
+    ],
+)
+def test_second_extraction_gives_the_same_text(first, second, unit, limits):
+    assert precision.rounded(first, unit, **limits) == precision.rounded(second, unit, **limits)
