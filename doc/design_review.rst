@@ -558,6 +558,37 @@ island 1.80 um from the VDD band and from the mirrored island, pdngen's TopVia1 
 0.24 um strip, a switch-level latch flipping both ways in Icarus and becoming an inverter under
 the swap, the kit's sg13g2_LevelUp figures, and the block's step times against the budget.
 
+The fourth review: the views and hs_lsdn_2's input stage
+--------------------------------------------------------
+
+After a trial of the library as a new user, an audit of its electrical views and a probe of its
+tools with bad input, the plan gained supply-aware and flow-safe views and a new input stage for
+hs_lsdn_2. One reviewer worked the changes through ngspice, OpenSTA, Yosys and Icarus at every
+corner of both configurations. Its four findings were accepted. Rows 36 to 38 concern the new
+input stage of hs_lsdn_2, which is not built yet (its row in signoff/pending), and join this
+table with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - A region of hs_site rows whose side meets the kit's 3.78 um rows fails the kit's DRC in
+       every orientation: our VDDH island 0.28 um from the kit's NWell (NW.b1 1.8 um), our VDDH
+       strip 0.08 um from the kit's middle rail (M1.b 0.18 um), and a core-wide VDDH stripe
+       would cross kit cells' Metal1.
+     - medium
+     - hs_site regions are bands across the core's full width, or keep an empty gap of at least
+       four sites at each side with the VDDH stripes stopped. The README says which.
+     - README.md, section Using the views (Rows). ``tests/test_views_usage.py`` places a row of
+       our cells from the README's LEF order; the mixed-row placement the section describes
+       was run once in OpenROAD 26Q2 and is not a test.
+
 Review of hs_block as built
 ---------------------------
 

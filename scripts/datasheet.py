@@ -674,15 +674,22 @@ def page(description, libraries, corners, typical, template, svg_name, processes
 
     pin_rows = []
     for port in description["ports"]:
-        capacitance = ""
+        capacitance = limit = ""
         if port["use"] not in SUPPLY_USES:
             pin_group = liberty.pin(typical_cell, port["name"])
             if port["use"] in ("input", "inout"):
                 capacitance = scaled(liberty.decimal(pin_group, "capacitance"), 1000, 2)
-        pin_rows.append((port["name"], port["use"], port.get("supply", ""), capacitance))
+            if port["use"] in ("output", "inout"):
+                limit = scaled(liberty.decimal(pin_group, "max_capacitance"), 1000, 1)
+        pin_rows.append((port["name"], port["use"], port.get("supply", ""), capacitance, limit))
     lines += list_table(
-        ("Pin", "Direction", "Supply", f"Capacitance at {typical} (fF)"), pin_rows
+        ("Pin", "Direction", "Supply", f"Capacitance at {typical} (fF)", "Max capacitance (fF)"), pin_rows
     )
+    if any(row[-1] for row in pin_rows):
+        lines += paragraph(
+            "An output's max capacitance is the largest load at which its slew stays within the last "
+            "input slew of the tables at every corner."
+        )
 
     lines += ["Corners", "-------", ""]
     arcs = cell_arcs(typical_cell, description)

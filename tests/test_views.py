@@ -372,6 +372,8 @@ def test_datasheet_figures_equal_the_liberty(repo, cases, libs, built, corners, 
     typical_cell = liberty.cell(liberty.read(libs / "hasp_typ_1p20V_3p30V_25C.lib"), "hs_inv_1")
     capacitance = liberty.pin(typical_cell, "A").number("capacitance") * 1000
     assert float(pins["A"][3]) == pytest.approx(capacitance, abs=0.0051)
+    assert (pins["A"][4], pins["Y"][3]) == ("", "")
+    assert float(pins["Y"][4]) == pytest.approx(liberty.pin(typical_cell, "Y").number("max_capacitance") * 1000, abs=0.051)
     assert "3 sites (1.44 um)" in text and "10.8864 um2" in text
 
 

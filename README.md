@@ -142,9 +142,12 @@ report_checks -corner fast -path_delay min
 
 The level shifters, the isolation cells and the fills are `dont_use`, so synthesis never maps
 plain logic onto them, and a block instantiates them by name. Each output's max_capacitance is
-the largest load at which its output slew stays inside the tables at every corner. Internal and
-leakage power are given per rail with `related_pg_pin`, so a shifter's VDD and VDDH power are
-reported apart. Each shifter names its main rail with `std_cell_main_rail`.
+the largest load at which its output slew stays within the last input slew of the tables
+(2.5074 ns) at every corner, so a capacitance violation comes before a slew that the tables
+can't look up. Internal and leakage power are given per rail with `related_pg_pin`. OpenSTA's
+`report_power` adds the rails up, and its power debug (`sta::set_debug power 2`) prints each
+rail's internal power and leakage apart. Each shifter names VDD, the row's rail, as its main rail
+with `std_cell_main_rail`.
 
 ### Verilog
 
