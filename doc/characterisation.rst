@@ -2,9 +2,13 @@ Characterisation
 ================
 
 Every Liberty file of the library is made by ``hasp-char`` from our own ngspice runs on the
-netlist that ``signoff extract`` writes into ``build/extracted``. signoff's arcs check
-simulates that same netlist again, and the extraction we might make ourselves differs from it by
-more than the 5 % that the check allows, so we never characterise anything else.
+netlist that ``signoff extract`` writes into ``build/extracted``. signoff's arcs check extracts
+the layout again in its own run, with the same flow, and simulates that netlist. In the signoff
+run of 2026-12-20 (10:15 UTC) its netlists of hs_lsup_1, hs_lsdn_2, hs_isolo_1 and hs_isohi_1 had
+the same devices as ours and the same capacitance between every pair of nets to within 5 parts
+in a million, split differently into parallel capacitors (see below). The extraction we might
+make ourselves differs from it by more than the 5 % that the check allows, so we never
+characterise anything else.
 
 ``make characterise`` runs it for every cell at the four locked corners of
 ``signoff/hasp.limits.toml`` and writes ``build/views/lib/hasp_CORNER.lib``. ``make views``
