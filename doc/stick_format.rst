@@ -79,6 +79,10 @@ Keywords
 A cell without ``group`` lines has one group, as hs_inv_1 does. Text after ``#`` is a comment. A line that cannot be read stops the compiler with the file and
 line number.
 
+Device widths must be whole multiples of the kit's 5 nm grid, and gate lengths of 0.01 um
+because each gate is centred on its column. The compiler also refuses a contact or pin on tracks
+0, 1, 17, 18 or the VDDH strip's track, and more than 1000 sites.
+
 A stick with no rows draws only the template, that is the rails, the VDDH strip, the NWell band
 and the pSD band. With ``tie`` lines it is a tap (LEF class CORE WELLTAP), and with no tie and no
 signal port it is a fill (CORE SPACER). hs_fill_2 holds nothing beyond its ``cell`` and ``about``
@@ -201,3 +205,6 @@ contact strip of its own net can leave such a notch.
 A diffusion strip that covers no whole track, or holds less Metal1 than M1.d, is lengthened to
 the nearest free track of its half, and a piece that the router reaches only through a Via1 is
 lengthened along its track until it holds M1.d.
+
+Where the room left beside a column of contacts is an odd number of 5 nm steps, the column sits
+half a step below the middle of its Activ, so that the contacts stay on the grid.

@@ -4,6 +4,9 @@ Cell template
 Every HASP cell is 7.56 um tall, 18 Metal1 tracks of 0.42 um, and a whole number of 0.48 um
 sites wide. The values live in ``template/hs_template.json`` and nowhere else. The compiler and
 the LEF writer read that file, and every rule value comes from the kit's own rule table.
+The compiler refuses a template whose height is not 18 tracks of m1_pitch, and any length off the
+kit's 5 nm grid (0.01 um for rail_width, vddh_width, pin_height and tie_height, which are drawn
+centred on a line), because every shape of a cell must lie on that grid.
 
 Rows, rails and tracks
 ----------------------

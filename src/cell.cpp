@@ -41,9 +41,10 @@ struct Rules {
     Coord nwell_around_thick_p, nwell_to_thin_n, nwell_to_thick_n, nwell_around_thick_tie;
     Coord psd_to_well_tie, psd_around_thick_gate;
     Coord thin_length, hv_nmos_length, hv_pmos_length;
+    Coord grid;
 
     explicit Rules(const Kit& kit)
-        : contact(kit.rule("Cnt_a")), contact_space(kit.rule("Cnt_b")), activ_around_contact(kit.rule("Cnt_c")),
+        : contact(kit.size("Cnt_a")), contact_space(kit.rule("Cnt_b")), activ_around_contact(kit.rule("Cnt_c")),
           poly_around_contact(kit.rule("Cnt_d")), poly_contact_to_activ(kit.rule("Cnt_e")),
           contact_to_gate(kit.rule("Cnt_f")), poly_space(kit.rule("Gat_b")), thick_poly_space(kit.rule("Gat_b1")),
           poly_end(kit.rule("Gat_c")), m1_end(kit.rule("M1_c1")), m1_space(kit.rule("M1_b")),
@@ -52,7 +53,8 @@ struct Rules {
           nwell_around_thick_p(kit.rule("NW_c1")), nwell_to_thin_n(kit.rule("NW_d")),
           nwell_to_thick_n(kit.rule("NW_d1")), nwell_around_thick_tie(kit.rule("NW_e1")),
           psd_to_well_tie(kit.rule("pSD_d1")), psd_around_thick_gate(kit.rule("pSD_i1")),
-          thin_length(kit.rule("Gat_a")), hv_nmos_length(kit.rule("Gat_a3")), hv_pmos_length(kit.rule("Gat_a4")) {}
+          thin_length(kit.size("Gat_a")), hv_nmos_length(kit.size("Gat_a3")), hv_pmos_length(kit.size("Gat_a4")),
+          grid(kit.grid) {}
 
     Coord pad() const { return contact + 2 * poly_around_contact; }
     Coord tie_width() const { return contact + 2 * activ_around_contact; }
@@ -85,13 +87,15 @@ Coord clearance(const Rules& rules, Body left, Body right) {
     return rules.tgo_over_activ + rules.tgo_to_activ;
 }
 
-// Contacts spread evenly along [low, high] of a diffusion, as many as fit
+// Contacts spread evenly along [low, high] of a diffusion, as many as fit. Where the slack is an odd
+// number of grid steps the column sits one half step low, so that every contact stays on the grid.
 std::vector<Coord> contact_centres(const Rules& rules, Coord low, Coord high) {
     Coord room = high - low - 2 * rules.activ_around_contact;
     int count = static_cast<int>((room + rules.contact_space) / (rules.contact + rules.contact_space));
     if (count < 1) return {};
     Coord span = count * rules.contact + (count - 1) * rules.contact_space;
-    Coord first = low + (high - low - span) / 2 + rules.contact / 2;
+    Coord below = (high - low - span) / 2;
+    Coord first = low + below - below % rules.grid + rules.contact / 2;
     std::vector<Coord> centres;
     for (int i = 0; i < count; ++i) centres.push_back(first + i * (rules.contact + rules.contact_space));
     return centres;
@@ -169,6 +173,7 @@ public:
     Layout run() {
         layout.name = stick.name;
         layout.height = grid.height;
+        check_tracks();
         place();
         wells_and_implants();
         devices();
@@ -214,6 +219,15 @@ private:
         auto& request = nets[net];
         request.name = net;
         request.terminals.push_back(std::move(nodes));
+    }
+
+    // The stick reader keeps contacts and pins off the rails, and the VDDH strip's track is the template's
+    void check_tracks() const {
+        auto check = [&](int track, int line) {
+            if (track == grid.vddh_track) fail(line, "track " + std::to_string(track) + " is kept for the VDDH strip");
+        };
+        for (const auto& contact : stick.contacts) check(contact.track, contact.line);
+        for (const auto& pin : stick.pins) check(pin.track, pin.line);
     }
 
     // Tracks whose Metal1 wire would lie wholly on [low, high]
@@ -275,7 +289,7 @@ private:
                     fail(row.line, "island PMOS are at most " + microns(high - low) + " wide");
                 int track = static_cast<int>((low + high) / 2 / grid.m1_pitch + 0.5);
                 Coord bottom = grid.track_y(track) - width / 2;
-                bottom -= bottom % 5;
+                bottom -= bottom % rules.grid;
                 if (bottom < low || bottom + width > high) bottom = low;
                 return {bottom, bottom + width};
             }
@@ -614,8 +628,6 @@ private:
 
     void pins() {
         for (const auto& pin : stick.pins) {
-            if (pin.track <= 1 || pin.track >= grid.tracks() - 1 || pin.track == grid.vddh_track)
-                fail(pin.line, "track " + std::to_string(pin.track) + " is kept for the rails and the VDDH strip");
             if (pin.first_column < 0 || pin.last_column >= sites) fail(pin.line, "the pin's columns lie outside the cell");
             Coord end = kit.rule("V1_a") / 2 + kit.rule("V1_c1");
             Coord y = grid.track_y(pin.track);
@@ -671,7 +683,7 @@ private:
                 gtl::rectangle_data<Coord> box;
                 gtl::extents(box, polygon);
                 Rect bounds{gtl::xl(box), gtl::yl(box), gtl::xh(box), gtl::yh(box)};
-                Coord need = static_cast<Coord>(std::ceil((min_area - area) / bounds.height() / 5.0)) * 5;
+                Coord need = static_cast<Coord>(std::ceil((min_area - area) / bounds.height() / rules.grid)) * rules.grid;
                 std::vector<Rect> options{{bounds.x1 - 1, bounds.y0, bounds.x1 + need, bounds.y1},
                                           {bounds.x0 - need, bounds.y0, bounds.x0 + 1, bounds.y1}};
                 bool grown = false;
@@ -747,11 +759,11 @@ RouteRules route_rules(const Template& grid, const Kit& kit) {
     rules.m1_wide_width = kit.rule("M1_e_w");
     rules.m2_space = kit.rule("Mn_b");
     rules.via_space = kit.rule("V1_b");
-    rules.m1_width = kit.rule("M1_a");
+    rules.m1_width = kit.size("M1_a");
     rules.wire_height = grid.pin_height;
-    rules.via_size = kit.rule("V1_a");
+    rules.via_size = kit.size("V1_a");
     rules.m1_via_end = kit.rule("V1_c1");
-    rules.m2_width = std::max(kit.rule("Mn_a"), rules.via_size + 2 * kit.rule("Mn_c"));
+    rules.m2_width = std::max(kit.size("Mn_a"), rules.via_size + 2 * kit.rule("Mn_c"));
     // The rule table keeps no key of its own for M2.c1; its value equals V1.c1
     rules.m2_via_end = kit.rule("V1_c1");
     return rules;

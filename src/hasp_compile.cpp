@@ -84,14 +84,14 @@ int main(int argc, char** argv) {
     }
 
     try {
-        Template grid = read_template(template_path);
+        Kit kit = read_kit(pdk_root, kit_name);
+        Template grid = read_template(template_path, kit.grid);
         if (!site_path.empty()) write_text(site_path, site_lef(grid));
         if (stick_path.empty()) {
             if (site_path.empty()) usage();
             return site_path.empty() ? 2 : 0;
         }
-        Kit kit = read_kit(pdk_root, kit_name);
-        Stick stick = read_stick(stick_path);
+        Stick stick = read_stick(stick_path, kit.grid);
         Layout layout = compile(stick, grid, kit);
 
         // The abstract is made first, so that a cell it refuses leaves no GDS behind

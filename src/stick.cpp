@@ -1,6 +1,7 @@
 #include "stick.hpp"
 
 #include <cctype>
+#include <filesystem>
 #include <fstream>
 #include <map>
 #include <set>
@@ -40,6 +41,9 @@ bool Stick::filler() const { return rows.empty() && ties.empty() && inputs().emp
 
 namespace {
 
+// Far wider than any cell. The router's grid grows with the width, and 10^8 sites ran it out of memory.
+const int MOST_SITES = 1000;
+
 struct Reader {
     std::string path;
     int line = 0;
@@ -63,6 +67,14 @@ struct Reader {
         fail("expected a positive number, found '" + word + "'");
     }
 
+    // Rails and their neighbouring tracks hold no signal metal
+    int track(const std::string& word) const {
+        int value = integer(word);
+        if (value < 2 || value > TRACKS - 2)
+            fail("track " + word + " is outside tracks 2 to " + std::to_string(TRACKS - 2) + ", which the rails leave for signals");
+        return value;
+    }
+
     void expect(const std::vector<std::string>& words, size_t index, const std::string& keyword) const {
         if (words.size() <= index || words[index] != keyword)
             fail("expected '" + keyword + "' as word " + std::to_string(index + 1));
@@ -71,9 +83,9 @@ struct Reader {
 
 }  // namespace
 
-Stick read_stick(const std::string& path) {
+Stick read_stick(const std::string& path, Coord grid) {
     std::ifstream input(path);
-    if (!input) throw InputError(path + ": cannot read the file");
+    if (!input || std::filesystem::is_directory(path)) throw InputError(path + ": cannot read the file");
     Stick stick;
     stick.path = path;
     Reader reader{path};
@@ -128,6 +140,7 @@ Stick read_stick(const std::string& path) {
             if (words.size() != 2) reader.fail("sites takes one number");
             stick.sites = reader.integer(words[1]);
             if (stick.sites <= 0) reader.fail("sites must be positive");
+            if (stick.sites > MOST_SITES) reader.fail("sites is " + words[1] + ", more than the " + std::to_string(MOST_SITES) + " a cell may have");
         } else if (keyword == "group") {
             if (words.size() != 2) reader.fail("group takes one name");
             for (const auto& group : stick.groups)
@@ -156,10 +169,15 @@ Stick read_stick(const std::string& path) {
                 auto equals = words[index].find('=');
                 if (equals == std::string::npos) reader.fail("expected key=value or ':', found '" + words[index] + "'");
                 std::string key = words[index].substr(0, equals);
+                if (key != "w" && key != "l") reader.fail("unknown device key '" + key + "'");
                 double value = reader.real(words[index].substr(equals + 1));
-                if (key == "w") row.width = value;
-                else if (key == "l") row.length = value;
-                else reader.fail("unknown device key '" + key + "'");
+
+                // Contacts are placed on the grid along the width, but a gate is centred on its
+                // column, so half its length must lie on the grid too
+                bool gate = key == "l";
+                auto fault = length_fault(value, gate ? 2 * grid : grid, gate ? ", which a gate centred on its column needs" : "");
+                if (fault) reader.fail(words[index] + " is " + *fault);
+                (key == "w" ? row.width : row.length) = value;
             }
             if (index == words.size()) reader.fail("expected ':' before the diffusion and gate nets");
             row.tokens.assign(words.begin() + index + 1, words.end());
@@ -180,7 +198,7 @@ Stick read_stick(const std::string& path) {
         } else if (keyword == "contact") {
             reader.expect(words, 2, "track");
             if (words.size() != 4 && words.size() != 6) reader.fail("contact takes: NET track N [group NAME]");
-            GateContact contact{words[1], reader.integer(words[3]), -1, reader.line};
+            GateContact contact{words[1], reader.track(words[3]), -1, reader.line};
             if (words.size() == 6) {
                 reader.expect(words, 4, "group");
                 for (size_t g = 0; g < stick.groups.size(); ++g)
@@ -192,7 +210,7 @@ Stick read_stick(const std::string& path) {
             reader.expect(words, 2, "track");
             reader.expect(words, 4, "columns");
             if (words.size() != 7) reader.fail("pin takes: NET track N columns FIRST LAST");
-            PinBar pin{words[1], reader.integer(words[3]), reader.integer(words[5]), reader.integer(words[6]), reader.line};
+            PinBar pin{words[1], reader.track(words[3]), reader.integer(words[5]), reader.integer(words[6]), reader.line};
             if (pin.last_column <= pin.first_column) reader.fail("a pin bar spans at least two columns, left to right");
             stick.pins.push_back(pin);
         } else if (keyword == "isolation") {

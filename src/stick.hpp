@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "geometry.hpp"
 #include "logic.hpp"
 
 namespace hasp {
@@ -80,6 +81,7 @@ struct Stick {
     bool filler() const;  // no device row, no tie and no signal port
 };
 
-Stick read_stick(const std::string& path);
+// grid: the kit's drawing grid in nm, which device sizes must be whole multiples of
+Stick read_stick(const std::string& path, Coord grid = 1);
 
 }  // namespace hasp

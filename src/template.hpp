@@ -34,12 +34,24 @@ struct InputError : std::runtime_error {
 
 const char* const DEFAULT_TEMPLATE = "template/hs_template.json";
 
+// Every cell is 18 Metal1 tracks tall
+const int TRACKS = 18;
+
+// No length of a template, stick or kit rule may exceed this, which keeps every coordinate well
+// inside the 32-bit database units of GDS
+const double LONGEST_UM = 1000;
+
+// Why a length in um cannot be drawn on a grid of step nm ("off the 0.005 um grid" and the reason
+// given for that step), or nothing
+std::optional<std::string> length_fault(double length, Coord step, const std::string& reason = "");
+
 // The whole text as a finite number, or nothing
 std::optional<double> parse_number(const std::string& text);
 
 // The whole text as a positive number; what names it in the error
 double positive_number(const std::string& text, const std::string& what);
 
-Template read_template(const std::string& path);
+// grid: the kit's drawing grid in nm, which every length must be a whole multiple of
+Template read_template(const std::string& path, Coord grid = 1);
 
 }  // namespace hasp

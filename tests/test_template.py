@@ -18,7 +18,7 @@ def test_real_template_compiles_a_cell(compile_cell, repo, tmp_path):
     ("no_pin_height.json", "missing key 'pin_height'"),
     ("no_metal1_inset.json", "missing key 'side_insets/Metal1'"),
     ("garbled.json", "not valid JSON"),
-    ("height_off_pitch.json", "height is not a whole number of m1_pitch"),
+    ("height_off_pitch.json", "height is 7.561 um, not 18 tracks of m1_pitch (7.56 um)"),
 ])
 def test_broken_template_fails(run, cases, tmp_path, case, message):
     template = cases / "template" / case
