@@ -3,6 +3,8 @@
 #include <cmath>
 #include <cstdint>
 #include <fstream>
+#include <ostream>
+#include <sstream>
 #include <stdexcept>
 
 namespace hasp {
@@ -18,9 +20,7 @@ enum Record : std::uint16_t {
 
 class Stream {
 public:
-    explicit Stream(const std::string& path) : out_(path, std::ios::binary) {
-        if (!out_) throw std::runtime_error(path + ": cannot write");
-    }
+    explicit Stream(std::ostream& out) : out_(out) {}
 
     void record(Record type, const std::vector<std::uint8_t>& body = {}) {
         std::size_t length = body.size() + 4;
@@ -84,13 +84,13 @@ private:
         out_.write(bytes, 2);
     }
 
-    std::ofstream out_;
+    std::ostream& out_;
 };
 
 }  // namespace
 
-void write_gds(const std::string& path, const std::string& library, const std::vector<GdsCell>& cells) {
-    Stream gds(path);
+void write_gds(std::ostream& out, const std::string& library, const std::vector<GdsCell>& cells) {
+    Stream gds(out);
     // Time stamps stay zero so that a rebuild gives the same bytes
     const std::vector<std::int16_t> no_time(12, 0);
     gds.shorts(HEADER, {600});
@@ -126,6 +126,19 @@ void write_gds(const std::string& path, const std::string& library, const std::v
         gds.record(ENDSTR);
     }
     gds.record(ENDLIB);
+}
+
+void write_gds(const std::string& path, const std::string& library, const std::vector<GdsCell>& cells) {
+    std::string stream = gds_stream(library, cells);
+    std::ofstream out(path, std::ios::binary);
+    out << stream;
+    if (!out) throw std::runtime_error(path + ": cannot write");
+}
+
+std::string gds_stream(const std::string& library, const std::vector<GdsCell>& cells) {
+    std::ostringstream out;
+    write_gds(out, library, cells);
+    return out.str();
 }
 
 }  // namespace hasp

@@ -1,6 +1,7 @@
 // GDSII stream writer
 #pragma once
 
+#include <iosfwd>
 #include <string>
 #include <utility>
 #include <vector>
@@ -27,6 +28,8 @@ struct GdsCell {
 };
 
 // One library of flat cells, database unit 1 nm
+void write_gds(std::ostream& out, const std::string& library, const std::vector<GdsCell>& cells);
 void write_gds(const std::string& path, const std::string& library, const std::vector<GdsCell>& cells);
+std::string gds_stream(const std::string& library, const std::vector<GdsCell>& cells);
 
 }  // namespace hasp
