@@ -1,0 +1,27 @@
+// Whole-number counts from options and input files
+#pragma once
+
+#include <algorithm>
+#include <cctype>
+#include <string>
+
+#include "template.hpp"
+
+namespace hasp {
+
+// A count written in plain digits, from least to most. A fraction, a sign or an exponent (1e3) is
+// refused rather than rounded, since none of them is how a count is meant. what names the count in
+// the error.
+inline int count(const std::string& text, const std::string& what, int least, int most) {
+    bool digits = !text.empty() && std::all_of(text.begin(), text.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
+    if (!digits) throw InputError(what + " is '" + text + "', not a whole number");
+    std::string value = text.substr(std::min(text.find_first_not_of('0'), text.size() - 1));
+    std::string top = std::to_string(most);
+    if (value.size() > top.size() || (value.size() == top.size() && value > top))
+        throw InputError(what + " is " + value + ", more than " + top);
+    int number = std::stoi(value);
+    if (number < least) throw InputError(what + " is " + value + ", less than " + std::to_string(least));
+    return number;
+}
+
+}  // namespace hasp
