@@ -1,6 +1,9 @@
 #include "corner.hpp"
 
+#include <algorithm>
 #include <cctype>
+#include <iterator>
+#include <map>
 #include <fstream>
 #include <sstream>
 
@@ -52,6 +55,8 @@ std::vector<Corner> read_corners(const std::string& path) {
     if (!input) throw InputError(path + ": cannot read the file");
     LineReader reader{path};
     std::vector<Corner> corners;
+    std::vector<int> starts;                        // line of each [[corner]]
+    std::vector<std::map<std::string, int>> given;  // line of each key, by corner
     bool inside = false;
     std::string text;
 
@@ -62,7 +67,11 @@ std::vector<Corner> read_corners(const std::string& path) {
         if (text.empty()) continue;
         if (text.front() == '[') {
             inside = text == "[[corner]]";
-            if (inside) corners.push_back({});
+            if (inside) {
+                corners.push_back({});
+                starts.push_back(reader.line);
+                given.push_back({});
+            }
             continue;
         }
         if (!inside) continue;
@@ -70,9 +79,13 @@ std::vector<Corner> read_corners(const std::string& path) {
         auto equals = text.find('=');
         if (equals == std::string::npos) reader.fail("expected key = value");
         std::string key = trim(text.substr(0, equals)), value = trim(text.substr(equals + 1));
+        if (auto [first, added] = given.back().emplace(key, reader.line); !added)
+            reader.fail(key + " is given twice in one corner (first on line " + std::to_string(first->second) + ")");
         Corner& corner = corners.back();
-        if (key == "name") corner.name = reader.string(value);
-        else if (key == "process") corner.process = reader.string(value);
+        if (key == "name") {
+            corner.name = reader.string(value);
+            if (corner.name.empty()) reader.fail("the corner's name is empty");
+        } else if (key == "process") corner.process = reader.string(value);
         else if (key == "vdd") corner.vdd = reader.number(value);
         else if (key == "temp") corner.temp = reader.number(value);
         else if (key == "params") {
@@ -81,15 +94,33 @@ std::vector<Corner> read_corners(const std::string& path) {
             for (std::string item; std::getline(items, item, ',');) {
                 auto inner = item.find('=');
                 if (inner == std::string::npos) reader.fail("expected name = number in params");
-                corner.params[trim(item.substr(0, inner))] = reader.number(trim(item.substr(inner + 1)));
+                std::string name = trim(item.substr(0, inner));
+                if (corner.params.count(name)) reader.fail(name + " is given twice in params");
+                corner.params[name] = reader.number(trim(item.substr(inner + 1)));
             }
         }
     }
-
-    for (const auto& corner : corners)
-        if (corner.name.empty() || corner.process.empty() || corner.vdd <= 0)
-            throw InputError(path + ": a corner lacks its name, process or vdd");
     if (corners.empty()) throw InputError(path + ": no [[corner]] table");
+
+    // Every key that the tools use, named with the corner's line. The kit's models have a section
+    // for each of the five processes, and every cell of the library has VDDH.
+    for (size_t k = 0; k < corners.size(); ++k) {
+        const Corner& corner = corners[k];
+        auto at = [&](int line) { return path + ":" + std::to_string(line) + ": corner " + (corner.name.empty() ? "" : corner.name + " "); };
+        for (const char* key : {"name", "process", "vdd", "temp", "params"})
+            if (!given[k].count(key)) throw InputError(at(starts[k]) + "has no " + key);
+        const std::string processes[] = {"tt", "ss", "ff", "sf", "fs"};
+        if (std::find(std::begin(processes), std::end(processes), corner.process) == std::end(processes))
+            throw InputError(at(given[k]["process"]) + "has process '" + corner.process + "', not one of tt, ss, ff, sf and fs");
+        if (corner.vdd <= 0) throw InputError(at(given[k]["vdd"]) + "has a vdd that is not positive");
+        auto vddh = corner.params.find("vddh");
+        if (vddh == corner.params.end()) throw InputError(at(given[k]["params"]) + "has no vddh in its params");
+        if (vddh->second <= 0) throw InputError(at(given[k]["params"]) + "has a vddh that is not positive");
+        for (size_t other = 0; other < k; ++other)
+            if (corners[other].name == corner.name)
+                throw InputError(path + ":" + std::to_string(given[k]["name"]) + ": a second corner named " + corner.name +
+                                 " (the first is at line " + std::to_string(starts[other]) + ")");
+    }
     return corners;
 }
 

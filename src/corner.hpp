@@ -15,8 +15,9 @@ struct Corner {
     double supply(const std::string& port) const;  // VDD, VDDH (from params) or VSS
 };
 
-// Reads every [[corner]] table of a sign-off TOML file. Keys other than the corner's are skipped,
-// but a corner line that cannot be read stops with the file and line.
+// Reads every [[corner]] table of a sign-off TOML file. Each corner must give its name, process,
+// vdd, temp and params with vddh; other keys are skipped. A key that is missing, repeated or
+// cannot be read stops with the file and line.
 std::vector<Corner> read_corners(const std::string& path);
 
 const Corner& find_corner(const std::vector<Corner>& corners, const std::string& name);
