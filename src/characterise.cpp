@@ -7,6 +7,8 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <regex>
+#include <set>
 #include <sstream>
 
 #include "template.hpp"
@@ -200,6 +202,132 @@ std::string merge_capacitors(const std::string& netlist, const std::string& path
     for (const auto& line : kept)
         if (!line.empty()) result += line + "\n";
     return result;
+}
+
+std::set<std::string> drawn_models(const Stick& stick) {
+    std::set<std::string> models;
+    for (const auto& row : stick.rows) models.insert(lower(row.model));
+    return models;
+}
+
+void check_netlist(const std::string& netlist, const std::string& path, const Stick& stick, const DeviceParameters& parameters) {
+    static const std::regex spice_number(R"([+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]*)");
+    auto fail = [&](int line, const std::string& message) {
+        throw InputError(path + (line ? ":" + std::to_string(line) : "") + ": " + message);
+    };
+    auto joined = [](const std::vector<std::string>& words) {
+        std::string text;
+        for (const auto& word : words) text += (text.empty() ? "" : " ") + word;
+        return text;
+    };
+    auto listed = [](const std::vector<std::string>& names) {
+        std::string text;
+        for (size_t i = 0; i < names.size(); ++i) text += (i == 0 ? "" : i + 1 == names.size() ? " and " : ", ") + names[i];
+        return text;
+    };
+    std::set<std::string> models = drawn_models(stick);
+    std::vector<std::string> stick_ports;
+    for (const auto& port : stick.ports) stick_ports.push_back(port.name);
+
+    // Logical lines with their first line number, + continuations joined
+    std::vector<std::pair<int, std::vector<std::string>>> lines;
+    std::istringstream input(netlist);
+    int number = 0;
+    for (std::string text; std::getline(input, text);) {
+        ++number;
+        std::istringstream split(text);
+        std::vector<std::string> words;
+        for (std::string word; split >> word;) words.push_back(word);
+        if (words.empty() || words[0][0] == '*') continue;
+        if (words[0][0] == '+' && !lines.empty()) {
+            words[0].erase(0, 1);
+            for (const auto& word : words)
+                if (!word.empty()) lines.back().second.push_back(word);
+            continue;
+        }
+        lines.push_back({number, words});
+    }
+
+    int subckt_line = 0;
+    bool inside = false;
+    std::map<std::string, int> count_of;
+    for (const auto& [line, words] : lines) {
+        std::string first = lower(words[0]);
+        if (first == ".subckt") {
+            if (subckt_line) fail(line, "a second .subckt");
+            subckt_line = line;
+            inside = true;
+            if (words.size() < 2 || lower(words[1]) != lower(stick.name))
+                fail(line, "the subcircuit is " + (words.size() < 2 ? std::string("unnamed") : words[1]) + ", not " + stick.name +
+                               " as the stick (" + stick.path + ") names the cell");
+
+            // The testbench connects the ports by position, in the stick's order
+            std::vector<std::string> ports;
+            for (size_t w = 2; w < words.size() && words[w].find('=') == std::string::npos; ++w) ports.push_back(words[w]);
+            std::vector<std::string> missing, extra;
+            auto has = [](const std::vector<std::string>& list, const std::string& name) {
+                return std::any_of(list.begin(), list.end(), [&](const std::string& item) { return lower(item) == lower(name); });
+            };
+            for (const auto& port : stick_ports)
+                if (!has(ports, port)) missing.push_back(port);
+            for (const auto& port : ports)
+                if (!has(stick_ports, port)) extra.push_back(port);
+            if (!missing.empty())
+                fail(line, "the subcircuit has no port " + joined(missing) + ", which the stick (" + stick.path + ") gives");
+            if (!extra.empty())
+                fail(line, "the subcircuit has port " + joined(extra) + ", which the stick (" + stick.path + ") does not give");
+            if (lower(joined(ports)) != lower(joined(stick_ports)))
+                fail(line, "the subcircuit's ports are " + joined(ports) + ", not in the stick's order " + joined(stick_ports) + " (" +
+                               stick.path + "), by which the testbench connects them");
+            continue;
+        }
+        if (first == ".ends") {
+            inside = false;
+            continue;
+        }
+        if (!inside || (first[0] != 'x' && first[0] != 'm')) continue;
+
+        // A device: its name, nodes and model, then name=value parameters
+        std::vector<std::string> positional;
+        std::vector<std::pair<std::string, std::string>> values;
+        for (const auto& word : words) {
+            auto equals = word.find('=');
+            if (equals == std::string::npos) {
+                if (!values.empty()) fail(line, words[0] + " has '" + word + "' among its parameters");
+                positional.push_back(word);
+            } else {
+                if (equals == 0 || equals + 1 == word.size()) fail(line, words[0] + " has the parameter '" + word + "', not name=value");
+                values.push_back({lower(word.substr(0, equals)), word.substr(equals + 1)});
+            }
+        }
+        std::string model = positional.size() > 1 ? lower(positional.back()) : "";
+        if (!models.count(model)) {
+            std::string drawn = models.empty() ? "no transistor" : listed(std::vector<std::string>(models.begin(), models.end()));
+            fail(line, words[0] + " is " + (model.empty() ? "no device" : "a " + positional.back()) + ", where the stick (" + stick.path +
+                           ") draws " + drawn);
+        }
+        if (first[0] == 'm')
+            fail(line, words[0] + " is a MOS primitive, but the kit's " + model + " is a subcircuit, which takes an X line");
+        if (positional.size() != 6)
+            fail(line, words[0] + " has " + std::to_string(positional.size() - 2) + " nodes, where a " + model +
+                           " has four (drain, gate, source and body)");
+        const auto& known = parameters.at(model);
+        for (const auto& [name, value] : values) {
+            if (!known.count(name)) fail(line, words[0] + " has the parameter " + name + ", which the kit's " + model + " does not take");
+            if (!std::regex_match(value, spice_number))
+                fail(line, words[0] + " has " + name + "=" + value + ", which is not a number; a netlist here defines no parameters");
+        }
+        ++count_of[model];
+    }
+    if (!subckt_line) fail(0, "no .subckt line");
+
+    std::vector<std::string> absent;
+    for (const auto& model : models)
+        if (!count_of.count(model)) absent.push_back(model);
+    if (absent.size() == models.size() && !absent.empty())
+        fail(subckt_line, "the subcircuit holds no transistor, where the stick (" + stick.path + ") draws " + listed(absent));
+    if (!absent.empty())
+        fail(subckt_line, "the subcircuit holds no " + listed(absent) + ", which the stick (" + stick.path + ") draws");
 }
 
 std::vector<Arc> find_arcs(const Stick& stick) {

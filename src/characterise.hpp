@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -34,6 +35,15 @@ struct Arc {
     std::string sense;                          // positive_unate or negative_unate
     std::vector<std::map<std::string, bool>> side_states;
 };
+
+// Lower-case names of the transistor models that the stick's rows draw
+std::set<std::string> drawn_models(const Stick& stick);
+
+// The extracted netlist as the testbench instantiates it: one .subckt named as the cell, with the
+// stick's ports in the stick's order, and every transistor model that the stick draws. Each
+// transistor is an X line on four nodes whose parameters are numbers that the kit's device takes.
+// Anything else stops with the file and line, before any simulation.
+void check_netlist(const std::string& netlist, const std::string& path, const Stick& stick, const DeviceParameters& parameters);
 
 std::vector<Arc> find_arcs(const Stick& stick);
 

@@ -1,4 +1,5 @@
 // hasp-char: Liberty at every corner from the netlists that signoff extract writes
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
@@ -7,6 +8,7 @@
 #include <sstream>
 #include <thread>
 
+#include "count.hpp"
 #include "kit.hpp"
 #include "liberty.hpp"
 #include "template.hpp"
@@ -16,21 +18,27 @@ namespace {
 using namespace hasp;
 namespace fs = std::filesystem;
 
-void usage() {
-    std::cerr << "usage: hasp-char [--limits FILE] [--netlists DIR] [--lef DIR] [--out DIR] [--work DIR] [--jobs N]\n"
-                 "                 [--corner NAME]... [--slews LIST] [--loads LIST] [--max-step TIME] [--print-step TIME]\n"
-                 "                 [--settle NS] [--probe NS] [--kit NAME] [--pdk-root DIR] STICK...\n";
+// Each job is a thread and an ngspice process of its own, so more than 1024 at once cannot be
+// meant on any machine we build on. The bound stays well above nproc, which the Makefile passes.
+constexpr int MOST_JOBS = 1024;
+
+void usage(std::ostream& out) {
+    out << "usage: hasp-char [--limits FILE] [--netlists DIR] [--lef DIR] [--out DIR] [--work DIR] [--jobs N]\n"
+           "                 [--corner NAME]... [--slews LIST] [--loads LIST] [--max-step TIME] [--print-step TIME]\n"
+           "                 [--settle NS] [--probe NS] [--kit NAME] [--pdk-root DIR] STICK...\n"
+           "--jobs takes a whole number of ngspice runs at once, from 1 to "
+        << MOST_JOBS << ".\n";
 }
 
-std::vector<double> number_list(const std::string& text) {
+std::vector<double> number_list(const std::string& text, const std::string& option) {
     std::vector<double> values;
     std::istringstream items(text);
     for (std::string item; std::getline(items, item, ',');) {
         auto value = parse_number(item);
-        if (!value || *value <= 0) throw InputError("'" + text + "' is not a list of positive numbers");
+        if (!value || *value <= 0) throw InputError(option + " is '" + text + "', not a list of positive numbers");
         values.push_back(*value);
     }
-    if (values.empty()) throw InputError("empty list");
+    if (values.empty()) throw InputError(option + " is empty");
     return values;
 }
 
@@ -64,9 +72,14 @@ int main(int argc, char** argv) {
     try {
         for (int i = 1; i < argc; ++i) {
             std::string word = argv[i];
+            if (word == "--help" || word == "-h") {
+                usage(std::cout);
+                return 0;
+            }
             auto value = [&]() -> std::string {
                 if (i + 1 >= argc) {
-                    usage();
+                    std::cerr << "hasp-char: " << word << " needs a value\n";
+                    usage(std::cerr);
                     std::exit(2);
                 }
                 return argv[++i];
@@ -76,27 +89,28 @@ int main(int argc, char** argv) {
             else if (word == "--lef") lef_folder = value();
             else if (word == "--out") out_folder = value();
             else if (word == "--work") work = value();
-            else if (word == "--jobs") jobs = static_cast<int>(number_list(value()).at(0));
+            else if (word == "--jobs") jobs = count(value(), "--jobs", 1, MOST_JOBS);
             else if (word == "--corner") only_corners.push_back(value());
-            else if (word == "--slews") settings.axes.slews_ns = number_list(value());
-            else if (word == "--loads") settings.axes.loads_pf = number_list(value());
+            else if (word == "--slews") settings.axes.slews_ns = number_list(value(), "--slews");
+            else if (word == "--loads") settings.axes.loads_pf = number_list(value(), "--loads");
             else if (word == "--max-step") settings.max_step = value();
             else if (word == "--print-step") settings.print_step = value();
-            else if (word == "--settle") settings.settle_ns = number_list(value()).at(0);
-            else if (word == "--probe") settings.probe_ns = number_list(value()).at(0);
+            else if (word == "--settle") settings.settle_ns = positive_number(value(), "--settle");
+            else if (word == "--probe") settings.probe_ns = positive_number(value(), "--probe");
             else if (word == "--kit") kit_name = value();
             else if (word == "--pdk-root") pdk_root = value();
             else if (!word.empty() && word[0] != '-') sticks.push_back(word);
             else {
-                usage();
+                std::cerr << "hasp-char: unknown option '" << word << "'\n";
+                usage(std::cerr);
                 return 2;
             }
         }
         if (sticks.empty()) {
-            usage();
+            usage(std::cerr);
             return 2;
         }
-        if (jobs < 1) jobs = 1;
+        jobs = std::clamp(jobs, 1, MOST_JOBS);  // the default, one per core
         auto& axes = settings.axes;
         axes.capacitance_slew = std::min(axes.capacitance_slew, axes.slews_ns.size() - 1);
         axes.capacitance_load = std::min(axes.capacitance_load, axes.loads_pf.size() - 1);
@@ -121,6 +135,7 @@ int main(int argc, char** argv) {
             if (!input) throw InputError(extracted + ": no extracted netlist; run signoff extract on " + source.stick.name);
             std::stringstream text;
             text << input.rdbuf();
+            check_netlist(text.str(), extracted, source.stick, device_parameters(kit.root, drawn_models(source.stick)));
             source.netlist = (fs::path(work) / "netlists" / (source.stick.name + ".spice")).string();
             fs::create_directories(fs::path(source.netlist).parent_path());
             std::ofstream(source.netlist) << merge_capacitors(text.str(), extracted);

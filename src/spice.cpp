@@ -1,6 +1,8 @@
 #include "spice.hpp"
 
+#include <algorithm>
 #include <atomic>
+#include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -9,6 +11,9 @@
 #include <regex>
 #include <sstream>
 #include <thread>
+
+#include <sys/wait.h>
+#include <unistd.h>
 
 #include "template.hpp"
 
@@ -54,6 +59,49 @@ BenchCorner bench_corner(const std::string& limits, const std::string& corner_na
     return bench;
 }
 
+namespace {
+
+std::string lower(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+}  // namespace
+
+DeviceParameters device_parameters(const std::string& kit_root, const std::set<std::string>& models) {
+    fs::path folder = fs::path(kit_root) / "libs.tech" / "ngspice" / "models";
+    std::vector<fs::path> files;
+    std::error_code error;
+    for (const auto& entry : fs::directory_iterator(folder, error))
+        if (entry.path().extension() == ".lib") files.push_back(entry.path());
+    if (error) throw InputError(folder.string() + ": cannot read the kit's models: " + error.message());
+    std::sort(files.begin(), files.end());
+
+    // Logical lines, with + continuations joined, until every model has its .subckt
+    DeviceParameters found;
+    for (const auto& file : files) {
+        std::ifstream input(file);
+        std::vector<std::string> joined;
+        for (std::string line; std::getline(input, line);) {
+            if (!line.empty() && line[0] == '+' && !joined.empty()) joined.back() += " " + line.substr(1);
+            else joined.push_back(line);
+        }
+        for (const auto& line : joined) {
+            std::istringstream words(line);
+            std::string keyword, name;
+            if (!(words >> keyword >> name) || lower(keyword) != ".subckt") continue;
+            name = lower(name);
+            if (!models.count(name) || found.count(name)) continue;
+            std::set<std::string>& names = found[name];
+            for (std::string word; words >> word;)
+                if (auto equals = word.find('='); equals != std::string::npos && equals > 0) names.insert(lower(word.substr(0, equals)));
+        }
+    }
+    for (const auto& model : models)
+        if (!found.count(model)) throw InputError(folder.string() + ": the kit defines no device " + model);
+    return found;
+}
+
 std::string spiceinit_text(const std::string& kit_root) {
     std::ostringstream out;
     for (const char* model : {"psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"})
@@ -88,6 +136,32 @@ Measurements read_measurements(const std::string& log, const std::vector<std::st
     return found;
 }
 
+namespace {
+
+bool on_path(const std::string& program) {
+    const char* path = std::getenv("PATH");
+    std::istringstream folders(path ? path : "");
+    for (std::string folder; std::getline(folders, folder, ':');) {
+        fs::path candidate = fs::path(folder.empty() ? "." : folder) / program;
+        std::error_code error;
+        if (fs::is_regular_file(candidate, error) && access(candidate.c_str(), X_OK) == 0) return true;
+    }
+    return false;
+}
+
+}  // namespace
+
+std::string spice_failure(const std::string& log) {
+    static const std::regex cause(R"(error|undefined|unknown|too (many|few)|not found|cannot|can't|could not|no such|fatal|abort)",
+                                  std::regex::icase);
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+        size_t begin = line.find_first_not_of(" \t\r"), end = line.find_last_not_of(" \t\r");
+        if (begin != std::string::npos && std::regex_search(line, cause)) return line.substr(begin, end - begin + 1);
+    }
+    return "";
+}
+
 std::vector<Measurements> run_spice(const std::vector<SpiceJob>& jobs, int workers, const std::string& run_root,
                                     const std::string& kit_root) {
     std::vector<Measurements> results(jobs.size());
@@ -96,6 +170,7 @@ std::vector<Measurements> run_spice(const std::vector<SpiceJob>& jobs, int worke
     std::mutex lock;
     std::string first_error;
     if (workers < 1) workers = 1;
+    if (!jobs.empty() && !on_path("ngspice")) throw SpiceError("ngspice is not on PATH");
 
     auto work = [&](int worker) {
         fs::path folder = fs::absolute(fs::path(run_root) / ("worker" + std::to_string(worker)));
@@ -120,8 +195,14 @@ std::vector<Measurements> run_spice(const std::vector<SpiceJob>& jobs, int worke
                 std::ifstream input(log);
                 std::stringstream text;
                 text << input.rdbuf();
-                if (status != 0)
-                    throw SpiceError(deck.string() + ": ngspice failed (status " + std::to_string(status) + "), see " + log.string());
+                if (status != 0) {
+                    // ngspice's own line for the cause, since its exit status says only that it failed
+                    std::string cause = spice_failure(text.str());
+                    std::string how = WIFEXITED(status) ? "exit status " + std::to_string(WEXITSTATUS(status))
+                                                        : "status " + std::to_string(status);
+                    throw SpiceError(deck.string() + ": ngspice failed (" + how + ")" +
+                                     (cause.empty() ? ", and its log names no cause" : ": " + cause) + "; see " + log.string());
+                }
                 results[index] = read_measurements(text.str(), job.expected, deck.string());
             } catch (const std::exception& error) {
                 std::lock_guard<std::mutex> guard(lock);

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -36,6 +37,11 @@ struct BenchCorner {
 BenchCorner bench_corner(const std::string& limits, const std::string& corner_name, const std::string& netlist,
                          const std::string& folder, const std::string& kit_root);
 
+// Instance parameters of the kit's device subcircuits, in lower case by lower-case model name, from
+// the .subckt lines of the kit's ngspice models. A model that the kit does not define fails.
+using DeviceParameters = std::map<std::string, std::set<std::string>>;
+DeviceParameters device_parameters(const std::string& kit_root, const std::set<std::string>& models);
+
 // .spiceinit for a run folder: the kit's compiled models and one thread
 std::string spiceinit_text(const std::string& kit_root);
 
@@ -52,8 +58,12 @@ using Measurements = std::map<std::string, double>;
 // number, or an ngspice error in the log fails with the deck named.
 Measurements read_measurements(const std::string& log, const std::vector<std::string>& expected, const std::string& deck);
 
+// The first line of an ngspice log that names an error, trimmed, or empty when none does
+std::string spice_failure(const std::string& log);
+
 // Runs every job with at most jobs ngspice processes at once, each worker in its own folder
-// under run_root, and returns the measurements in job order. The first failure stops the run.
+// under run_root, and returns the measurements in job order. The first failure stops the run, and
+// ngspice missing from PATH stops it before any deck.
 std::vector<Measurements> run_spice(const std::vector<SpiceJob>& jobs, int workers, const std::string& run_root,
                                     const std::string& kit_root);
 
