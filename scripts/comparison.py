@@ -424,6 +424,15 @@ def isolation_section(ours_library, kit_library):
 
 
 # FO4 bench results
+def key_line(text, key):
+    """Line of the first place where a JSON text gives key, for messages."""
+    quoted = json.dumps(key)
+    for number, line in enumerate(text.splitlines(), 1):
+        if quoted in line:
+            return number
+    return 1
+
+
 def read_fo4(path):
     """(run, figures) from a CSV with a '# run:' line or a JSON object."""
     path = Path(path)
@@ -444,8 +453,9 @@ def read_fo4(path):
             raise ComparisonError(f"{path}: no figures")
         checked = {}
         for name, value in figures.items():
-            if not isinstance(value, (int, float)) or isinstance(value, bool):
-                raise ComparisonError(f"{path}: figure {name} is not a number: {value!r}")
+            # Python's JSON reader takes NaN and Infinity, which no bench prints as a figure
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise ComparisonError(f"{path}:{key_line(text, name)}: figure {name} is {value!r}, not a number")
             checked[name] = float(value)
         figures = checked
     else:
@@ -473,18 +483,15 @@ def read_fo4(path):
     return run.strip(), figures
 
 
-def bench_figure(value):
-    try:
-        return precision.rounded(value, FO4_UNIT)
-    except precision.PrecisionError as error:
-        raise ComparisonError(f"fo4 bench: {error}") from None
-
-
 def fo4_figure(figures, path, cell, edge):
+    """A bench figure, rounded to the digits that the bench repeats."""
     name = FO4_FIGURE.format(cell=cell, edge=edge)
     if name not in figures:
         raise ComparisonError(f"{path}: no figure {name}")
-    return figures[name]
+    try:
+        return precision.rounded(figures[name], FO4_UNIT)
+    except precision.PrecisionError as error:
+        raise ComparisonError(f"{path}: figure {name}: {error}") from None
 
 
 def names(items):
@@ -593,8 +600,8 @@ def document(ours_library, kit_library, shifter_library, fo4=None, fo4_missing=N
         bench_rows = []
         for our_name, kit_name, _ in timed:
             for edge in EDGES:
-                ours = bench_figure(fo4_figure(figures, path, our_name, edge))
-                kit = bench_figure(fo4_figure(figures, path, kit_name, edge))
+                ours = fo4_figure(figures, path, our_name, edge)
+                kit = fo4_figure(figures, path, kit_name, edge)
                 share = ratio(float(ours), float(kit))
                 bench_rows.append(
                     (our_name, kit_name, edge, ours, kit, "n/a" if share is None else f"{share:.2f}")

@@ -63,9 +63,12 @@ class Group:
     def number(self, name):
         text = self.value(name)
         try:
-            return float(text)
+            value = float(text)
         except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
             self.fail(f"{name} is not a number: {text}", self.simple[name][1])
+        return value
 
     def lists(self, name):
         return [args for args, _ in self.complex.get(name, [])]
@@ -405,6 +408,9 @@ def worst_leakage(cell_group):
 def decimal(group, name):
     text = group.value(name)
     try:
-        return Decimal(text)
+        value = Decimal(text)
     except ArithmeticError:
+        value = Decimal("NaN")
+    if not value.is_finite():
         group.fail(f"{name} is not a number: {text}", group.simple[name][1])
+    return value
