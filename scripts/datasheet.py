@@ -629,16 +629,33 @@ def what_it_does(description, cell_group):
     return sentences
 
 
+def read_template(path):
+    """{key: Decimal} of the template's lengths that a datasheet gives, each a positive number of um."""
+    try:
+        text = path.read_text()
+        template = json.loads(text)
+    except (OSError, json.JSONDecodeError) as error:
+        raise ViewError(f"{path}: cannot read: {error}") from None
+    if not isinstance(template, dict):
+        raise ViewError(f"{path}: expected an object")
+    lengths = {}
+    for key in ("site", "tap_pitch"):
+        if key not in template:
+            raise ViewError(f"{path}: the template has no {key!r}")
+        value = template[key]
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise ViewError(f"{path}:{comparison.key_line(text, key)}: {key} is {value!r}, not a positive length in um")
+        lengths[key] = Decimal(str(value))
+    return lengths
+
+
 def page(description, libraries, corners, typical, template, svg_name, processes=None, sources=None):
     name = description["cell"]
     for key in ("about", "width_um", "height_um"):
         if key not in description:
             raise ViewError(f"{name}: the cell description has no {key!r}")
-    for key in ("site", "tap_pitch"):
-        if key not in template:
-            raise ViewError(f"the template has no {key!r}")
     typical_cell = liberty.cell(libraries[typical], name)
-    site = Decimal(str(template["site"]))
+    site = template["site"]
     width = Decimal(str(description["width_um"]))
     height = Decimal(str(description["height_um"]))
     sites = width / site
@@ -663,7 +680,7 @@ def page(description, libraries, corners, typical, template, svg_name, processes
         levels = [f"{port['name']} on {port['supply']}" for port in description["ports"] if port["use"] in ("input", "output")]
         lines += paragraph(f"It is a level shifter of type {kind}, with {' and '.join(levels)}.")
     if description.get("ties"):
-        tap_pitch = Decimal(str(template["tap_pitch"])).normalize()
+        tap_pitch = template["tap_pitch"].normalize()
         lines += paragraph(f"Rows need a tap every {tap_pitch:f} um, the template's tap pitch.")
     lines += [f".. image:: {svg_name}", ""]
     lines += paragraph(
@@ -818,10 +835,7 @@ def main(arguments=None):
         libraries = {
             corner: liberty.read(options.lib.format(corner=corner)) for corner in corners
         }
-        try:
-            template = json.loads(options.template.read_text())
-        except (OSError, json.JSONDecodeError) as error:
-            raise ViewError(f"{options.template}: cannot read: {error}") from None
+        template = read_template(options.template)
         name = description["cell"]
         sources = None
         typical_cell = liberty.cell(libraries[typical], name)
