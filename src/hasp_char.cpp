@@ -42,6 +42,12 @@ std::vector<double> number_list(const std::string& text, const std::string& opti
     return values;
 }
 
+std::string spice_time(const std::string& text, const std::string& option) {
+    if (!spice_number(text) || std::strtod(text.c_str(), nullptr) <= 0)
+        throw InputError(option + " is '" + text + "', not a positive time as ngspice writes it (50p)");
+    return text;
+}
+
 // Cell area from the SIZE line of its LEF
 double lef_area(const std::string& path) {
     std::ifstream input(path);
@@ -93,8 +99,8 @@ int main(int argc, char** argv) {
             else if (word == "--corner") only_corners.push_back(value());
             else if (word == "--slews") settings.axes.slews_ns = number_list(value(), "--slews");
             else if (word == "--loads") settings.axes.loads_pf = number_list(value(), "--loads");
-            else if (word == "--max-step") settings.max_step = value();
-            else if (word == "--print-step") settings.print_step = value();
+            else if (word == "--max-step") settings.max_step = spice_time(value(), "--max-step");
+            else if (word == "--print-step") settings.print_step = spice_time(value(), "--print-step");
             else if (word == "--settle") settings.settle_ns = positive_number(value(), "--settle");
             else if (word == "--probe") settings.probe_ns = positive_number(value(), "--probe");
             else if (word == "--kit") kit_name = value();

@@ -151,6 +151,11 @@ bool on_path(const std::string& program) {
 
 }  // namespace
 
+bool spice_number(const std::string& text) {
+    static const std::regex form(R"([+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]*)");
+    return std::regex_match(text, form);
+}
+
 std::string spice_failure(const std::string& log) {
     static const std::regex cause(R"(error|undefined|unknown|too (many|few)|not found|cannot|can't|could not|no such|fatal|abort)",
                                   std::regex::icase);
@@ -169,7 +174,7 @@ std::vector<Measurements> run_spice(const std::vector<SpiceJob>& jobs, int worke
     std::atomic<bool> stop{false};
     std::mutex lock;
     std::string first_error;
-    if (workers < 1) workers = 1;
+    workers = std::max(1, std::min(workers, static_cast<int>(jobs.size())));
     if (!jobs.empty() && !on_path("ngspice")) throw SpiceError("ngspice is not on PATH");
 
     auto work = [&](int worker) {

@@ -58,6 +58,10 @@ using Measurements = std::map<std::string, double>;
 // number, or an ngspice error in the log fails with the deck named.
 Measurements read_measurements(const std::string& log, const std::vector<std::string>& expected, const std::string& deck);
 
+// Whether text is a number as ngspice reads it: digits with an optional exponent, then any letters,
+// which ngspice takes as a scale (f, p, n, u, m, k, meg, g, t) and a unit, as in 57f or 0.74u
+bool spice_number(const std::string& text);
+
 // The first line of an ngspice log that names an error, trimmed, or empty when none does
 std::string spice_failure(const std::string& log);
 
