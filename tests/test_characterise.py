@@ -330,6 +330,15 @@ for line in deck.splitlines():
 '''
 
 
+def stand_in_netlist(stick_text, name):
+    # The stick's ports in its order and a transistor of each model it draws, which is what hasp-char
+    # checks of a netlist before the fake ngspice takes over
+    ports = re.findall(r"(?m)^port (\w+)", stick_text)
+    models = sorted(set(re.findall(r"(?m)^[npi]row (\w+)", stick_text)))
+    devices = "".join(f"X{index} VSS VSS VSS VSS {model} w=1u l=1u\n" for index, model in enumerate(models))
+    return f".subckt {name} {' '.join(ports)}\n{devices}.ends {name}\n"
+
+
 @pytest.fixture(scope="module")
 def fake_characterise(tools, repo, tmp_path_factory):
     def run(stick, *options, env=None):
@@ -337,7 +346,7 @@ def fake_characterise(tools, repo, tmp_path_factory):
         folder = tmp_path_factory.mktemp(name)
         for sub in ("bin", "netlists", "lef"):
             (folder / sub).mkdir()
-        (folder / "netlists" / f"{name}.spice").write_text(f".subckt {name} A Y VDD VSS VDDH\n.ends {name}\n")
+        (folder / "netlists" / f"{name}.spice").write_text(stand_in_netlist(stick.read_text(), name))
         (folder / "lef" / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 1.44 BY 7.56 ;\nEND {name}\n")
         script = folder / "bin" / "ngspice"
         script.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)

@@ -1,0 +1,3 @@
+* Test case: hs_inv_1's devices without a subcircuit
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.42u l=0.13u
