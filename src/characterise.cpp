@@ -7,7 +7,6 @@
 #include <filesystem>
 #include <map>
 #include <optional>
-#include <regex>
 #include <set>
 #include <sstream>
 
@@ -211,7 +210,6 @@ std::set<std::string> drawn_models(const Stick& stick) {
 }
 
 void check_netlist(const std::string& netlist, const std::string& path, const Stick& stick, const DeviceParameters& parameters) {
-    static const std::regex spice_number(R"([+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]*)");
     auto fail = [&](int line, const std::string& message) {
         throw InputError(path + (line ? ":" + std::to_string(line) : "") + ": " + message);
     };
@@ -314,7 +312,7 @@ void check_netlist(const std::string& netlist, const std::string& path, const St
         const auto& known = parameters.at(model);
         for (const auto& [name, value] : values) {
             if (!known.count(name)) fail(line, words[0] + " has the parameter " + name + ", which the kit's " + model + " does not take");
-            if (!std::regex_match(value, spice_number))
+            if (!spice_number(value))
                 fail(line, words[0] + " has " + name + "=" + value + ", which is not a number; a netlist here defines no parameters");
         }
         ++count_of[model];
