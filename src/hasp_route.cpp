@@ -70,10 +70,11 @@ struct Terminal {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc == 2 && (std::strcmp(argv[1], "--help") == 0 || std::strcmp(argv[1], "-h") == 0)) {
-        usage(std::cout);
-        return 0;
-    }
+    for (int i = 1; i < argc; ++i)
+        if (std::strcmp(argv[i], "--help") == 0 || std::strcmp(argv[i], "-h") == 0) {
+            usage(std::cout);
+            return 0;
+        }
     for (int i = 1; i < argc; ++i)
         if (argv[i][0] == '-') {
             std::cerr << "hasp-route: unknown option '" << argv[i] << "'\n";

@@ -69,6 +69,7 @@ std::string lower(std::string text) {
 }  // namespace
 
 DeviceParameters device_parameters(const std::string& kit_root, const std::set<std::string>& models) {
+    if (models.empty()) return {};
     fs::path folder = fs::path(kit_root) / "libs.tech" / "ngspice" / "models";
     std::vector<fs::path> files;
     std::error_code error;

@@ -153,6 +153,8 @@ def test_complete_corner_sets_the_temperature(characterise, bad, tmp_path):
     ("foreign_device", 5, f"X2 is a sg13_hv_nmos, where the stick ({STICK}) draws sg13_lv_nmos and sg13_lv_pmos"),
     ("mos_primitive", 3, "M0 is a MOS primitive, but the kit's sg13_lv_nmos is a subcircuit, which takes an X line"),
     ("three_nodes", 3, "X0 has 3 nodes, where a sg13_lv_nmos has four (drain, gate, source and body)"),
+    ("second_subckt", 6, "a second .subckt"),
+    ("spaced_parameter", 3, "X0 has the parameter '=', not name=value"),
 ])
 def test_bad_netlist_fails_before_any_simulation(characterise, bad, tmp_path, case, line, message):
     netlist = bad / "char" / "netlists" / case / "hs_inv_1.spice"
