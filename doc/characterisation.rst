@@ -163,8 +163,16 @@ of cores), and each worker runs in its own folder under ``build/char/run`` with 
 options always give the same files, which signoff's rebuilt check relies on.
 
 A simulation that fails, an ngspice error line, or a measurement that is missing or not a number
-stops the whole run with the cell, arc, corner and deck named. Nothing becomes a zero or a
-skipped table entry.
+stops the whole run with the cell, arc, corner and deck named, and a failed ngspice run is
+reported with the error line from its log. Nothing becomes a zero or a skipped table entry.
+
+Before any deck runs, each netlist is checked against its stick file: the subcircuit must have
+the stick's ports in the stick's order (the testbench connects them by position), hold a
+transistor of every model the stick draws and nothing else, and give each device only numbers
+and parameters that the kit's model takes, because ngspice ignores a parameter name it does not
+know. A corner of the limits file must give every key the characteriser uses (name, process,
+vdd, temp and VDDH's voltage), so a missing ``temp`` stops the run rather than characterising
+at 0 C. ``--jobs`` takes a whole number from 1 to 1024.
 
 Level shifters
 --------------

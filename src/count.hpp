@@ -9,6 +9,10 @@
 
 namespace hasp {
 
+// Each job is a thread and an ngspice process of its own, so more than 1024 at once cannot be
+// meant on any machine we build on. The bound stays well above nproc, which the Makefile passes.
+constexpr int MOST_JOBS = 1024;
+
 // A count written in plain digits, from least to most. A fraction, a sign or an exponent (1e3) is
 // refused rather than rounded, since none of them is how a count is meant. what names the count in
 // the error.

@@ -18,10 +18,6 @@ namespace {
 using namespace hasp;
 namespace fs = std::filesystem;
 
-// Each job is a thread and an ngspice process of its own, so more than 1024 at once cannot be
-// meant on any machine we build on. The bound stays well above nproc, which the Makefile passes.
-constexpr int MOST_JOBS = 1024;
-
 void usage(std::ostream& out) {
     out << "usage: hasp-char [--limits FILE] [--netlists DIR] [--lef DIR] [--out DIR] [--work DIR] [--jobs N]\n"
            "                 [--corner NAME]... [--slews LIST] [--loads LIST] [--max-step TIME] [--print-step TIME]\n"
@@ -135,7 +131,7 @@ int main(int argc, char** argv) {
         std::vector<double> areas;
         std::string extracted_names;
         for (const auto& path : sticks) {
-            CellSource source{read_stick(path), ""};
+            CellSource source{read_stick(path, kit.grid), ""};
             std::string extracted = (fs::path(netlists) / (source.stick.name + ".spice")).string();
             std::ifstream input(extracted);
             if (!input) throw InputError(extracted + ": no extracted netlist; run signoff extract on " + source.stick.name);

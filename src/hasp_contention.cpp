@@ -6,6 +6,7 @@
 #include <iostream>
 #include <sstream>
 
+#include "count.hpp"
 #include "contention.hpp"
 #include "corner.hpp"
 #include "kit.hpp"
@@ -26,11 +27,9 @@ void usage() {
                  "sign-off limits file instead. --table finds the flip voltage in a sweep that was kept.\n";
 }
 
-int whole(const std::string& text, const std::string& what) {
-    double value = positive_number(text, what);
-    if (value != std::floor(value)) throw InputError(what + " is '" + text + "', not a whole number");
-    return static_cast<int>(value);
-}
+// 10 mV steps from 0 V to the highest VDDH of any corner are fewer than 400, so a run of more
+// steps than that cannot be meant
+constexpr int MOST_STEPS_PER_RUN = 400;
 
 // lsup_1_flip_vdd for hs_lsup_1
 std::string figure_prefix(const std::string& cell) { return cell.rfind("hs_", 0) == 0 ? cell.substr(3) : cell; }
@@ -64,8 +63,8 @@ int main(int argc, char** argv) {
                 return 2;
             }
             std::string value = argv[++i];
-            if (word == "--jobs") jobs = whole(value, "--jobs");
-            else if (word == "--steps-per-run") steps_per_run = whole(value, "--steps-per-run");
+            if (word == "--jobs") jobs = count(value, "--jobs", 1, MOST_JOBS);
+            else if (word == "--steps-per-run") steps_per_run = count(value, "--steps-per-run", 1, MOST_STEPS_PER_RUN);
             else if (word == "--max-step") max_step = value;
             else if (word == "--cell") cell = value;
             else if (word == "--dir") folder = value;

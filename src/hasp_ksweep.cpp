@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "corner.hpp"
+#include "count.hpp"
 #include "kit.hpp"
 #include "ksweep.hpp"
 #include "spice.hpp"
@@ -87,7 +88,7 @@ int main(int argc, char** argv) {
                 return 2;
             }
             std::string value = argv[++i];
-            if (word == "--jobs") jobs = static_cast<int>(positive_number(value, "--jobs"));
+            if (word == "--jobs") jobs = count(value, "--jobs", 1, MOST_JOBS);
             else if (word == "--pairing") chosen.push_back(value);
             else if (word == "--limits") limits = value;
             else if (word == "--corner") corner_name = value;

@@ -89,7 +89,8 @@ int main(int argc, char** argv) {
     try {
         // Same rules as hasp-compile: the kit's table and the template's wire height
         const char* pdk_root = std::getenv("PDK_ROOT");
-        RouteRules rules = route_rules(read_template(DEFAULT_TEMPLATE), read_kit(pdk_root ? pdk_root : "", DEFAULT_KIT));
+        Kit kit = read_kit(pdk_root ? pdk_root : "", DEFAULT_KIT);
+        RouteRules rules = route_rules(read_template(DEFAULT_TEMPLATE, kit.grid), kit);
 
         std::ifstream input(path);
         if (!input) throw InputError(path + ": cannot read the file");

@@ -237,6 +237,24 @@ def test_char_help_is_its_usage(tools, repo):
     assert result.stdout.startswith("usage: hasp-char") and "from 1 to 1024" in result.stdout
 
 
+# The other tools' counts, read by the same parser before anything runs
+@pytest.mark.parametrize("tool, options, message", [
+    ("hasp-ksweep", ("--jobs", "1.5"), "--jobs is '1.5', not a whole number"),
+    ("hasp-ksweep", ("--jobs", "1e12"), "--jobs is '1e12', not a whole number"),
+    ("hasp-ksweep", ("--jobs", "1025"), "--jobs is 1025, more than 1024"),
+    ("hasp-contention", ("--jobs", "0"), "--jobs is 0, less than 1"),
+    ("hasp-contention", ("--jobs", "1e12"), "--jobs is '1e12', not a whole number"),
+    ("hasp-contention", ("--steps-per-run", "401"), "--steps-per-run is 401, more than 400"),
+    ("hasp-contention", ("--steps-per-run", "2.5"), "--steps-per-run is '2.5', not a whole number"),
+])
+def test_other_counts_fail(tools, repo, tmp_path, tool, options, message):
+    result = subprocess.run([repo / "build" / "tools" / tool, *options, "--dir", tmp_path / "out"], cwd=repo,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr == f"{tool}: {message}\n"
+    assert not (tmp_path / "out").exists()
+
+
 # comparison.py and datasheet.py
 def compare(ours, fo4, output):
     return comparison.main([str(ours), str(Path(os.environ["PDK_ROOT"]) / KIT_LIB), "-o", str(output), "--fo4", str(fo4),
