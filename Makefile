@@ -34,6 +34,7 @@ VERILOG := $(CELLS:%=build/views/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/views/datasheets/%.rst) $(CELLS:%=build/views/datasheets/%.svg)
 
 .PHONY: all tools cells extract characterise generated reports views test clean
+.DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
 # A kit file that is missing stops the first rule that reads it, naming the file and its kit

@@ -81,3 +81,10 @@ def test_unset_pdk_root_is_named(repo, current):
     assert result.returncode != 0
     assert f"/{IHP_LAYERS} is missing: the IHP SG13G2 kit (ihp-sg13g2) must be installed under PDK_ROOT (not set)" \
         in result.stderr
+
+
+# The kit files' own rules come before all, so a plain make must still build everything
+def test_plain_make_builds_all(repo):
+    result = make(repo, os.environ["PDK_ROOT"], "-pnq")
+    goals = [line for line in result.stdout.splitlines() if line.startswith(".DEFAULT_GOAL")]
+    assert goals == [".DEFAULT_GOAL := all"]
