@@ -49,7 +49,7 @@ all: tools cells characterise generated block
 # C++ tools
 tools: $(TOOLS)
 
-$(TOOLS) &: CMakeLists.txt $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp)
+$(TOOLS) &: CMakeLists.txt $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp tests/unit/*.hpp)
 	cmake -S . -B build/tools -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/tools -j $(JOBS)
 

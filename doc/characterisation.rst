@@ -267,9 +267,9 @@ figures:
      -
 
 In the schematic run the input PMOS sources and bodies are moved onto their own 1.2 V sources,
-so the charge through them is measured apart from the output stage's. By hand, A can push at
-most C\ :sub:`ox` W L (VDDH - VDD) through those gates, with the kit's oxide thickness of
-6.945 nm for sg13_hv_pmos: 4.97 fF/um\ :sup:`2` x 2.48 um\ :sup:`2` x 2.1 V = 25.9 fC. The
+so the charge through them is measured apart from the output stage's. A can push at most
+C\ :sub:`ox` W L (VDDH - VDD) through those gates, which with the kit's oxide thickness of
+6.945 nm for sg13_hv_pmos comes to 4.97 fF/um\ :sup:`2` x 2.48 um\ :sup:`2` x 2.1 V = 25.9 fC. The
 21.3 fC returned lies between half of that bound and the bound, as the test requires, and the
 test also requires each Liberty edge within 10 % of the extracted run. The input stage of
 hs_lsdn_2 is to move onto VDDH (design review rows 36 to 38), which will change these figures.

@@ -276,7 +276,7 @@ def test_lsdn_2_rise_returns_charge_to_vdd(repo, extracted, tmp_path):
           f"{-split['dd']:.2f} fC drawn by the output stage and the load")
     assert returned > -split["dd"] > 0
 
-    # By hand: at most Cox W L (VDDH - VDD) of gate charge, with the kit's oxide thickness of sg13_hv_pmos
+    # The bound: at most Cox W L (VDDH - VDD) of gate charge, with the kit's oxide thickness of sg13_hv_pmos
     models = (KIT / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_parm.lib").read_text()
     tox = {float(value) for value in re.findall(r"toxo\s*=\s*'([\d.e+-]+)\*sg13g2_hv_pmos_toxo'", models)}
     assert len(tox) == 1

@@ -9,26 +9,14 @@
 #include "characterise.hpp"
 #include "liberty.hpp"
 #include "template.hpp"
+#include "unit.hpp"
 
 using namespace hasp;
 
 namespace {
 
-void expect(bool condition, const std::string& what) {
-    if (!condition) throw std::runtime_error("expected " + what);
-}
-
-// Runs body and expects it to throw with text in its message
-void expect_throw(const std::function<void()>& body, const std::string& text) {
-    try {
-        body();
-    } catch (const std::exception& error) {
-        std::string message = error.what();
-        if (message.find(text) == std::string::npos) throw std::runtime_error("message '" + message + "' lacks '" + text + "'");
-        return;
-    }
-    throw std::runtime_error("expected a failure naming '" + text + "'");
-}
+using unit::expect;
+using unit::expect_throw;
 
 Stick cell_with(const std::vector<std::string>& inputs, const std::string& function_text) {
     Stick stick;
@@ -244,7 +232,7 @@ void check_energy_edges(const std::string& function_text, bool rise_in_first_win
     expect(std::fabs(fall - (rise_in_first_window ? second : first)) < 1e-9, "fall energy from its own window");
 }
 
-const std::map<std::string, std::function<void()>> CHECKS{
+const unit::Checks CHECKS{
     {"shifter_type_lh", [] { expect(level_shifter_type(shifter("VDD", "VDDH"), TYPICAL) == "LH", "LH from VDD to VDDH"); }},
     {"shifter_type_hl", [] { expect(level_shifter_type(shifter("VDDH", "VDD"), TYPICAL) == "HL", "HL from VDDH to VDD"); }},
     {"shifter_type_none", [] { expect(level_shifter_type(shifter("VDD", "VDD"), TYPICAL).empty(), "no shift on one supply"); }},
@@ -543,20 +531,4 @@ const std::map<std::string, std::function<void()>> CHECKS{
 
 }  // namespace
 
-int main(int argc, char** argv) {
-    if (argc == 2 && std::string(argv[1]) == "--list") {
-        for (const auto& [name, check] : CHECKS) std::cout << name << "\n";
-        return 0;
-    }
-    if (argc != 2 || !CHECKS.count(argv[1])) {
-        std::cerr << "usage: hasp-unit --list | CHECK\n";
-        return 2;
-    }
-    try {
-        CHECKS.at(argv[1])();
-    } catch (const std::exception& error) {
-        std::cerr << argv[1] << ": " << error.what() << "\n";
-        return 1;
-    }
-    return 0;
-}
+int main(int argc, char** argv) { return unit::run("hasp-unit", CHECKS, argc, argv); }

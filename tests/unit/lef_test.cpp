@@ -5,26 +5,14 @@
 #include <string>
 
 #include "lef.hpp"
+#include "unit.hpp"
 
 using namespace hasp;
 
 namespace {
 
-void expect(bool condition, const std::string& what) {
-    if (!condition) throw std::runtime_error("expected " + what);
-}
-
-// Runs body and expects it to throw with text in its message
-void expect_throw(const std::function<void()>& body, const std::string& text) {
-    try {
-        body();
-    } catch (const std::exception& error) {
-        std::string message = error.what();
-        if (message.find(text) == std::string::npos) throw std::runtime_error("message '" + message + "' lacks '" + text + "'");
-        return;
-    }
-    throw std::runtime_error("expected a failure naming '" + text + "'");
-}
+using unit::expect;
+using unit::expect_throw;
 
 // One NMOS 0.5 um wide and 0.13 um long: VSS on the left, Y on the right, the gate contact of A above
 Layout inverter() {
@@ -62,7 +50,7 @@ std::string pin_block(const std::string& lef, const std::string& pin) {
     return lef.substr(start, end - start);
 }
 
-const std::map<std::string, std::function<void()>> CHECKS{
+const unit::Checks CHECKS{
     {"areas_of_inverter",
      [] {
          auto areas = antenna_areas(inverter());
@@ -158,20 +146,4 @@ const std::map<std::string, std::function<void()>> CHECKS{
 
 }  // namespace
 
-int main(int argc, char** argv) {
-    if (argc == 2 && std::string(argv[1]) == "--list") {
-        for (const auto& [name, check] : CHECKS) std::cout << name << "\n";
-        return 0;
-    }
-    if (argc != 2 || !CHECKS.count(argv[1])) {
-        std::cerr << "usage: hasp-unit-lef --list | CHECK\n";
-        return 2;
-    }
-    try {
-        CHECKS.at(argv[1])();
-    } catch (const std::exception& error) {
-        std::cerr << argv[1] << ": " << error.what() << "\n";
-        return 1;
-    }
-    return 0;
-}
+int main(int argc, char** argv) { return unit::run("hasp-unit-lef", CHECKS, argc, argv); }
