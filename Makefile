@@ -33,7 +33,7 @@ RESULTS := doc/results/hasp_values.csv doc/results/hasp_stress_values.csv
 VERILOG := $(CELLS:%=build/views/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/views/datasheets/%.rst) $(CELLS:%=build/views/datasheets/%.svg)
 
-.PHONY: all tools cells extract characterise generated reports views test clean
+.PHONY: all tools cells extract characterise generated reports views test clean shifter-study
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -100,6 +100,12 @@ reports: $(TYPICAL_LIB) build/block/hs_block.summary.csv | $(KIT_LIB) $(SHIFTER_
 	cp build/doc/k_sweep.rst build/doc/comparison.rst doc/
 	cp build/doc/results/hasp_values.csv build/doc/results/hasp_stress_values.csv doc/results/
 	cp build/block/hs_block.summary.csv doc/results/hs_block.csv
+
+# The shifter study: every candidate core beside the kit's sg13g2_LevelUp at the locked and stress
+# corners. It runs for minutes, so it is in neither all nor CI. STUDY_OPTIONS can add, for example,
+# --extracted hs_lsup_1=build/extracted/hs_lsup_1.spice.
+shifter-study: build/tools/hasp-contention build/tools/hasp-compile | $(KIT_MODELS)
+	$(PYTHON) benches/shifter_study/study.py --jobs $(JOBS) $(STUDY_OPTIONS)
 
 # Committed copies of the built views
 views: all
