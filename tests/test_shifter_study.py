@@ -43,9 +43,9 @@ def test_reader_fails_on_a_missing_flip_delay(cases):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("results_garbled.csv", r"results_garbled.csv:5: fall_delay of hs_lsup_1 at typ_1p20V_3p30V_25C is 'failed', not a number"),
-    ("results_missing.csv", r"results_missing.csv:5: fall_delay of hs_lsup_1 at typ_1p20V_3p30V_25C is '', not a number"),
-    ("results_short.csv", r"results_short.csv:5: 4 fields, not 7"),
+    ("results_garbled.csv", "results_garbled.csv:5: fall_delay of hs_lsup_1 at typ_1p20V_3p30V_25C is 'failed', not a number"),
+    ("results_missing.csv", "results_missing.csv:5: fall_delay of hs_lsup_1 at typ_1p20V_3p30V_25C is '', not a number"),
+    ("results_short.csv", "results_short.csv:5: 4 fields, not 7"),
 ])
 def test_results_reader_fails_on_a_bad_row(cases, tmp_path, capsys, case, message):
     assert study.main(["--table", str(cases / case), "--rst", str(tmp_path / "table.rst")]) == 1
@@ -125,6 +125,49 @@ def test_candidate_that_cannot_run(cases, tmp_path, case, message):
     candidate = study.Candidate(case, cases / f"{case}.cdl")
     with pytest.raises(study.StudyError, match=re.escape(message)):
         study.candidate_netlist(candidate, tmp_path)
+
+
+def test_candidate_list():
+    candidates = study.read_candidates(REPO / "benches" / "shifter_study" / "candidates.txt")
+    assert candidates[0] == study.Candidate("hs_lsup_1", REPO / "cells" / "hs_lsup_1.cdl", REPO / "cells" / "hs_lsup_1.stick")
+
+
+def test_candidate_by_name_alone(cases):
+    folder = cases / "candidates"
+    assert study.read_candidates(cases / "candidates_alone.txt") == [study.Candidate("resized", folder / "resized.cdl", folder / "resized.stick")]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("candidates_short", "candidates_short.txt:3: expected a name, or a name, a schematic and a stick"),
+    ("candidates_twice", "candidates_twice.txt:3: candidate hs_lsup_1 is given twice or is the kit's cell"),
+    ("candidates_kit", "candidates_kit.txt:2: candidate sg13g2_LevelUp is given twice or is the kit's cell"),
+    ("candidates_empty", "candidates_empty.txt: no candidate"),
+])
+def test_bad_candidate_list(cases, case, message):
+    with pytest.raises(study.StudyError, match=re.escape(message)):
+        study.read_candidates(cases / f"{case}.txt")
+
+
+def test_extracted_netlist(extracted):
+    assert study.extracted_subcircuit(extracted("hs_lsup_1")) == "hs_lsup_1"
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("hs_isolo_1", "0 subcircuits with ports A Y VDD VSS VDDH, not one"),
+    ("hs_inv_1", "hs_inv_1 has no node out or outb, which hasp-contention probes"),
+])
+def test_extracted_netlist_that_cannot_run(extracted, cell, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.extracted_subcircuit(extracted(cell))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("size_garbled", "has SIZE 15.36 BY 7,56, not two numbers"),
+    ("size_missing", "has 0 SIZE lines, not one"),
+])
+def test_bad_lef_size(cases, case, message):
+    with pytest.raises(study.StudyError, match=re.escape(message)):
+        study.lef_area(cases / f"{case}.lef", "area")
 
 
 # The table's picks of the worst corner, from a kept results file
