@@ -101,8 +101,8 @@ def test_width_with_half_off_grid_is_drawn_on_grid(compile_cell, tmp_path):
 @pytest.mark.parametrize("cell, old, new", [
     ("hs_inv_1", "w=0.74 ", "w=0.735 "),
     ("hs_inv_1", "w=1.42 ", "w=1.425 "),
-    ("hs_lsup_1", "w=2.2 l=0.45 : VSS inb out", "w=2.195 l=0.45 : VSS inb out"),
-    ("hs_lsup_1", "w=0.3 l=2.0", "w=0.305 l=2.0"),
+    ("hs_lsup_1", "w=2.2 l=0.45 : VSS inb Y", "w=2.195 l=0.45 : VSS inb Y"),
+    ("hs_lsup_1", "w=0.3 l=2.4", "w=0.305 l=2.4"),
     ("hs_lsup_1", "w=0.68 l=0.40", "w=0.675 l=0.40"),
     ("hs_lsdn_2", "w=1.55 l=0.40 : ab A VDD", "w=1.545 l=0.40 : ab A VDD"),
 ])

@@ -73,9 +73,10 @@ def test_unreadable_vector_list(views, cases, tmp_path):
 
 
 def test_delays_are_simulated(views, tmp_path):
-    # hs_lsup_1 falls in about 2 ns, so a 1 ns wait must catch y_h before it settles
+    # y settles within 0.36 ns through hs_lsdn_2 and hs_inv_1, and y_h takes at least 0.9 ns through
+    # the isolation cells and hs_lsup_1 as well, so a 0.6 ns wait must catch y_h alone
     assert ROUTED.exists(), f"run make first: {ROUTED} is the netlist that place and route writes"
-    found = failures(simulate(tmp_path, ROUTED, views, parameters=["-Phs_block_tb.SETTLE=1"]))
+    found = failures(simulate(tmp_path, ROUTED, views, parameters=["-Phs_block_tb.SETTLE=0.6"]))
     assert found and {output for *_, output, _, _ in found} <= {"y_h[0]", "y_h[1]"}, found
 
 

@@ -138,8 +138,8 @@ def test_swapped_inputs_fail_the_state_check(contention, repo, tmp_path):
 
 def test_strong_pull_up_fails_at_the_corner_vdd(contention, repo, tmp_path):
     # Wide, short latch PMOS that the pull-downs cannot overcome even at the corner's VDD
-    netlist = schematic_file(tmp_path / "cell", [("MP1 outb out VDDH VDDH sg13_hv_pmos W=0.3u L=2u", "MP1 outb out VDDH VDDH sg13_hv_pmos W=3u L=0.4u"),
-                                                  ("MP2 out outb VDDH VDDH sg13_hv_pmos W=0.3u L=2u", "MP2 out outb VDDH VDDH sg13_hv_pmos W=3u L=0.4u")])
+    netlist = schematic_file(tmp_path / "cell", [("MP1 outb out VDDH VDDH sg13_hv_pmos W=0.3u L=2.4u", "MP1 outb out VDDH VDDH sg13_hv_pmos W=3u L=0.4u"),
+                                                  ("MP2 out outb VDDH VDDH sg13_hv_pmos W=0.3u L=2.4u", "MP2 out outb VDDH VDDH sg13_hv_pmos W=3u L=0.4u")])
     result = sweep(contention, repo, netlist, tmp_path / "run", "--steps-per-run", "2")
     assert result.returncode == 1
     assert f"corner {COLD_SF}: the cell does not switch at the corner's own VDD" in result.stderr

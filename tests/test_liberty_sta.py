@@ -10,7 +10,7 @@ sys.path.insert(0, str(REPO / "scripts"))
 import liberty  # noqa: E402
 
 CORNERS = ("typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C", "slow_1p08V_3p00V_m40C", "fast_1p32V_3p60V_m40C")
-LARGEST_SLEW = 2.5074
+SLEWS = (0.0186, 2.5074)  # the first and last input slews of the tables
 
 
 def library(corner):
@@ -53,15 +53,15 @@ def run_sta(folder, corner, design, body):
     return result.stdout
 
 
-def violators(folder, corner, extra_pf):
-    # Output pins that break max_slew and max_capacitance with every input at the largest table slew,
+def violators(folder, corner, extra_pf, slew):
+    # Output pins that break max_slew and max_capacitance with every input at the given table slew,
     # loading one output at a time with its max_capacitance plus extra_pf and the others with 1 fF.
     # report_check_types -violators leaves out slacks under about 1 % of the limit, so each pin is
     # judged alone by the worst check, which reports any negative slack.
     outputs, inputs = driven_outputs(corner)
     cells = sorted({cell for cell, _ in outputs})
     ports = {key: f"o{cells.index(key[0])}_{key[1]}" for key in outputs}
-    body = f"set_input_transition {LARGEST_SLEW} [all_inputs]\nset_load 0.001 [all_outputs]\n"
+    body = f"set_input_transition {slew} [all_inputs]\nset_load 0.001 [all_outputs]\n"
     for key, limit in outputs.items():
         body += (f"set_load {limit + extra_pf:.6f} [get_ports {ports[key]}]\nputs \"=== {key[0]} {key[1]} slew\"\n"
                  "report_check_types -max_slew -digits 5\n"
@@ -76,9 +76,10 @@ def violators(folder, corner, extra_pf):
     return outputs, found
 
 
+@pytest.mark.parametrize("slew", SLEWS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_no_slew_violation_at_max_capacitance(corner, tmp_path):
-    outputs, found = violators(tmp_path, corner, 0)
+def test_no_slew_violation_at_max_capacitance(corner, slew, tmp_path):
+    outputs, found = violators(tmp_path, corner, 0, slew)
     assert len(outputs) >= 5
     assert found == {}
 
@@ -86,19 +87,21 @@ def test_no_slew_violation_at_max_capacitance(corner, tmp_path):
 # Two rounding steps (0.1 fF each) past the limit, every output breaks its max_capacitance
 @pytest.mark.parametrize("corner", CORNERS)
 def test_capacitance_violation_just_past(corner, tmp_path):
-    outputs, found = violators(tmp_path, corner, 0.0002)
+    outputs, found = violators(tmp_path, corner, 0.0002, SLEWS[-1])
     assert found.get("capacitance") == set(outputs)
 
 
 # A limit under the last load is set by a slew that leaves the table soon after, at some corner
+# and input slew
 def test_max_capacitance_is_tight(tmp_path):
     limited = {key for key, limit in driven_outputs(CORNERS[0])[0].items() if limit < 0.3}
     assert ("hs_lsup_1", "Y") in limited
     slewed = set()
     for corner in CORNERS:
-        folder = tmp_path / corner
-        folder.mkdir()
-        slewed |= violators(folder, corner, 0.001)[1].get("slew", set())
+        for slew in SLEWS:
+            folder = tmp_path / f"{corner}_{slew}"
+            folder.mkdir()
+            slewed |= violators(folder, corner, 0.001, slew)[1].get("slew", set())
     assert limited <= slewed
 
 

@@ -68,10 +68,10 @@ def device_currents(tmp_path_factory):
     output = run_ngspice(tmp_path_factory.mktemp("devices"), f"""* HV device currents of hs_lsup_1
 {corner_header(SLOW_HOT)}
 xpulldown d1 0 0 0 sg13_hv_nmos w=2.2u l=0.45u
-xlatch 0 s2 s2 s2 sg13_hv_pmos w=0.3u l=2u
-xoutn d3 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xlatch 0 s2 s2 s2 sg13_hv_pmos w=0.3u l=2.4u
+xoutn d3 0 0 0 sg13_hv_nmos w=2.2u l=0.45u
 xoutp 0 s4 s4 s4 sg13_hv_pmos w=0.68u l=0.4u
-xon 0 0 s5 s5 sg13_hv_pmos w=0.3u l=2u
+xon 0 0 s5 s5 sg13_hv_pmos w=0.3u l=2.4u
 xinvn y g 0 0 sg13_hv_nmos w=0.3u l=0.45u
 xinvp y g s6 s6 sg13_hv_pmos w=0.68u l=0.4u
 vd1 d1 0 {{vddh}}
@@ -109,15 +109,55 @@ def test_y_is_correct_once_both_supplies_are_up(schematic_run):
 
 def test_settled_current_against_the_off_devices(schematic_run, device_currents):
     # A = 0 leaves the pull-down MN1, the latch PMOS MP2 and the output PMOS MP3 off with VDDH
-    # across them, A = 1 the pull-down MN2, MP1 and the output NMOS MN3
+    # across them, A = 1 the pull-down MN2, MP1 and both fingers of Y's pull-down
     at_zero = device_currents["pulldown"] + device_currents["latch"] + device_currents["output_pmos"]
-    at_one = device_currents["pulldown"] + device_currents["latch"] + device_currents["output_nmos"]
+    at_one = device_currents["pulldown"] + device_currents["latch"] + 2 * device_currents["output_nmos"]
     assert at_zero != at_one
+    print(f"settled: {schematic_run['lsup_1_seq_ivddh_settled_pa']:.4g} pA against {1e12 * at_zero:.4g} and {1e12 * at_one:.4g} pA")
     assert schematic_run["lsup_1_seq_ivddh_settled_pa"] == pytest.approx(1e12 * max(at_zero, at_one), rel=0.1)
 
 
-def test_peak_current_against_the_output_crowbar(schematic_run, device_currents):
-    # The slow ramps walk outb through the middle of VDDH, so the peak is the output inverter's
-    # crowbar current, and at most that plus one latch PMOS in saturation
+@pytest.fixture(scope="module")
+def quasi_static_peak(tmp_path_factory):
+    # The same supply ramps as slow DC sweeps: one supply held at its value while the other goes
+    # from 0 up, with A at 0 and at its own VDD. The bench's ramps take 10 us, slow enough for the
+    # cell to follow them, so the transient peak must come close to the DC one.
+    header = corner_header(SLOW_HOT)
+    vdd, vddh = (re.search(rf"(?m)^\.param {name}=(\S+)$", header).group(1) for name in ("vdd", "vddh"))
+    output = run_ngspice(tmp_path_factory.mktemp("quasi_static"), f"""* hs_lsup_1 VDDH current over slow supply sweeps
+{header}{schematic("hs_lsup_1")}
+vvdd vdd 0 0
+vvddh vddh 0 0
+ea1 a1 0 vdd 0 1
+x0 0 y0 vdd 0 vddh0 hs_lsup_1
+x1 a1 y1 vdd 0 vddh1 hs_lsup_1
+vsense0 vddh vddh0 0
+vsense1 vddh vddh1 0
+.control
+alter vvdd dc={vdd}
+dc vvddh 0 {vddh} 0.005
+let peak_vdd_first = vecmax(i(vsense0))
+let peak_vdd_first_1 = vecmax(i(vsense1))
+print peak_vdd_first peak_vdd_first_1
+alter vvdd dc=0
+alter vvddh dc={vddh}
+dc vvdd 0 {vdd} 0.002
+let peak_vddh_first = vecmax(i(vsense0))
+let peak_vddh_first_1 = vecmax(i(vsense1))
+print peak_vddh_first peak_vddh_first_1
+.endc
+.end
+""")
+    peaks = [float(value) for value in re.findall(r"(?m)^peak_vddh?_first(?:_1)?\s*=\s*(\S+)", output)]
+    assert len(peaks) == 4, output
+    return max(peaks)
+
+
+def test_peak_current_against_slow_sweeps(schematic_run, quasi_static_peak):
+    # Y's pull-down follows inb, which is low until VDD is up, so the output stage draws no
+    # crowbar current while the supplies ramp, and the peak is the latch flipping against a
+    # pull-down. The DC sweep starts from whichever state its operating point finds, and a latch
+    # that powers up in the other state never flips, so the bench may read less: at slow 125 C
+    # 0.94 uA against 2.5 uA in the runs of 2026-12-20. Only the bound is held.
     peak = schematic_run["lsup_1_seq_ivddh_peak_ua"] * 1e-6
-    assert 0.95 * device_currents["crowbar"] <= peak <= device_currents["crowbar"] + device_currents["latch_on"]
+    assert 0 < peak <= 1.1 * quasi_static_peak

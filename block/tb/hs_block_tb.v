@@ -5,9 +5,10 @@ module hs_block_tb;
     localparam int INPUTS = 5;
     localparam int MOST_COMBINATIONS = 256;
 
-    // The slowest arc (hs_lsup_1 falling) is about 2 ns. Icarus applies the cell views' specify
-    // delays only when it is run with -gspecify.
-    parameter time SETTLE = 20ns;
+    // The slowest path (a_h through hs_lsup_1 to y_h) is about 1 ns. Icarus applies the cell views'
+    // specify delays only when it is run with -gspecify. SETTLE is real, so a test can wait less
+    // than 1 ns.
+    parameter realtime SETTLE = 20ns;
 
     logic [1:0] a_h;
     logic [1:0] b;
