@@ -7,8 +7,8 @@ candidate keeps the cross-coupled sg13_hv_pmos pair. A candidate is a schematic
 (``benches/shifter_study/candidates/NAME.cdl``, a subcircuit with ports A Y VDD VSS VDDH whose
 latch nodes are named out and outb, out being high and outb low while A is 1, as
 ``hasp-contention`` expects) and a stick file of the same name for its area. The list of candidates is
-``benches/shifter_study/candidates.txt``. Its first entry is today's hs_lsup_1, read in place
-from ``cells``.
+``benches/shifter_study/candidates.txt``. Its last entry is hs_lsup_1 as it is built now, read in place
+from ``cells``, and lsup_first keeps hs_lsup_1 as first built.
 
 ``make shifter-study`` runs the whole study. It is not part of ``make all`` or CI, because each
 candidate takes 140 to 200 s of simulation per netlist (in the run below). The runner is
@@ -103,16 +103,43 @@ point.
 Candidates
 ----------
 
-The candidates' rows join the table below as their schematics and sticks are added to the list.
+Every candidate keeps the plain latch's floorplan (NMOS below the VDDH strip, the VDDH PMOS in
+the island under it, the thin input PMOS in the VDD band) and its input inverter, pull-downs and
+cross-coupled sg13_hv_pmos pair. They differ in how the latch pulls up and in what drives Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Candidate
+     - Circuit
+   * - lsup_first
+     - hs_lsup_1 as first built: latch PMOS 0.3/2.0 um, pull-downs 2.2/0.45 um, an output inverter
+       of 0.3/0.45 and 0.68/0.40 um on outb
+   * - lsup_resized
+     - the plain latch resized: latch PMOS 0.3/1.6 um, each pull-down two fingers of 2.2 um
+   * - lsup_skewed
+     - lsup_resized with the output NMOS at 1.2 um, so that Y switches early on the slow rise of
+       outb
+   * - lsup_split
+     - latch PMOS 0.3/2.4 um, an input inverter of 1.0/1.9 um, and an output stage whose PMOS
+       (0.68/0.40 um) is gated by outb while its pull-down (two fingers of 2.2/0.45 um) is gated
+       straight by inb
+   * - lsup_rcc
+     - each latch node pulled up through a 0.3/0.4 um PMOS gated by the node itself in series with
+       one gated by the other node, beside a weak cross-coupled keeper of 0.3/2.0 um
+   * - lsup_rcc_split
+     - the pull-up of lsup_rcc with the output stage of lsup_split
+
+The pull-up of lsup_rcc and lsup_rcc_split follows "Low Power and High Speed Voltage Level
+Shifter Based on Cross Coupled Pull Up Network", sections Reference Circuit and Waveforms and
+Netlist, a public description of the circuit that was read in full. It credits a journal paper
+that was not read, and nothing here is taken from that paper. The keeper is ours, because without
+it the high node stalled about 0.4 V short of VDDH. No readable source was found for the output
+stage of lsup_split, so it is named by its circuit.
 
 Results
 -------
-
-The study run of 2026-12-20 11:30 UTC (``make shifter-study JOBS=2
-STUDY_OPTIONS="--extracted hs_lsup_1=build/extracted/hs_lsup_1.spice"``, which ran
-``benches/shifter_study/study.py --jobs 2 --extracted hs_lsup_1=build/extracted/hs_lsup_1.spice``)
-made every figure of this table, with A's slew at 96.6 ps and 10 fF on Y. It took 248 s for the
-92 runs.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +168,7 @@ made every figure of this table, with A's slew at 96.6 ps and 10 fF on Y. It too
      - 0.000371 uA at sf_1p08V_3p60V_125C
      - 356 uA at fast_1p32V_3p60V_m40C
      - 95.2 um2
-   * - hs_lsup_1
+   * - lsup_first
      - schematic
      - 0.81 V at ss_1p08V_3p60V_m40C
      - 0.296 ns
@@ -153,23 +180,115 @@ made every figure of this table, with A's slew at 96.6 ps and 10 fF on Y. It too
      - 32.6 uA at fs_1p08V_3p60V_125C
      - 68.7 uA at fast_1p32V_3p60V_m40C
      - 116 um2
+   * - lsup_resized
+     - schematic
+     - 0.77 V at ss_1p08V_3p60V_m40C
+     - 0.242 ns
+     - 1.26 ns
+     - 0.155 ns
+     - 0.294 ns
+     - 0.407 ns at slow_1p08V_3p00V_125C
+     - 2.13 ns at slow_1p08V_3p00V_125C
+     - 0.000496 uA at fs_1p08V_3p60V_125C
+     - 73.8 uA at fast_1p32V_3p60V_m40C
+     - 123 um2
+   * - lsup_skewed
+     - schematic
+     - 0.77 V at ss_1p08V_3p60V_m40C
+     - 0.277 ns
+     - 1.15 ns
+     - 0.163 ns
+     - 0.231 ns
+     - 0.478 ns at slow_1p08V_3p00V_125C
+     - 1.98 ns at slow_1p08V_3p00V_125C
+     - 0.000497 uA at fs_1p08V_3p60V_125C
+     - 117 uA at fast_1p32V_3p60V_m40C
+     - 123 um2
+   * - lsup_split
+     - schematic
+     - 0.80 V at ss_1p08V_3p60V_m40C
+     - 0.324 ns
+     - 0.301 ns
+     - 0.192 ns
+     - 0.402 ns
+     - 0.575 ns at slow_1p08V_3p00V_125C
+     - 0.934 ns at slow_1p08V_3p00V_125C
+     - 0.000310 uA at fs_1p08V_3p60V_125C
+     - 2.30 uA at ss_1p08V_3p60V_m40C
+     - 123 um2
+   * - lsup_rcc
+     - schematic
+     - 0.79 V at ss_1p08V_3p60V_m40C
+     - 0.378 ns
+     - 0.741 ns
+     - 0.181 ns
+     - 0.198 ns
+     - 0.745 ns at slow_1p08V_3p00V_125C
+     - 1.34 ns at slow_1p08V_3p00V_125C
+     - 28.3 uA at fast_1p32V_3p60V_m40C
+     - 90.6 uA at fast_1p32V_3p60V_m40C
+     - 142 um2
+   * - lsup_rcc_split
+     - schematic
+     - 0.79 V at ss_1p08V_3p60V_m40C
+     - 0.372 ns
+     - 0.289 ns
+     - 0.204 ns
+     - 0.298 ns
+     - 0.711 ns at slow_1p08V_3p00V_125C
+     - 0.749 ns at slow_1p08V_3p00V_125C
+     - 0.000333 uA at fs_1p08V_3p60V_125C
+     - 2.43 uA at fs_1p08V_3p60V_125C
+     - 145 um2
+   * - hs_lsup_1
+     - schematic
+     - 0.80 V at ss_1p08V_3p60V_m40C
+     - 0.324 ns
+     - 0.301 ns
+     - 0.192 ns
+     - 0.402 ns
+     - 0.575 ns at slow_1p08V_3p00V_125C
+     - 0.934 ns at slow_1p08V_3p00V_125C
+     - 0.000310 uA at fs_1p08V_3p60V_125C
+     - 2.30 uA at ss_1p08V_3p60V_m40C
+     - 123 um2
    * - hs_lsup_1
      - extracted
-     - 0.81 V at ss_1p08V_3p60V_m40C
-     - 0.358 ns
-     - 1.79 ns
-     - 0.177 ns
-     - 0.398 ns
-     - 0.673 ns at slow_1p08V_3p00V_125C
-     - 3.06 ns at slow_1p08V_3p00V_125C
-     - 46.3 uA at fast_1p32V_3p60V_m40C
-     - 68.6 uA at fast_1p32V_3p60V_m40C
-     - 116 um2
+     - 0.80 V at ss_1p08V_3p60V_m40C
+     - 0.364 ns
+     - 0.315 ns
+     - 0.202 ns
+     - 0.478 ns
+     - 0.667 ns at slow_1p08V_3p00V_125C
+     - 1.11 ns at slow_1p08V_3p00V_125C
+     - 0.000683 uA at fs_1p08V_3p60V_125C
+     - 4.87 uA at fs_1p08V_3p60V_125C
+     - 123 um2
 
-The kit cell is faster on the falling input, slower on the rising one and smaller, but its latch
-stops flipping below 0.95 V, where our locked row asks 0.85 V at every stress corner. Its peak VDDH
-current while the supplies ramp is about five times hs_lsup_1's. In the same run hs_lsup_1's VDD-off
-current depends on the netlist. On the schematic it is below 0.001 uA at slow_1p08V_3p00V_m40C,
-sf_1p08V_3p60V_m40C, sf_1p08V_3p60V_125C and ss_1p08V_3p60V_m40C and 6.96 to 32.6 uA at the other
-six corners, while the extracted netlist draws 16.2 to 46.3 uA at every corner. A candidate's
-VDD-off current must therefore be judged on its extracted netlist.
+In the plain latch the fall waits for outb to rise through the long latch PMOS, which the flip row
+needs, so resizing and skewing the output inverter gain little on the fall (1.15 to 1.26 ns at
+typ). lsup_split does not wait: Y's pull-down follows inb, which rises as soon as A falls, and it
+wins against the output PMOS until outb is up. That puts both edges within 0.5 ns at typ, on the
+extracted netlist too (0.364 and 0.315 ns), keeps the flip voltage at 0.80 V at the worst stress
+corner, and, because inb is at 0 V while VDD is off, leaves the output stage no path from VDDH
+whatever level outb takes. The regulated pull-up of lsup_rcc_split gives the same figures with a
+faster slow-corner fall, but needs six more sites. The fight between the output PMOS and the
+pull-down costs energy: 265 fC from VDDH per cycle at 10 fF against 111 fC for lsup_first, in
+runs of 2026-12-20 made while the candidates were sized, whose scripts were not kept.
+
+The VDDH current with VDD off depends on the state the latch powers up in, and this bench takes
+whichever state it finds. With the latch leaned each way by 2 fF on out or on outb, in those same
+runs, lsup_resized drew up to 49.1 uA and lsup_skewed up to
+113.9 uA at fast_1p32V_3p60V_m40C, while lsup_split and lsup_rcc_split stayed under 1e-4 uA in
+both states at the four locked corners. lsup_skewed also breaks the 100 uA limit on the peak
+current while the supplies ramp.
+
+lsup_split is the chosen core, and hs_lsup_1 is now built on it (the last two rows). It misses
+the area aim: 123.4 um2 (34 sites), against the kit cell's 95.2 um2. No candidate came below 34
+sites in this floorplan, because the flip row needs a latch PMOS of about 2 um or more and the
+compiler draws no HV PMOS narrower than 0.3 um. A VDDH band in place of the VDD band in the
+shifters was estimated at about 29 sites, which still misses 95.2 um2, and is not built.
+
+The kit cell is faster on its rise, slower on its fall and smaller, but its latch stops flipping
+below 0.95 V, where our locked row asks 0.85 V at every stress corner, and its peak VDDH current
+while the supplies ramp is 356 uA.
