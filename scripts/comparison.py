@@ -55,11 +55,16 @@ SHIFTERS = (
         "hs_lsup_1", "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1", {"A": "A", "Y": "X"}, area_um2=43, delay_ns=0.5,
         reasons={
             "area": "Every PMOS on VDDH must sit in a VDDH island below the strip. The island keeps NW.d1 plus NW.c1 "
-            "(1.24 um) from the HV NMOS on either side and holds the two 2.0 um latch gates, so the lower half of the "
-            "cell is 15 um long, while the band above holds only the thin input PMOS.",
-            "delay fall": "A falling input waits for the long latch PMOS to pull the inner node up to VDDH. It is "
-            "that long so that the latch still flips with VDD at 0.85 V at every stress corner (design review, rows "
-            "16 and 24).",
+            "(1.24 um) from the HV NMOS on either side and holds the two 2.4 um latch gates that keep the flip "
+            "voltage under 0.85 V, so the lower half of the cell is 16 um long, while the band above holds only the "
+            "thin input PMOS (doc/shifter_study.rst).",
+        },
+    ),
+    Shifter(
+        "hs_lsup_4", "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4", {"A": "A", "Y": "X"}, area_um2=95.2, delay_ns=0.5,
+        reasons={
+            "area": "hs_lsup_1's core and island with four times its output stage, which the 3.3 V devices' rows and "
+            "ThickGateOx make longer than the kit's sg13g2_LevelUp box of 95.2 um2 (doc/shifter_study.rst).",
         },
     ),
 )

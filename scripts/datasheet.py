@@ -330,7 +330,7 @@ def bench_table(sources, bench, cell):
     path, run, results = sources["results"]
     short = short_name(cell)
     rows = [row for row_name, row in sources["spec"].items()
-            if row["figure"].startswith(bench + ".") and row_name.startswith(short + "_")]
+            if row["figure"].split(".")[0].startswith(bench) and row_name.startswith(short + "_")]
     if not rows:
         raise ViewError(f"{cell}: no [[spec]] row of the {bench} bench is named {short}_*")
     table = []
@@ -397,8 +397,9 @@ def slow_edge(libraries, slow, description, cell_group):
             near.append(f"{ps(falling)} at {corner}")
             largest.append(ps(falling_largest))
             slower_everywhere = slower_everywhere and falling > rising
-        what = (f"A falling edge on {related} is the slow one, because the long latch PMOS must pull the inner node up "
-                "to VDDH before the output inverter switches." if slower_everywhere else
+        what = (f"A falling edge on {related} is the slow one, because {output}'s pull-down, driven from inb at VDD, "
+                "must win against the output PMOS until the long latch PMOS has pulled outb up to VDDH."
+                if slower_everywhere else
                 f"At the slow corners a falling edge on {related} is not always the slower one.")
         sentences += [
             what,
@@ -418,8 +419,9 @@ def shifter_pages(description, libraries, typical, slow, sources):
     lines += paragraph(*slow_edge(libraries, slow, description, typical_cell))
     lines += paragraph(
         f"VDD must be valid before {', '.join(port['name'] for port in description['ports'] if port['use'] == 'output')} "
-        "is used. With VDDH up and VDD off, both pull-downs are off and the latch holds whatever state mismatch gives it, "
-        "so the output is 0 or VDDH at random until VDD passes the flip voltage (design review, row 1). No cell powered "
+        "is used. With VDDH up and VDD off, both pull-downs are off and the latch holds whatever state mismatch gives it "
+        "(design review, row 1). The output's pull-down, driven from inb, is off as well, so the output stage draws "
+        "nothing from VDDH, and the output floats or sits at VDDH until VDD passes the flip voltage. No cell powered "
         "from VDD can clamp it then."
     )
 

@@ -202,10 +202,11 @@ def test_fo4_figures_are_rounded(cases, ours, kit, installed):
     assert "rounded to the 3 significant digits that the bench repeats" in " ".join(text.split())
 
 
-def test_shifter_reason_names_no_single_corner():
-    reason = comparison.SHIFTERS[0].reasons["delay fall"]
-    assert "every stress corner" in reason
-    assert "sf -40 C" not in reason
+def test_shifter_reasons_name_no_single_corner():
+    reasons = [reason for shifter in comparison.SHIFTERS for reason in shifter.reasons.values()]
+    assert reasons
+    for reason in reasons:
+        assert "sf -40 C" not in reason and "-40 C" not in reason
 
 
 @pytest.mark.parametrize("name", ["fo4.csv", "fo4.json"])
@@ -278,10 +279,12 @@ def test_signoff_run_without_values_fails(repo, cases, ours_path, tmp_path, caps
 
 # Level shifters beside the installed sky130 one
 LSUP = comparison.SHIFTERS[0]
+# The case Liberty's hs_lsup_1 is the first core, whose fall missed its aim, so it carries a reason
+FIRST_CORE = dataclasses.replace(LSUP, reasons={**LSUP.reasons, "delay fall": "the first core's reason."})
 
 
 def test_shifter_figures_at_the_aim_point(shifter, installed):
-    rows = {row[0]: row for row in comparison.shifter_figures(shifter, installed, LSUP)}
+    rows = {row[0]: row for row in comparison.shifter_figures(shifter, installed, FIRST_CORE)}
     assert rows["Area"][1:5] == ("um2", 39.9168, 43, 35.0336)
     assert rows["Area"][5] == "met"
 
@@ -292,7 +295,7 @@ def test_shifter_figures_at_the_aim_point(shifter, installed):
         assert rows[figure][2] == liberty.table(shifter, ours, kind).interpolate(0.0966, 0.01)
         assert rows[figure][4] == liberty.table(installed, theirs, kind).interpolate(0.0966, 0.01)
     assert rows["A to Y delay rise"][5] == "met"
-    assert rows["A to Y delay fall"][5] == "missed: " + LSUP.reasons["delay fall"]
+    assert rows["A to Y delay fall"][5] == "missed: the first core's reason."
 
 
 # The rising edge takes 288.7 ps: an aim at that figure is met, one a hair under it is missed
@@ -317,7 +320,8 @@ def test_shifter_miss_without_a_reason_fails(shifter, installed):
 
 
 def test_shifter_section_says_where_the_kit_is_read(ours, kit, shifter, installed):
-    text = " ".join(comparison.document(shifter, kit, installed, fo4_missing="no bench yet.", counterparts=()).split())
+    text = " ".join(comparison.document(shifter, kit, installed, fo4_missing="no bench yet.", counterparts=(),
+                                        shifters=(FIRST_CORE,)).split())
     assert "library sky130_fd_sc_hd__tt_025C_1v80 with operating conditions tt_025C_1v80 (1.8 V, 25 C)" in text
     assert "voltage_map puts LOWLVPWR at 1.8 V and VPWR at 1.8 V" in text and "both supplies at one voltage" in text
     assert "supplies of 1.2 to 2.1 V (its input_voltage_range)" in text
@@ -492,7 +496,7 @@ def test_our_library_without_an_isolation_cell_fails(repo, ours_path, kit, insta
 def test_installed_library_without_the_isolation_cells_fails(repo, ours, kit):
     shifter_only = liberty.read(repo / "tests" / "fixtures" / SHIFTER_ONLY_LIB)
     with pytest.raises(liberty.LibertyError, match=f"has no cell {ISOLO.kit_cell}"):
-        comparison.document(ours, kit, shifter_only, fo4_missing="no bench yet.")
+        comparison.document(ours, kit, shifter_only, fo4_missing="no bench yet.", shifters=(LSUP,))
 
 
 @pytest.mark.parametrize(

@@ -505,8 +505,16 @@ def shifter_gds(tmp_path_factory):
     return gds
 
 
+# The case Liberty's hs_lsup_1 is the first core, whose fall missed its aim, so it carries a reason
+FIRST_CORE_FALL = "A falling input waits for the long latch PMOS to pull the inner node up to VDDH."
+
+
 @pytest.fixture
-def shifter_sheet(repo, cases, shifter_gds, tmp_path):
+def shifter_sheet(repo, cases, shifter_gds, tmp_path, monkeypatch):
+    first_core = [dataclasses.replace(shifter, reasons={**shifter.reasons, "delay fall": FIRST_CORE_FALL})
+                  for shifter in comparison.SHIFTERS if shifter.cell == "hs_lsup_1"]
+    monkeypatch.setattr(comparison, "SHIFTERS", tuple(first_core))
+
     def write(**changes):
         options = {
             "lib": f"{cases}/liberty/schematic/hasp_{{corner}}.lib",
@@ -535,7 +543,7 @@ def test_shifter_page(cases, shifter_sheet):
     assert "It is a level shifter of type LH, with A on VDD and Y on VDDH." in flat
 
     # The slow edge, from the Liberty at the slow corners
-    assert "A falling edge on A is the slow one, because the long latch PMOS" in flat
+    assert "A falling edge on A is the slow one, because Y's pull-down, driven from inb at VDD" in flat
     for corner in SLOW:
         library = liberty.read(cases / "liberty" / "schematic" / f"hasp_{corner}.lib")
         fall = liberty.table(library, liberty.arc(liberty.cell(library, "hs_lsup_1"), "Y", "A"), "cell_fall")

@@ -1,7 +1,7 @@
 // A small mixed-voltage block that uses every logic cell of the library. Two 3.3 V inputs come
 // in through hs_lsdn_2, a 1.2 V core works on them and on three 1.2 V inputs, and two results
-// leave as 3.3 V outputs through hs_lsup_1 after isolation under iso (one clamped low by
-// hs_isolo_1, one high by hs_isohi_1). The boundary cells are instantiated; the core is RTL.
+// leave as 3.3 V outputs through hs_lsup_1 and hs_lsup_4 after isolation under iso (one clamped low
+// by hs_isolo_1, one high by hs_isohi_1). The boundary cells are instantiated; the core is RTL.
 
 module hs_block (
     input  wire [1:0] a_h,
@@ -30,5 +30,5 @@ module hs_block (
 
     // 3.3 V outputs
     hs_lsup_1 up0 (.A(clamped[0]), .Y(y_h[0]));
-    hs_lsup_1 up1 (.A(clamped[1]), .Y(y_h[1]));
+    hs_lsup_4 up1 (.A(clamped[1]), .Y(y_h[1]));
 endmodule

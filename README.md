@@ -12,7 +12,7 @@ four locked corners, from which the Verilog models and the datasheets are genera
 | Cell | Function | Supplies |
 |---|---|---|
 | hs_inv_1 | `Y = !A` | VDD |
-| hs_lsup_1 | level shifter up, `Y = A` | A on VDD, Y on VDDH |
+| hs_lsup_1, hs_lsup_4 | level shifter up, `Y = A`, drive 1 and 4 | A on VDD, Y on VDDH |
 | hs_lsdn_2 | level shifter down, `Y = A` | A from a 3.3 V driver, Y on VDD |
 | hs_isolo_1 | isolation, `Y = A & !ISO` | VDD |
 | hs_isohi_1 | isolation, `Y = A \| ISO` | VDD |
@@ -20,8 +20,8 @@ four locked corners, from which the Verilog models and the datasheets are genera
 | hs_fill_1, hs_fill_2, hs_fill_4 | fill of 1, 2 and 4 sites | |
 
 Each cell has a datasheet in `doc/datasheets`. The drivers hs_inv_4, hs_buf_2 and hs_buf_8, the
-ties hs_tiehi and hs_tielo, the shifter hs_lsup_4 and the logic cells hs_inv_2, hs_nand2_1 and
-hs_nor2_1 are not built yet. Each of them stands as a row of `signoff/pending`.
+ties hs_tiehi and hs_tielo and the logic cells hs_inv_2, hs_nand2_1 and hs_nor2_1 are not built
+yet. Each of them stands as a row of `signoff/pending`.
 
 ## Set-up on a fresh machine
 
