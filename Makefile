@@ -90,7 +90,7 @@ build/views/verilog/%.v: build/cells/%.json $(TYPICAL_LIB) scripts/verilog_view.
 build/views/datasheets/%.rst build/views/datasheets/%.svg &: build/cells/%.json build/gds/%.gds $(LIBERTY) \
 		$(LIMITS) signoff/hasp.toml signoff/hasp_stress.limits.toml $(wildcard $(RESULTS)) $(SHIFTER_LIB) \
 		template/hs_template.json scripts/datasheet.py scripts/comparison.py scripts/precision.py scripts/signoff_run.py \
-		scripts/verilog_view.py scripts/liberty.py | $(KIT_LAYERS)
+		scripts/verilog_view.py scripts/liberty.py benches/shifter_study/study.py | $(KIT_LAYERS)
 	$(PYTHON) scripts/datasheet.py $< build/gds/$*.gds --shifter-lib $(SHIFTER_LIB) --out-dir $(@D)
 
 # The k sweep report, the kit comparison and the recorded figures of whole signoff runs
@@ -98,7 +98,8 @@ reports: $(TYPICAL_LIB) build/block/hs_block.summary.csv | $(KIT_LIB) $(SHIFTER_
 	test -f build/signoff/hasp/report.json || { echo "reports need a whole run of signoff/hasp.toml first"; exit 1; }
 	test -f build/signoff/hasp_stress/report.json || { echo "reports need a whole run of signoff/hasp_stress.toml first"; exit 1; }
 	$(PYTHON) scripts/k_report.py --run build/signoff/hasp --limits $(LIMITS) --out build/doc/k_sweep.rst
-	$(PYTHON) scripts/comparison.py $(TYPICAL_LIB) $(KIT_LIB) -o build/doc/comparison.rst --run build/signoff/hasp --corner $(TYPICAL) --shifter-lib $(SHIFTER_LIB)
+	$(PYTHON) scripts/comparison.py $(TYPICAL_LIB) $(KIT_LIB) -o build/doc/comparison.rst --run build/signoff/hasp --corner $(TYPICAL) --shifter-lib $(SHIFTER_LIB) \
+		--study doc/results/shifter_study.csv
 	$(PYTHON) scripts/datasheet.py --record-run build/signoff/hasp build/doc/results/hasp_values.csv
 	$(PYTHON) scripts/datasheet.py --record-run build/signoff/hasp_stress build/doc/results/hasp_stress_values.csv \
 		--config signoff/hasp_stress.toml --limits signoff/hasp_stress.limits.toml

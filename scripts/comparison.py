@@ -12,9 +12,12 @@ from pathlib import Path
 
 import liberty
 import precision
+
 from rst import heading, list_table, paragraph
 import signoff_run
 from verilog_view import SLEW_NS
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "shifter_study"))
+import study  # noqa: E402
 
 # Our cell, the kit's cell of the same function and drive, and our pin to the kit's pin
 COUNTERPARTS = (
@@ -519,8 +522,43 @@ def without_counterpart(our_cells, listed, shifters=SHIFTERS):
 
 
 # Document
+# Beside the kit's own level-up, from the shifter study's recorded run
+LEVELUP_CELLS = ("hs_lsup_1", "hs_lsup_4")
+
+
+def levelup_section(study_path):
+    """Our shifters beside sg13g2_LevelUp, from a results file of the shifter study. Each of ours is
+    taken on its extracted netlist, the kit's cell on its schematic, the only netlist it has."""
+    try:
+        run, results = study.read_results(study_path)
+        corners, typical = study.read_corners()
+        stress = [name for name, corner in corners.items() if "stress" in corner.groups]
+        rows = []
+        for cell, kind in [*((cell, "extracted") for cell in LEVELUP_CELLS), (study.KIT_CELL, "schematic")]:
+            rows.append((
+                cell, kind,
+                study.shown(study.worst(results, cell, "schematic", "area", [""]), False),
+                study.shown(study.worst(results, cell, kind, "rise_delay", [typical]), False),
+                study.shown(study.worst(results, cell, kind, "fall_delay", [typical]), False),
+                study.shown(study.worst(results, cell, kind, "flip_vdd", stress)),
+                study.shown(study.worst(results, cell, kind, "ivddh_vdd_off", list(corners))),
+            ))
+    except study.StudyError as error:
+        raise ComparisonError(str(error)) from None
+    lines = heading(f"Beside {study.KIT_CELL}", "-")
+    lines += paragraph(
+        f"The kit's own level-up, {study.KIT_CELL} from its I/O library, has no Liberty, so our shifters are set "
+        f"beside it with the shifter study's benches (doc/shifter_study.rst), in its run {run}. Delays are at "
+        f"{typical} from A at half VDD to Y at half VDDH. The flip voltage is the worst over the stress corners, "
+        "where the specification asks at most 0.85 V, and the VDDH current with VDD off the worst over every corner."
+    )
+    lines += list_table(("Cell", "Netlist", "Area", "Rise delay", "Fall delay", "Flip voltage", "VDDH current with VDD off"),
+                        rows)
+    return lines
+
+
 def document(ours_library, kit_library, shifter_library, fo4=None, fo4_missing=None, counterparts=COUNTERPARTS,
-             shifters=SHIFTERS):
+             shifters=SHIFTERS, study_path=None):
     our_cells = [group.name for group in ours_library.groups("cell")]
     built = [entry for entry in counterparts if entry[0] in our_cells]
     listed = {entry[0] for entry in counterparts}
@@ -588,6 +626,8 @@ def document(ours_library, kit_library, shifter_library, fo4=None, fo4_missing=N
         lines += list_table(("Figure", "HASP", "Kit", "HASP/kit"), table_rows)
 
     lines += shifter_section(ours_library, shifter_library, shifters)
+    if study_path is not None:
+        lines += levelup_section(study_path)
     lines += isolation_section(ours_library, shifter_library)
 
     lines += heading("FO4 bench", "-")
@@ -629,6 +669,7 @@ def main(arguments=None):
     results.add_argument("--fo4-missing", metavar="REASON",
                          help="why there are no fo4 bench results yet")
     parser.add_argument("--corner", default="typ_1p20V_3p30V_25C", help="the corner of the fo4 figures in --run")
+    parser.add_argument("--study", type=Path, help="a results file of the shifter study, for the shifters beside sg13g2_LevelUp")
     options = parser.parse_args(arguments)
 
     try:
@@ -646,7 +687,7 @@ def main(arguments=None):
             run, values = signoff_run.read_run(options.run)
             figures = {f"fo4.{row}": value for (row, where), value in values.items() if where == options.corner}
             fo4 = (options.run, f"the {run}, corner {options.corner}", figures)
-        text = document(ours, kit, shifter_library, fo4=fo4, fo4_missing=options.fo4_missing)
+        text = document(ours, kit, shifter_library, fo4=fo4, fo4_missing=options.fo4_missing, study_path=options.study)
     except (ComparisonError, liberty.LibertyError, signoff_run.RunError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1

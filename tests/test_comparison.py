@@ -532,3 +532,40 @@ def test_isolation_pin_map_the_wrong_way_round_fails(isolation, installed):
     backwards = dataclasses.replace(ISOLO, data=("A", "SLEEP"), enable=("ISO", "A"))
     with pytest.raises(liberty.LibertyError, match="pin SLEEP is not marked isolation_cell_data_pin"):
         comparison.isolation_figures(isolation, installed, backwards)
+
+
+# Our shifters beside sg13g2_LevelUp, from a results file of the shifter study
+
+def study_results(path, flips=None, drop=None):
+    # Every figure the section reads, with made-up values: hs_lsup_1 and hs_lsup_4 extracted, the kit's
+    # cell on its schematic. flips gives (corner, value) pairs for hs_lsup_1; drop leaves out one row.
+    corners, _ = comparison.study.read_corners()
+    stress = [name for name, corner in corners.items() if "stress" in corner.groups]
+    rows = ["candidate,corner,figure,value,unit,netlist,run"]
+    for cell, kind in (("hs_lsup_1", "extracted"), ("hs_lsup_4", "extracted"), ("sg13g2_LevelUp", "schematic")):
+        rows.append(f"{cell},,area,{95.19 if cell == 'sg13g2_LevelUp' else 123.38},um2,schematic,run")
+        rows += [f"{cell},typ_1p20V_3p30V_25C,{figure},0.3,ns,{kind},run" for figure in ("rise_delay", "fall_delay")]
+        for corner in stress:
+            value = dict(flips or {}).get(corner, 0.7) if cell == "hs_lsup_1" else 0.9
+            rows.append(f"{cell},{corner},flip_vdd,{value},V,{kind},run")
+        rows += [f"{cell},{corner},ivddh_vdd_off,0.0001,uA,{kind},run" for corner in corners]
+    rows = [row for row in rows if row != drop]
+    path.write_text("# Test case: made-up figures\n# run: of a made-up study\n" + "\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("flips", [
+    (("sf_1p08V_3p60V_m40C", 0.83), ("ss_1p08V_3p60V_m40C", 0.81)),
+    (("sf_1p08V_3p60V_m40C", 0.81), ("ss_1p08V_3p60V_m40C", 0.83)),
+])
+def test_levelup_section_takes_the_worst_flip(tmp_path, flips):
+    text = " ".join(" ".join(comparison.levelup_section(study_results(tmp_path / "study.csv", flips))).split())
+    worst = max(flips, key=lambda pair: pair[1])
+    assert f"hs_lsup_1 - extracted - 123 um2 - 0.300 ns - 0.300 ns - {worst[1]:.2f} V at {worst[0]}" in text
+    assert "sg13g2_LevelUp - schematic - 95.2 um2" in text and "in its run of a made-up study" in text
+
+
+def test_levelup_section_without_a_figure_fails(tmp_path):
+    path = study_results(tmp_path / "study.csv", drop="hs_lsup_4,typ_1p20V_3p30V_25C,fall_delay,0.3,ns,extracted,run")
+    with pytest.raises(comparison.ComparisonError, match="fall_delay of hs_lsup_4 \\(extracted\\) is missing at typ_1p20V_3p30V_25C"):
+        comparison.levelup_section(path)
