@@ -13,4 +13,6 @@ MP2 out outb VDDH VDDH sg13_hv_pmos W=0.3u L=2.4u
 MP3 Y outb VDDH VDDH sg13_hv_pmos W=0.68u L=0.4u
 MN3 Y inb VSS VSS sg13_hv_nmos W=2.2u L=0.45u
 MN4 Y inb VSS VSS sg13_hv_nmos W=2.2u L=0.45u
+MN5 Y inb VSS VSS sg13_hv_nmos W=2.2u L=0.45u
+MN6 Y inb VSS VSS sg13_hv_nmos W=2.2u L=0.45u
 .ENDS hs_lsup_1

@@ -421,8 +421,9 @@ def shifter_pages(description, libraries, typical, slow, sources):
         f"VDD must be valid before {', '.join(port['name'] for port in description['ports'] if port['use'] == 'output')} "
         "is used. With VDDH up and VDD off, both pull-downs are off and the latch holds whatever state mismatch gives it "
         "(design review, row 1). The output's pull-down, driven from inb, is off as well, so the output stage draws "
-        "nothing from VDDH, and the output floats or sits at VDDH until VDD passes the flip voltage. No cell powered "
-        "from VDD can clamp it then."
+        "nothing from VDDH, and the output sits at VDDH or floats until VDD passes the flip voltage. A floating output "
+        "drifts anywhere from 0.3 to 2.7 V within milliseconds, so a 3.3 V receiver on it draws current unless it is "
+        "gated or VDDH goes down with VDD. No cell powered from VDD can clamp it then."
     )
 
     # Power sequencing

@@ -109,9 +109,9 @@ def test_y_is_correct_once_both_supplies_are_up(schematic_run):
 
 def test_settled_current_against_the_off_devices(schematic_run, device_currents):
     # A = 0 leaves the pull-down MN1, the latch PMOS MP2 and the output PMOS MP3 off with VDDH
-    # across them, A = 1 the pull-down MN2, MP1 and both fingers of Y's pull-down
+    # across them, A = 1 the pull-down MN2, MP1 and the four fingers of Y's pull-down
     at_zero = device_currents["pulldown"] + device_currents["latch"] + device_currents["output_pmos"]
-    at_one = device_currents["pulldown"] + device_currents["latch"] + 2 * device_currents["output_nmos"]
+    at_one = device_currents["pulldown"] + device_currents["latch"] + 4 * device_currents["output_nmos"]
     assert at_zero != at_one
     print(f"settled: {schematic_run['lsup_1_seq_ivddh_settled_pa']:.4g} pA against {1e12 * at_zero:.4g} and {1e12 * at_one:.4g} pA")
     assert schematic_run["lsup_1_seq_ivddh_settled_pa"] == pytest.approx(1e12 * max(at_zero, at_one), rel=0.1)

@@ -58,12 +58,12 @@ def test_thick_gates_lie_inside_the_oxide_and_thin_gates_outside(lsup):
             assert length >= nm(RULES["Gat_a4"])
             grown = db.Region(gate).sized(margin)
             assert (grown - oxide).is_empty(), f"thick gate at {gate.bbox()} less than TGO.c inside ThickGateOx"
-    assert (thin, thick) == (2, 7)
+    assert (thin, thick) == (2, 9)
 
 
 def test_gate_lengths_follow_the_stick(lsup):
     lengths = sorted(gate.bbox().width() for gate in gates(lsup))
-    assert lengths == [130, 130, 400, 450, 450, 450, 450, 2400, 2400]
+    assert lengths == [130, 130, 400, 450, 450, 450, 450, 450, 450, 2400, 2400]
 
 
 def test_island_sits_between_its_template_edges_with_its_inset(lsup):

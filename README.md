@@ -186,10 +186,13 @@ rows.
 ## Condition of use for the level shifters
 
 A level shifter's output is defined only while VDD is valid. With VDDH up and VDD off, both
-pull-downs of hs_lsup_1's latch are off and the latch keeps whatever state it powered up in, so
-Y can be 0 or VDDH. VDD must therefore be up before a 3.3 V output is used. The isolation cells
-run on VDD and cannot help there. `benches/power_sequencing` ramps the supplies in both orders
-and shows Y once both are up (see the datasheet of hs_lsup_1).
+pull-downs of the latch in hs_lsup_1 and hs_lsup_4 are off and the latch keeps whatever state it
+powered up in. Y's own pull-down follows inb, which is at 0 V, so the output stage draws nothing
+from VDDH, but Y then sits at VDDH or floats, and a floating Y drifts anywhere from 0.3 to 2.7 V
+within milliseconds. VDD must therefore be up before a 3.3 V output is used, and while VDD is off
+the 3.3 V receiver on Y must be gated, or VDDH must go down with VDD, or the receiver draws
+current. The isolation cells run on VDD and cannot help there. `benches/power_sequencing` ramps
+the supplies in both orders and shows Y once both are up (see the datasheets of the shifters).
 
 hs_lsdn_2's input stage runs on VDD, so its switching threshold lies far below half of VDDH
 (0.60 to 0.71 V over the locked corners, in the run that doc/results/hasp_values.csv records).
