@@ -669,3 +669,70 @@ decks, the VDDH stripes on the strips for odd row counts, the stacks' Metal1 ins
 strips, every cell's Metal2 out of reach of the VDD and VSS pads, the taps' tie Activ and the
 island's own tie, the mapping rule against Yosys and ABC, and the testbench's expected values
 against the block's function.
+
+Review of the shifter study's core
+----------------------------------
+
+The shifter study replaced hs_lsup_1's output inverter with an output stage whose pull-down is
+driven from inb, a change to the plan's circuit, so the new core was given to one more reviewer
+with no part in it, with the requirements and the plan. It ran ngspice on the schematic and the
+extracted netlist at every corner of both configurations, hasp-contention, and mismatch offsets at
+the worst flip corner. It did not run the kit's DRC or LVS on any variant. Its six findings were
+accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - With two pull-down fingers on Y, outb still low and inb at 1.08 V, Y stopped on a shelf at
+       64 % of VDDH at sf -40 C, 69 % at sf 125 C, 50 % and 58 % at ss 3.6 V -40 C and 125 C, and
+       the rest of the fall waited for outb. The fall slew at 10 fF and slow 125 C was 1.69 ns on
+       the extracted netlist, and max_capacitance fell to 68.7 fF.
+     - medium
+     - Four fingers of Y's pull-down (38 sites, 137.9 um2).
+     - max_capacitance in the Liberty and ``tests/test_liberty_sta.py``; the fall delays and slews
+       of the shifter study's table.
+   * - 46
+     - With VDDH up and VDD off, Y sits at VDDH or floats, and a floating Y drifts from 0.3 to
+       2.7 V within milliseconds (2.68 V within 10 ms at sf 125 C). An HV inverter on Y then drew
+       12.8 uA at typ, 70 uA at fast -40 C and up to 124 uA at sf 125 C, where the first core held Y
+       at 0 V. Keepers on Y either let the latch nodes sit mid-rail again or slow the rise.
+     - medium
+     - The condition of use says that while VDD is off the 3.3 V receiver must be gated or VDDH go
+       down with VDD.
+     - README.md, section Condition of use for the level shifters, and the shifters' datasheets.
+       A power-sequencing run with a receiver on Y and a 10 ms hold is not built (its row in
+       signoff/pending).
+   * - 47
+     - A and inb swapped on the latch pull-downs alone no longer make an inverter: Y floats high at
+       A = 1 and sits at a ratioed low with 94 to 268 uA at A = 0, which reads as Y = A at typ.
+     - medium
+     - The deliberate test bug swaps A and inb on every thick gate, Y's pull-down included, which
+       makes a clean inverter with no static current.
+     - The [[fault]] swapped_inputs, which lvs must fail.
+   * - 48
+     - The output PMOS and the pull-down fight while outb rises: 265 fC from VDDH per cycle at
+       10 fF and typ on the schematic, 348 fC extracted, against 111 to 135 fC for the first core,
+       and a peak of 226 to 423 uA from VDDH on each falling edge.
+     - low
+     - Kept. The Liberty's internal power carries it.
+     - signoff's arcs check of the energies, and the datasheets' energy column.
+   * - 49
+     - A low pulse on A too short for the latch to flip still pulls Y part way down: 0.2 ns gives
+       1.55 V at typ, 1.6 ns gives 0.81 V at ss 3.6 V 125 C, and Y returns to VDDH.
+     - low
+     - A note in the datasheet of each shifter.
+     - The datasheets of hs_lsup_1 and hs_lsup_4.
+   * - 50
+     - A drive-4 stage on the same core loads outb with four times the output PMOS, so the shelf
+       of row 45 grows (fall slew 1.88 ns at slow 125 C with 40 fF on a schematic forecast).
+     - low
+     - hs_lsup_4's pull-down is sized against the shelf, like hs_lsup_1's.
+     - The shifter study's figures for hs_lsup_4 and its max_capacitance.
+

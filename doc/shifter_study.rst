@@ -283,10 +283,12 @@ runs, lsup_resized drew up to 49.1 uA and lsup_skewed up to
 both states at the four locked corners. lsup_skewed also breaks the 100 uA limit on the peak
 current while the supplies ramp.
 
-lsup_split is the chosen core, and hs_lsup_1 is now built on it (the last two rows). It misses
-the area aim: 123.4 um2 (34 sites), against the kit cell's 95.2 um2. No candidate came below 34
-sites in this floorplan, because the flip row needs a latch PMOS of about 2 um or more and the
-compiler draws no HV PMOS narrower than 0.3 um. A VDDH band in place of the VDD band in the
+lsup_split is the chosen core. Its review (design review, row 45) found that with two pull-down
+fingers and inb at 1.08 V, Y stops on a shelf at 50 to 69 % of VDDH at the 3.6 V stress corners
+until outb is up, so hs_lsup_1 is built on it with four fingers of Y's pull-down (the last two
+rows). It misses the area aim: 137.9 um2 (38 sites), against the kit cell's 95.2 um2. No
+candidate came below 34 sites in this floorplan, because the flip row needs a latch PMOS of about
+2 um or more and the compiler draws no HV PMOS narrower than 0.3 um. A VDDH band in place of the VDD band in the
 shifters was estimated at about 29 sites, which still misses 95.2 um2, and is not built.
 
 The kit cell is faster on its rise, slower on its fall and smaller, but its latch stops flipping
