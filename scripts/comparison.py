@@ -59,8 +59,8 @@ SHIFTERS = (
         reasons={
             "area": "Every PMOS on VDDH must sit in a VDDH island below the strip. The island keeps NW.d1 plus NW.c1 "
             "(1.24 um) from the HV NMOS on either side and holds the two 2.4 um latch gates that keep the flip "
-            "voltage under 0.85 V, and beside it the six fingers of the pull-downs on inb fill the lower half of the cell, while the band above holds only the "
-            "thin input PMOS (doc/shifter_study.rst).",
+            "voltage under 0.85 V. Beside it the five fingers on inb (four of Y's pull-down and out's) fill the lower "
+            "half of the cell, while the band above holds only the thin input PMOS (doc/shifter_study.rst).",
         },
     ),
     Shifter(
