@@ -88,7 +88,7 @@ build/views/verilog/%.v: build/cells/%.json $(TYPICAL_LIB) scripts/verilog_view.
 	$(PYTHON) scripts/verilog_view.py $< $(TYPICAL_LIB) $@
 
 build/views/datasheets/%.rst build/views/datasheets/%.svg &: build/cells/%.json build/gds/%.gds $(LIBERTY) \
-		$(LIMITS) signoff/hasp.toml signoff/hasp_stress.limits.toml $(wildcard $(RESULTS)) $(SHIFTER_LIB) \
+		$(LIMITS) signoff/hasp.toml signoff/hasp_stress.limits.toml signoff/hasp_stress.toml $(wildcard $(RESULTS)) $(SHIFTER_LIB) \
 		template/hs_template.json scripts/datasheet.py scripts/comparison.py scripts/precision.py scripts/signoff_run.py \
 		scripts/verilog_view.py scripts/liberty.py benches/shifter_study/study.py | $(KIT_LAYERS)
 	$(PYTHON) scripts/datasheet.py $< build/gds/$*.gds --shifter-lib $(SHIFTER_LIB) --out-dir $(@D)

@@ -141,6 +141,11 @@ stage of lsup_split, so it is named by its circuit.
 Results
 -------
 
+Every figure of this table comes from the shifter study run of 2026-12-20 13:09 UTC
+(``make shifter-study JOBS=6 STUDY_OPTIONS="--extracted hs_lsup_1=build/extracted/hs_lsup_1.spice
+--extracted hs_lsup_4=build/extracted/hs_lsup_4.spice"``), 339 runs in 367 s, with A's slew at
+96.6 ps and 10 fF on Y. Its results are kept in ``doc/results/shifter_study.csv``.
+
 .. list-table::
    :header-rows: 1
 
@@ -243,33 +248,57 @@ Results
    * - hs_lsup_1
      - schematic
      - 0.80 V at ss_1p08V_3p60V_m40C
-     - 0.324 ns
-     - 0.301 ns
-     - 0.192 ns
-     - 0.402 ns
-     - 0.575 ns at slow_1p08V_3p00V_125C
-     - 0.934 ns at slow_1p08V_3p00V_125C
-     - 0.000310 uA at fs_1p08V_3p60V_125C
-     - 2.30 uA at ss_1p08V_3p60V_m40C
-     - 123 um2
+     - 0.364 ns
+     - 0.205 ns
+     - 0.230 ns
+     - 0.150 ns
+     - 0.640 ns at slow_1p08V_3p00V_125C
+     - 0.383 ns at slow_1p08V_3p00V_125C
+     - 0.000307 uA at fs_1p08V_3p60V_125C
+     - 4.27 uA at ss_1p08V_3p60V_m40C
+     - 138 um2
    * - hs_lsup_1
      - extracted
      - 0.80 V at ss_1p08V_3p60V_m40C
-     - 0.364 ns
-     - 0.315 ns
-     - 0.202 ns
-     - 0.478 ns
-     - 0.667 ns at slow_1p08V_3p00V_125C
-     - 1.11 ns at slow_1p08V_3p00V_125C
-     - 0.000683 uA at fs_1p08V_3p60V_125C
-     - 4.87 uA at fs_1p08V_3p60V_125C
-     - 123 um2
+     - 0.397 ns
+     - 0.197 ns
+     - 0.233 ns
+     - 0.150 ns
+     - 0.723 ns at slow_1p08V_3p00V_125C
+     - 0.369 ns at slow_1p08V_3p00V_125C
+     - 0.00108 uA at fs_1p08V_3p60V_125C
+     - 8.30 uA at fs_1p08V_3p60V_125C
+     - 138 um2
+   * - hs_lsup_4
+     - schematic
+     - 0.79 V at ss_1p08V_3p60V_m40C
+     - 0.219 ns
+     - 0.227 ns
+     - 0.0894 ns
+     - 0.229 ns
+     - 0.387 ns at slow_1p08V_3p00V_125C
+     - 0.564 ns at slow_1p08V_3p00V_125C
+     - 0.000574 uA at fs_1p08V_3p60V_125C
+     - 16.1 uA at ss_1p08V_3p60V_m40C
+     - 167 um2
+   * - hs_lsup_4
+     - extracted
+     - 0.80 V at ss_1p08V_3p60V_m40C
+     - 0.248 ns
+     - 0.214 ns
+     - 0.0949 ns
+     - 0.261 ns
+     - 0.451 ns at slow_1p08V_3p00V_125C
+     - 0.637 ns at slow_1p08V_3p00V_125C
+     - 0.00213 uA at fs_1p08V_3p60V_125C
+     - 23.1 uA at fast_1p32V_3p60V_m40C
+     - 167 um2
 
 In the plain latch the fall waits for outb to rise through the long latch PMOS, which the flip row
 needs, so resizing and skewing the output inverter gain little on the fall (1.15 to 1.26 ns at
 typ). lsup_split does not wait: Y's pull-down follows inb, which rises as soon as A falls, and it
 wins against the output PMOS until outb is up. That puts both edges within 0.5 ns at typ, on the
-extracted netlist too (0.364 and 0.315 ns), keeps the flip voltage at 0.80 V at the worst stress
+extracted netlist too, keeps the flip voltage at 0.80 V at the worst stress
 corner, and, because inb is at 0 V while VDD is off, leaves the output stage no path from VDDH
 whatever level outb takes. The regulated pull-up of lsup_rcc_split gives the same figures with a
 faster slow-corner fall, but needs six more sites. The fight between the output PMOS and the
@@ -285,8 +314,9 @@ current while the supplies ramp.
 
 lsup_split is the chosen core. Its review (design review, row 45) found that with two pull-down
 fingers and inb at 1.08 V, Y stops on a shelf at 50 to 69 % of VDDH at the 3.6 V stress corners
-until outb is up, so hs_lsup_1 is built on it with four fingers of Y's pull-down (the last two
-rows). It misses the area aim: 137.9 um2 (38 sites), against the kit cell's 95.2 um2. No
+until outb is up, so hs_lsup_1 is built on it with four fingers of Y's pull-down. On its
+extracted netlist it rises in 0.397 ns and falls in 0.197 ns at typ with 10 fF, within the aim
+of 0.5 ns. It misses the area aim: 137.9 um2 (38 sites), against the kit cell's 95.2 um2. No
 candidate came below 34 sites in this floorplan, because the flip row needs a latch PMOS of about
 2 um or more and the compiler draws no HV PMOS narrower than 0.3 um. A VDDH band in place of the VDD band in the
 shifters was estimated at about 29 sites, which still misses 95.2 um2, and is not built.
@@ -294,3 +324,11 @@ shifters was estimated at about 29 sites, which still misses 95.2 um2, and is no
 The kit cell is faster on its rise, slower on its fall and smaller, but its latch stops flipping
 below 0.95 V, where our locked row asks 0.85 V at every stress corner, and its peak VDDH current
 while the supplies ramp is 356 uA.
+
+hs_lsup_4 takes the same core with an output stage of drive 4: four output PMOS fingers of
+0.64/0.40 um on outb, eight fingers of Y's pull-down on inb, two fingers on each latch pull-down
+and a latch PMOS of 0.3/1.1 um, so that outb comes up about twice as hard against four times the
+gate, and a two-finger input inverter for the ten gates on inb. It is 46 sites (166.9 um2). With
+four times the load (40 fF) it is as fast as hs_lsup_1 with 10 fF: 333 and 306 ps on its extracted
+netlist at typ, in the runs of 2026-12-20 made while it was sized (not kept).
+

@@ -144,7 +144,7 @@ row in each half, such as the input inverter below, keeps both distances. ThickG
 run of neighbouring thick devices with TGO.a to spare, from ``tgo_bottom_inset`` below the strip
 or up to ``tgo_top_inset`` under the top edge.
 
-hs_lsup_1 uses every kind of row except the thick ``prow``:
+hs_lsup_1 uses every kind of row except the thick ``prow`` (its notes left out):
 
 .. code-block:: text
 
@@ -158,20 +158,17 @@ hs_lsup_1 uses every kind of row except the thick ``prow``:
    function Y = A
 
    group input
-   nrow sg13_lv_nmos w=0.64 l=0.13 : VSS A inb
-   prow sg13_lv_pmos w=1.23 l=0.13 : VDD A inb
+   nrow sg13_lv_nmos w=1.0 l=0.13 : VSS A inb
+   prow sg13_lv_pmos w=1.9 l=0.13 : VDD A inb
 
    group pulldown_inb
-   nrow sg13_hv_nmos w=2.2 l=0.45 : VSS inb out
-
-   group latch
-   irow sg13_hv_pmos w=0.3 l=2.0 : out outb VDDH out outb
+   nrow sg13_hv_nmos w=2.2 l=0.45 : VSS inb Y inb VSS inb Y inb VSS inb out
 
    group driver_p
-   irow sg13_hv_pmos w=0.68 l=0.40 : VDDH outb Y
+   irow sg13_hv_pmos w=0.68 l=0.40 : Y outb VDDH
 
-   group driver_n
-   nrow sg13_hv_nmos w=0.3 l=0.45 : Y outb VSS
+   group latch
+   irow sg13_hv_pmos w=0.3 l=2.4 : out outb VDDH out outb
 
    group pulldown_a
    nrow sg13_hv_nmos w=2.2 l=0.45 : outb A VSS
@@ -181,17 +178,16 @@ hs_lsup_1 uses every kind of row except the thick ``prow``:
    contact out track 6 group latch
    contact outb track 2 group latch
    contact outb track 2 group driver_p
-   contact outb track 6 group driver_n
    pin A track 11 columns 0 1
-   pin Y track 3 columns 22 23
+   pin Y track 3 columns 4 5
 
 The gates of the HV NMOS fill their Activ from track 2 to track 7, so their contacts sit above
 the strip on tracks 9 and 10, and their poly crosses the strip to reach them. For the same reason
-the contact strips of a 2.2 um NMOS cross every track below the strip, so the two pull-downs sit
-on either side of the island with their drains towards it. A net that had to pass one of them
-would climb over the strip on Metal2. The latch and the output PMOS share one island, which ends
-in the VDDH tie. A VDDH source in an ``irow`` is strapped up to the VDDH strip, as a VSS source
-runs down to the rail.
+the contact strips of a 2.2 um NMOS cross every track below the strip, so the pull-downs sit on
+either side of the island with their drains towards it: on the left the row of five fingers on
+inb (four of Y's pull-down and the one of out), on the right the pull-down of outb. The output
+PMOS and the latch share one island, which ends in the VDDH tie. A VDDH source in an ``irow`` is
+strapped up to the VDDH strip, as a VSS source runs down to the rail.
 
 Drawing details
 ---------------

@@ -766,7 +766,7 @@ def shifter_sources(options, corners):
     def results(path):
         return (path, *read_results(path))
 
-    stress_spec = spec_rows(options.stress_limits)
+    stress_spec = spec_rows(options.stress_config, options.stress_limits)
     installed = []
 
     def shifter_library():

@@ -31,7 +31,7 @@ module hs_lsup_1 (
 `endif
 
     specify
-        (A => Y) = (0.49641, 2.00741);
+        (A => Y) = (0.537977, 0.255875);
     endspecify
 endmodule
 `endcelldefine

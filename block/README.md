@@ -3,8 +3,9 @@
 hs_block is a small mixed-voltage block that uses every row cell of the library, so that a
 placed and routed block holds each cell as it is drawn today. Two 3.3 V inputs enter through
 hs_lsdn_2, a 1.2 V core of inversions works on them and on three 1.2 V inputs, and two results
-leave as 3.3 V outputs through hs_lsup_1 after isolation under `iso`. hs_isolo_1 clamps `y_h[0]`
-low and hs_isohi_1 clamps `y_h[1]` high while `iso` is asserted.
+leave as 3.3 V outputs after isolation under `iso`, `y_h[0]` through hs_lsup_1 and `y_h[1]`
+through hs_lsup_4. hs_isolo_1 clamps `y_h[0]` low and hs_isohi_1 clamps `y_h[1]` high while `iso`
+is asserted.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
@@ -18,8 +19,8 @@ low and hs_isohi_1 clamps `y_h[1]` high while `iso` is asserted.
 | `VDD`, `VSS`, `VDDH` | supply | | on the TopMetal1 straps |
 
 The 3.3 V outputs are defined only while VDD is up. With VDDH up and VDD off, the latch of each
-hs_lsup_1 holds whatever state it powered up in, and the isolation cells run on VDD, so they
-can't clamp it either. VDD must therefore be valid before `y_h` is used. The 3.3 V inputs must
+shifter holds whatever state it powered up in and `y_h` sits at VDDH or floats, and the isolation
+cells run on VDD, so they can't clamp it either. VDD must therefore be valid before `y_h` is used. The 3.3 V inputs must
 come from a 3.3 V CMOS driver and be held at VSS while VDD is up and their driver is off, as the
 datasheet of hs_lsdn_2 explains.
 
@@ -80,17 +81,18 @@ detailed_route leaves no violation, in the run that doc/results/hs_block.csv rec
 |---|---|
 | hs_fill_1 | 6 |
 | hs_fill_2 | 6 |
-| hs_fill_4 | 72 |
+| hs_fill_4 | 67 |
 | hs_inv_1 | 4 |
 | hs_isohi_1 | 1 |
 | hs_isolo_1 | 1 |
 | hs_lsdn_2 | 2 |
-| hs_lsup_1 | 2 |
+| hs_lsup_1 | 1 |
+| hs_lsup_4 | 1 |
 | hs_tap | 8 |
 
 The worst path at typ_1p20V_3p30V_25C, with the typical Liberty and no parasitics, runs from
-`a_h[0]` through hs_lsdn_2, hs_inv_1, hs_isolo_1 and hs_lsup_1 to `y_h[0]` in 2.01 ns, most of
-it hs_lsup_1's falling output (1.74 ns).
+`a_h[0]` through hs_lsdn_2, hs_inv_1, hs_isolo_1 and hs_lsup_1 to `y_h[0]` in 0.69 ns, of which
+hs_lsup_1's rising output takes 0.37 ns.
 
 ## Running it
 
@@ -102,5 +104,5 @@ checks each output against the function in the table above.
 The routed netlist holds the connections that OpenROAD was given, so its simulation can't see a
 short or an open in the layout. signoff's LVS of hs_block.gds is what covers those. A run on
 switch-level models extracted from each cell's layout, which would also see a fault inside a
-cell such as A and inb swapped on hs_lsup_1's pull-downs, is not built yet (pending row
+cell such as A and inb swapped on hs_lsup_1's thick gates, is not built yet (pending row
 `project:block:icarus`).
