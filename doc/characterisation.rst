@@ -77,11 +77,11 @@ that entry over the supplies is the one of the same state, so the groups add up 
 An output's slew grows with its load, and past the last input slew of the tables no tool can
 look up the next stage's delay. max_capacitance is therefore set at the load where the output's
 slew reaches 2.5074 ns, the worst of all arcs, edges, input slews and corners deciding, so the
-same value stands in every corner's file. hs_lsup_1's Y gets 107.8 fF, set at
+same value stands in every corner's file. hs_lsup_1's Y gets 102.9 fF, set by its rise slew at
 slow_1p08V_3p00V_125C, and every other output keeps 300 fF, the largest load of the tables, because
-its slew stays within 2.5074 ns up to there. ``tests/test_liberty_sta.py`` loads each output in
-OpenSTA with its max_capacitance and the largest input slew at every corner and requires no slew
-violation, then 0.2 fF more and requires a capacitance violation on every output. An output
+its slew stays within 2.5074 ns up to there (hs_lsup_4's included). ``tests/test_liberty_sta.py``
+loads each output in OpenSTA with its max_capacitance and the first and the last input slew at
+every corner and requires no slew violation, then 0.2 fF more and requires a capacitance violation on every output. An output
 with no arc (a tie) keeps the largest load.
 
 The load's own charge is used rather than C V\ :sup:`2` because at 300 fF the internal energy is
@@ -112,9 +112,9 @@ those times over its side states and edges, times 1.5, rounded up to a whole ns.
 output is not within 2 % at the end of its 100 ns stops the run. The 2 % check on every table deck
 stays as it is, so a table point that settles later than its probe stops the run too.
 
-hs_lsup_1 needs this. Its falling input waits for the long latch PMOS, and at 300 fF its output
-settles 10.1 ns after the input edge at the typical corner, 16.5 ns at slow_1p08V_3p00V_125C,
-12.3 ns at slow_1p08V_3p00V_m40C and 7.2 ns at fast_1p32V_3p60V_m40C (hand-run probe decks on the
+hs_lsup_1 as first built needed this. Its falling input waited for the long latch PMOS, and at 300 fF its output
+settled 10.1 ns after the input edge at the typical corner, 16.5 ns at slow_1p08V_3p00V_125C,
+12.3 ns at slow_1p08V_3p00V_m40C and 7.2 ns at fast_1p32V_3p60V_m40C (probe decks run one by one on the
 schematic netlist at 18.6 ps). The fixed 10 ns of the earlier hasp-char is too short at three
 corners, and that version stopped at the first deck of the typical corner. In the hasp-char runs on
 hs_lsup_1's schematic netlist (see Run time) the windows are:

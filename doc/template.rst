@@ -140,13 +140,18 @@ Area beside the kit
      - 2
      - 7.26
    * - hs_lsup_1
-     - 15.36 x 7.56
-     - 32
-     - 116.12
+     - 18.24 x 7.56
+     - 38
+     - 137.89
+   * - hs_lsup_4
+     - 22.08 x 7.56
+     - 46
+     - 166.92
 
 hs_inv_1 is as wide as the kit's inverter and twice as tall, so it takes twice the area.
-hs_lsup_1 is set by the lower half of the cell, where all of its PMOS on VDDH must sit in the
-island (its datasheet gives the reasons and the comparison with a shifter of another kit). Its
+hs_lsup_1 and hs_lsup_4 are set by the lower half of the cell, where all of their PMOS on VDDH
+must sit in the island beside the thick NMOS (doc/shifter_study.rst gives the reasons, and the
+datasheets the comparison with a shifter of another kit). Its
 PMOS is 1.42 um wide against the kit's 1.12 um, at P/N = 1.92, the k that the k sweep bench
 (``hasp-ksweep``) measures for sg13_lv devices on VDD at typ_1p20V_3p30V_25C (P/N ratio k for
 SG13G2, section Results). 0.74 um times

@@ -125,7 +125,7 @@ antenna repair.
 There is one Liberty file per corner, and all four hold the same cells, so each must go to a
 corner of its own. Read into one corner, as a plain `read_liberty` of all four does, the last
 file read sets every delay: OpenSTA 3.1.0 then timed hs_block's worst path at the fast corner's
-1.31 ns where the typical corner gives 2.01 ns. In OpenSTA, after `make`:
+0.45 ns where the typical corner gives 0.69 ns. In OpenSTA, after `make`:
 
 ```tcl
 define_corners typ slow_hot slow_cold fast
