@@ -12,7 +12,8 @@ TESTBENCH = REPO / "block" / "tb" / "hs_block_tb.v"
 RTL = REPO / "block" / "rtl" / "hs_block.v"
 ROUTED = REPO / "build" / "block" / "hs_block.routed.v"
 VIEWS = REPO / "build" / "views" / "verilog"
-CELLS = ("hs_inv_1", "hs_lsdn_2", "hs_isolo_1", "hs_isohi_1", "hs_lsup_1", "hs_tap", "hs_fill_1", "hs_fill_2", "hs_fill_4")
+CELLS = ("hs_inv_1", "hs_lsdn_2", "hs_isolo_1", "hs_isohi_1", "hs_lsup_1", "hs_lsup_4", "hs_tap", "hs_fill_1", "hs_fill_2",
+         "hs_fill_4")
 VECTORS = 2 ** 5
 OUTPUTS = 4
 FAIL = re.compile(r"FAIL vector iso=([01]) b=([01]{2}) a_h=([01]{2}) output (\S+) expected ([01]) got (\S+)")

@@ -17,7 +17,7 @@ import liberty  # noqa: E402
 
 TYPICAL_LIB = REPO / "build" / "views" / "lib" / "hasp_typ_1p20V_3p30V_25C.lib"
 BOUNDARY = {"down0": "hs_lsdn_2", "down1": "hs_lsdn_2", "clamp_low": "hs_isolo_1", "clamp_high": "hs_isohi_1",
-            "up0": "hs_lsup_1", "up1": "hs_lsup_1"}
+            "up0": "hs_lsup_1", "up1": "hs_lsup_4"}
 INVERSIONS = 4
 
 

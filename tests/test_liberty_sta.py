@@ -79,7 +79,9 @@ def violators(folder, corner, extra_pf, slew):
 @pytest.mark.parametrize("slew", SLEWS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_no_slew_violation_at_max_capacitance(corner, slew, tmp_path):
-    outputs, found = violators(tmp_path, corner, 0, slew)
+    # 1 aF under the limit, because OpenSTA's single-precision loads can land a hair over a limit of
+    # the same value and report a slack of 0.00000 as a violation
+    outputs, found = violators(tmp_path, corner, -1e-6, slew)
     assert len(outputs) >= 5
     assert found == {}
 

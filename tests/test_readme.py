@@ -54,9 +54,9 @@ def test_cell_table_gives_the_liberty_functions(repo, readme):
     library = liberty.read(repo / "views" / "lib" / "hasp_typ_1p20V_3p30V_25C.lib")
     for row in tables(readme[: readme.index("## ")])[0][1:]:
         match = re.search(r"`Y = (.*)`", row[1])
-        if match:
-            function = liberty.pin(liberty.cell(library, row[0]), "Y").value("function")
-            assert match[1].replace("\\|", "|") == function, row[0]
+        for name in (name.strip() for name in row[0].split(",")) if match else ():
+            function = liberty.pin(liberty.cell(library, name), "Y").value("function")
+            assert match[1].replace("\\|", "|") == function, name
 
 
 def test_cells_not_built_are_the_pending_cells(repo, readme):

@@ -22,15 +22,15 @@ def cases(cases):
 # Reading the measurements of a run
 
 def test_reader_takes_a_complete_log(cases):
-    values = study.read_measurements((cases / "delay_complete.log").read_text(), DELAY_NAMES, "complete")
+    values = study.read_measurements((cases / "delay_complete.out").read_text(), DELAY_NAMES, "complete")
     assert values["fall_delay_ns"] == pytest.approx(1.37792)
     assert values["y_rise_end"] == pytest.approx(3.3)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("delay_missing.log", "hs_lsup_1 at typ, deck.sp: measurement fall_delay_ns is missing"),
-    ("delay_garbled.log", "hs_lsup_1 at typ, deck.sp: measurement fall_delay_ns is 'failed', not a number"),
-    ("delay_mangled.log", "hs_lsup_1 at typ, deck.sp: measurement y_rise_end is '3.3.00000e+00', not a number"),
+    ("delay_missing.out", "hs_lsup_1 at typ, deck.sp: measurement fall_delay_ns is missing"),
+    ("delay_garbled.out", "hs_lsup_1 at typ, deck.sp: measurement fall_delay_ns is 'failed', not a number"),
+    ("delay_mangled.out", "hs_lsup_1 at typ, deck.sp: measurement y_rise_end is '3.3.00000e+00', not a number"),
 ])
 def test_reader_fails_on_a_bad_log(cases, case, message):
     with pytest.raises(study.StudyError, match=re.escape(message)):
@@ -129,7 +129,9 @@ def test_candidate_that_cannot_run(cases, tmp_path, case, message):
 
 def test_candidate_list():
     candidates = study.read_candidates(REPO / "benches" / "shifter_study" / "candidates.txt")
-    assert candidates[0] == study.Candidate("hs_lsup_1", REPO / "cells" / "hs_lsup_1.cdl", REPO / "cells" / "hs_lsup_1.stick")
+    names = [candidate.name for candidate in candidates]
+    assert names[0] == "lsup_first" and names[-2:] == ["hs_lsup_1", "hs_lsup_4"]
+    assert candidates[-2] == study.Candidate("hs_lsup_1", REPO / "cells" / "hs_lsup_1.cdl", REPO / "cells" / "hs_lsup_1.stick")
 
 
 def test_candidate_by_name_alone(cases):

@@ -141,7 +141,8 @@ def test_dont_use_in_the_committed_liberty(repo, corners):
     for corner in corners:
         cells = liberty.read(repo / "views" / "lib" / f"hasp_{corner}.lib").groups("cell")
         marked = {name: {cell.name for cell in cells if cell.get(name) == "true"} for name in ("dont_use", "is_filler_cell")}
-        assert marked == {"dont_use": fills | {"hs_lsup_1", "hs_lsdn_2", "hs_isolo_1", "hs_isohi_1"}, "is_filler_cell": fills}
+        assert marked == {"dont_use": fills | {"hs_lsup_1", "hs_lsup_4", "hs_lsdn_2", "hs_isolo_1", "hs_isohi_1"},
+                          "is_filler_cell": fills}
         assert {"hs_inv_1", "hs_tap"} <= {cell.name for cell in cells}
 
 

@@ -73,7 +73,8 @@ def test_file_name_order_loses_the_site(repo, tmp_path):
     script = readme_example(repo, "read_lef").splitlines()[0] + "\nforeach lef [lsort [glob views/lef/*.lef]] {\n    read_lef $lef\n}\n"
     status, output = place_row(repo, tmp_path, script)
     assert status != 0
-    assert output.count("ODB-0186") == 8
+    before = [path for path in sorted((repo / "views" / "lef").glob("*.lef")) if path.name < "hs_site.lef"]
+    assert output.count("ODB-0186") == len(before) == 9
     assert "[ERROR DPL-0036] Detailed placement failed." in output
 
 

@@ -47,6 +47,17 @@ library (boundary_cells_usable) {
       function : "A";
     }
   }
+  cell (hs_lsup_4) {
+    area : 116.122;
+    pin (A) {
+      direction : input;
+      capacitance : 0.004;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+    }
+  }
 
   cell (hs_isolo_1) {
     area : 29.0304;

@@ -49,6 +49,18 @@ library (two_input_dont_use) {
       function : "A";
     }
   }
+  cell (hs_lsup_4) {
+    area : 116.122;
+    dont_use : true;
+    pin (A) {
+      direction : input;
+      capacitance : 0.004;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+    }
+  }
 
   cell (hs_isolo_1) {
     area : 29.0304;

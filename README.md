@@ -103,7 +103,7 @@ signoff's rebuilt check holds each to the one that the build makes from the sour
 ### LEF
 
 Read the kit's technology LEF, then `hs_site.lef`, then the cells. Every cell names the site
-`hs_site`, and `hs_site.lef` sorts after eight of the cells' files, so a flow that reads
+`hs_site`, and `hs_site.lef` sorts after nine of the cells' files, so a flow that reads
 `views/lef/*.lef` in file-name order reads those cells before their site exists. OpenROAD then
 drops the site from them (ODB-0186) and detailed placement fails (DPL-0036). In OpenROAD:
 
