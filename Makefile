@@ -49,9 +49,12 @@ all: tools cells characterise generated block
 # C++ tools
 tools: $(TOOLS)
 
+# cmake relinks only the tools whose sources changed, so every tool is touched to stay newer than
+# what it was built from
 $(TOOLS) &: CMakeLists.txt $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp tests/unit/*.hpp)
 	cmake -S . -B build/tools -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/tools -j $(JOBS)
+	touch $(TOOLS)
 
 # Cells from their stick diagrams
 cells: $(GDS) $(LEF) $(DESCRIPTIONS)
