@@ -24,11 +24,6 @@ std::string number(double value) {
     return text;
 }
 
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 std::vector<std::string> supplies(const Stick& stick) {
     std::vector<std::string> found;
     for (const auto& port : stick.ports)

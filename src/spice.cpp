@@ -59,14 +59,10 @@ BenchCorner bench_corner(const std::string& limits, const std::string& corner_na
     return bench;
 }
 
-namespace {
-
 std::string lower(std::string text) {
     for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
 }
-
-}  // namespace
 
 DeviceParameters device_parameters(const std::string& kit_root, const std::set<std::string>& models) {
     if (models.empty()) return {};

@@ -37,6 +37,9 @@ struct BenchCorner {
 BenchCorner bench_corner(const std::string& limits, const std::string& corner_name, const std::string& netlist,
                          const std::string& folder, const std::string& kit_root);
 
+// SPICE names are not case-sensitive, so they are compared in lower case
+std::string lower(std::string text);
+
 // Instance parameters of the kit's device subcircuits, in lower case by lower-case model name, from
 // the .subckt lines of the kit's ngspice models. A model that the kit does not define fails.
 using DeviceParameters = std::map<std::string, std::set<std::string>>;

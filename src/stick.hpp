@@ -82,6 +82,6 @@ struct Stick {
 };
 
 // grid: the kit's drawing grid in nm, which device sizes must be whole multiples of
-Stick read_stick(const std::string& path, Coord grid = 1);
+Stick read_stick(const std::string& path, Coord grid);
 
 }  // namespace hasp

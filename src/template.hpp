@@ -52,6 +52,6 @@ std::optional<double> parse_number(const std::string& text);
 double positive_number(const std::string& text, const std::string& what);
 
 // grid: the kit's drawing grid in nm, which every length must be a whole multiple of
-Template read_template(const std::string& path, Coord grid = 1);
+Template read_template(const std::string& path, Coord grid);
 
 }  // namespace hasp

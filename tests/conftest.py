@@ -41,6 +41,16 @@ def tools():
     return {name: REPO / "build" / "tools" / name for name in TOOLS}
 
 
+# A unit check program of tests/unit: PROGRAM --list names its checks, PROGRAM CHECK runs one
+def listed_unit_checks(program):
+    return subprocess.run([program, "--list"], capture_output=True, text=True, check=True).stdout.split()
+
+
+def run_unit_check(program, check):
+    result = subprocess.run([program, check], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
 @pytest.fixture(scope="session")
 def run(tools):
     # The tools find template/hs_template.json relative to the working directory, so they run

@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import KIT, corner_header, run_ngspice, schematic
+from conftest import KIT, corner_header, listed_unit_checks, run_ngspice, run_unit_check, schematic
 
 UNIT_CHECKS = [
     "arcs_not_unate", "arcs_of_and_or", "arcs_of_inverter",
@@ -47,14 +47,12 @@ def unit(tools, repo):
 
 
 def test_every_unit_check_is_listed(unit):
-    listed = subprocess.run([unit, "--list"], capture_output=True, text=True, check=True).stdout.split()
-    assert sorted(listed) == sorted(UNIT_CHECKS)
+    assert sorted(listed_unit_checks(unit)) == sorted(UNIT_CHECKS)
 
 
 @pytest.mark.parametrize("check", UNIT_CHECKS)
 def test_unit(unit, check):
-    result = subprocess.run([unit, check], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+    run_unit_check(unit, check)
 
 
 @pytest.fixture(scope="module")

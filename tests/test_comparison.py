@@ -280,7 +280,8 @@ def test_signoff_run_without_values_fails(repo, cases, ours_path, tmp_path, caps
 # Level shifters beside the installed sky130 one
 LSUP = comparison.SHIFTERS[0]
 # The case Liberty's hs_lsup_1 is the first core, whose fall missed its aim, so it carries a reason
-FIRST_CORE = dataclasses.replace(LSUP, reasons={**LSUP.reasons, "delay fall": "the first core's reason."})
+FIRST_CORE = dataclasses.replace(LSUP, reasons={
+    **LSUP.reasons, "delay fall": "A falling input waits for the long latch PMOS to pull the inner node up to VDDH."})
 
 
 def test_shifter_figures_at_the_aim_point(shifter, installed):
@@ -295,7 +296,7 @@ def test_shifter_figures_at_the_aim_point(shifter, installed):
         assert rows[figure][2] == liberty.table(shifter, ours, kind).interpolate(0.0966, 0.01)
         assert rows[figure][4] == liberty.table(installed, theirs, kind).interpolate(0.0966, 0.01)
     assert rows["A to Y delay rise"][5] == "met"
-    assert rows["A to Y delay fall"][5] == "missed: the first core's reason."
+    assert rows["A to Y delay fall"][5] == "missed: " + FIRST_CORE.reasons["delay fall"]
 
 
 # The rising edge takes 288.7 ps: an aim at that figure is met, one a hair under it is missed

@@ -1,9 +1,9 @@
 import re
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from conftest import listed_unit_checks, run_unit_check
 
 SITE = 480
 HEIGHT = 7560
@@ -240,14 +240,12 @@ def unit(tools, repo):
 
 
 def test_every_antenna_unit_check_is_listed(unit):
-    listed = subprocess.run([unit, "--list"], capture_output=True, text=True, check=True).stdout.split()
-    assert sorted(listed) == sorted(UNIT_CHECKS)
+    assert sorted(listed_unit_checks(unit)) == sorted(UNIT_CHECKS)
 
 
 @pytest.mark.parametrize("check", UNIT_CHECKS)
 def test_antenna_unit(unit, check):
-    result = subprocess.run([unit, check], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+    run_unit_check(unit, check)
 
 
 @pytest.mark.parametrize("cell, pin", INPUTS)

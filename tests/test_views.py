@@ -19,6 +19,7 @@ import comparison  # noqa: E402
 import datasheet  # noqa: E402
 import liberty  # noqa: E402
 import verilog_view  # noqa: E402
+from test_comparison import FIRST_CORE  # noqa: E402
 
 POINT = {"slew": verilog_view.SLEW_NS, "load": verilog_view.LOAD_PF}
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -506,15 +507,10 @@ def shifter_gds(tmp_path_factory):
     return gds
 
 
-# The case Liberty's hs_lsup_1 is the first core, whose fall missed its aim, so it carries a reason
-FIRST_CORE_FALL = "A falling input waits for the long latch PMOS to pull the inner node up to VDDH."
-
-
+# The case Liberty's hs_lsup_1 is the first core, whose fall missed its aim
 @pytest.fixture
 def shifter_sheet(repo, cases, shifter_gds, tmp_path, monkeypatch):
-    first_core = [dataclasses.replace(shifter, reasons={**shifter.reasons, "delay fall": FIRST_CORE_FALL})
-                  for shifter in comparison.SHIFTERS if shifter.cell == "hs_lsup_1"]
-    monkeypatch.setattr(comparison, "SHIFTERS", tuple(first_core))
+    monkeypatch.setattr(comparison, "SHIFTERS", (FIRST_CORE,))
 
     def write(**changes):
         options = {
