@@ -23,12 +23,13 @@ only faults it could show. Every finding below was accepted, and the architectur
        a 3.3 V output is used). The isolation cells are described as isolating a switched
        1.2 V region while VDD stays up. The enable-type shifters of the next release remove
        the condition (the architecture, section Circuits).
-     - ``benches/power_sequencing`` in signoff/hasp.toml ramps VDD and VDDH in both orders with A
-       at 0 and at 1. Once both supplies are up, Y lies within 4e-6 % of VDDH of its correct
-       value at every locked corner (limit 10 %), the VDDH current peaks at 68.6 uA at
-       fast_1p32V_3p60V_m40C (limit 100 uA) and settles to 37.5 pA at slow_1p08V_3p00V_125C
-       (limit 100 pA), in the run that doc/results/hasp_values.csv records. hs_lsup_1's
-       datasheet and the README state the condition of use, and the datasheets of hs_isolo_1
+     - ``benches/power_sequencing`` in signoff/hasp.toml ramps VDD and VDDH from 0 V in both
+       orders with A at 0 and at 1, for hs_lsup_1 and hs_lsup_4. Once both supplies are up, Y
+       lies within 3e-5 % of VDDH of its correct value at every locked corner (limit 10 %), the
+       VDDH current peaks at 7.4 and 23.2 uA at fast_1p32V_3p60V_m40C (limit 100 uA) and settles
+       to 94 and 190 pA at slow_1p08V_3p00V_125C (limits 100 and 400 pA), in the run that
+       doc/results/hasp_values.csv records. VDD cycled under VDDH is not in that bench (row 51).
+       The shifters' datasheets and the README state the condition of use, and the datasheets of hs_isolo_1
        and hs_isohi_1 say that they need VDD up and do not define Y while it is off. block/README.md states the condition
        for hs_block's 3.3 V outputs.
    * - 2
@@ -426,18 +427,19 @@ OpenROAD or mismatch samples. Its four findings follow.
      - Fix
      - Covered by
    * - 28
-     - hs_lsdn_2 driven by the extracted hs_lsup_1 at slow_1p08V_3p00V_m40C with 23.4 fF on Y:
-       the falling arc takes 660.3 ps against the 600.3 ps that the Liberty gives for the
-       measured 309 ps input slew (+10 %), and 2056.1 against 1625.7 ps (+26.5 %) with 100 fF
-       of wire on A. An HV inverter as driver gives up to +27.7 %. A straight ramp of the same
-       slew reproduces the tables, so the Liberty holds for ramps only. The delay is set by the
-       last fifth of A's fall, below the cell's 0.6 V threshold, where a real edge slows down
-       and a 20/80 slew says nothing about it. hs_inv_1 driving hs_inv_1 is off by 2.7 to 4 %.
+     - hs_lsdn_2 driven by the extracted hs_lsup_1 or an HV inverter at slow_1p08V_3p00V_m40C:
+       the falling arc is slower than the Liberty gives for the measured 20/80 input slew, and
+       a straight ramp of the same slew reproduces the tables, so the Liberty holds for ramps
+       only. The delay is set by the last fifth of A's fall, below the cell's 0.6 V threshold,
+       where a real edge slows down and a 20/80 slew says nothing about it. hs_lsup_1 and
+       hs_lsup_4 on the present core end their falling Y with a slow tail there, so the margin
+       found with the first hs_lsup_1 does not bound them. hs_inv_1 driving hs_inv_1 is off by 2.7 to 4 %.
      - high
      - Characterise every cell with a driver-shaped input edge and declare the same edge in the
        sign-off configuration's ``[models] waveform``, so that signoff's arcs check simulates it
        too. That changes every Liberty and the characterisation plan, and is not done here. The
-       datasheet of hs_lsdn_2 states the margin.
+       datasheet of hs_lsdn_2 says that a real driver makes its falling arc slower than the
+       table and gives no fixed margin.
      - Open, pending row ``project:char:driver_waveform``.
    * - 29
      - hs_isolo_1's A had one Via1 landing. n1's Metal2 ran up column 3 through A's pin bar on
@@ -736,3 +738,23 @@ accepted.
      - hs_lsup_4's pull-down is sized against the shelf, like hs_lsup_1's.
      - The shifter study's figures for hs_lsup_4 and its max_capacitance.
 
+Found after that review
+-----------------------
+
+One more case was found on the extracted netlists after the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - hs_lsup_4, VDD cycled under VDDH, A back at the other level: Y's pull-down fights the
+       output PMOS until the latch flips, past 100 uA at fast and slow -40 C, 10 us ramps.
+     - medium
+     - A stated condition of use.
+     - ``project:spec:lsup_4_vdd_cycle_peak``

@@ -407,6 +407,65 @@ def slow_edge(libraries, slow, description, cell_group):
             f"(input slew {SLEW_NS * 1000:g} ps, load {LOAD_PF * 1000:g} fF), and in {' and '.join(largest)} at the "
             f"table's largest load of {loads[-1] * 1000:g} fF.",
         ]
+    return sentences + unbounded_pairing(libraries, slow, cell_group)
+
+
+def rail_voltage(library, rail):
+    voltages = [args[1] for args in library.lists("voltage_map") if len(args) == 2 and args[0] == rail]
+    if len(voltages) != 1:
+        library.fail(f"needs one voltage_map for {rail}, has {len(voltages)}")
+    try:
+        return float(voltages[0])
+    except ValueError:
+        library.fail(f"voltage_map ({rail}, {voltages[0]}) is not a number")
+
+
+def unbounded_pairing(libraries, slow, cell_group):
+    """A sentence when the cell declares a VDDH above the one that the slow files pair with the lowest VDD."""
+    ranges = cell_group.lists("output_voltage_range")
+    if len(ranges) != 1 or len(ranges[0]) != 2:
+        cell_group.fail("needs one output_voltage_range of two values")
+    try:
+        highest = float(ranges[0][1])
+    except ValueError:
+        cell_group.fail(f"output_voltage_range ({', '.join(ranges[0])}) is not a pair of numbers")
+    vdd = min(rail_voltage(libraries[corner], "VDD") for corner in slow)
+    vddh = max(rail_voltage(libraries[corner], "VDDH") for corner in slow)
+    if highest <= vddh:
+        return []
+    return [
+        f"The cell takes VDDH up to {highest:g} V, but the slow files pair VDD at {vdd:g} V with VDDH at {vddh:g} V only. "
+        f"With VDDH above {vddh:g} V and VDD at {vdd:g} V the delay from a falling input is longer than at the slow corners, "
+        "because the output PMOS that the pull-down must win against grow stronger with VDDH while the pull-down's own gate "
+        "stays at VDD. "
+        "No Liberty file bounds that arc there, so a block that allows such a pairing must time it at a corner of its own "
+        "or with a margin."
+    ]
+
+
+# Corners at which VDD cycled under VDDH, with A back at the other level, takes a shifter's peak
+# VDDH current over its limit. No bench runs that cycle yet, and each entry stands in signoff/pending.
+VDD_CYCLE_OVER_LIMIT = {"hs_lsup_4": ("fast_1p32V_3p60V_m40C", "slow_1p08V_3p00V_m40C")}
+
+
+def vdd_cycle(name, spec):
+    """Sentences on VDD cycled while VDDH stays up, a case that the bench does not run."""
+    sentences = [
+        "When VDD is cycled while VDDH stays up, the latch keeps the last Y. If A returns at the other level, inb turns "
+        "on Y's pull-down while the output PMOS are still fully on, and the two fight until VDD passes the flip voltage "
+        "and the latch flips. Y is correct once VDD is up, but the peak current in the table above does not cover this "
+        "cycle."
+    ]
+    if name in VDD_CYCLE_OVER_LIMIT:
+        row = f"{short_name(name)}_seq_ivddh_peak_ua"
+        if not {"max", "unit"} <= spec.get(row, {}).keys():
+            raise ViewError(f"{name}: the limits have no [[spec]] {row} with a max and a unit")
+        corners = " and ".join(VDD_CYCLE_OVER_LIMIT[name])
+        sentences.append(f"On it the peak VDDH current goes over the {spec[row]['max']:g} {spec[row]['unit']} limit at "
+                         f"{corners} with the bench's 10 us ramps, and a faster VDD ramp raises it. This stands as a row "
+                         "of signoff/pending.")
+    else:
+        sentences.append("No bench of the project runs this cycle on this cell, which stands as a row of signoff/pending.")
     return sentences
 
 
@@ -430,10 +489,11 @@ def shifter_pages(description, libraries, typical, slow, sources):
     run, table = bench_table(sources, "power_sequencing", name)
     lines += heading("Power sequencing", "-")
     lines += paragraph(
-        "The power-sequencing bench ramps VDD and VDDH in both orders. Its figures below come from the "
-        f"{run}, {ROUNDED}."
+        "The power-sequencing bench ramps VDD and VDDH from 0 V in both orders, with A held low and high. Its figures "
+        f"below come from the {run}, {ROUNDED}."
     )
     lines += table
+    lines += paragraph(*vdd_cycle(name, sources["spec"]))
 
     # Contention at the stress corners
     stress_path, stress_run, stress_results = sources["stress_results"]

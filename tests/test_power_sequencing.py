@@ -155,9 +155,9 @@ print peak_vddh_first peak_vddh_first_1
 
 def test_peak_current_against_slow_sweeps(schematic_run, quasi_static_peak):
     # Y's pull-down follows inb, which is low until VDD is up, so the output stage draws no
-    # crowbar current while the supplies ramp, and the peak is the latch flipping against a
-    # pull-down. The DC sweep starts from whichever state its operating point finds, and a latch
-    # that powers up in the other state never flips, so the bench may read less: at slow 125 C
-    # 0.94 uA against 2.5 uA in the runs of 2026-12-20. Only the bound is held.
+    # crowbar current while both supplies ramp from 0 V, and the peak is the latch flipping
+    # against a pull-down. The DC sweep starts from whichever state its operating point finds,
+    # and a latch that powers up in the other state never flips, so the bench may read less: at
+    # slow 125 C 0.94 uA against 2.5 uA in the runs of 2026-12-20. Only the bound is held.
     peak = schematic_run["lsup_1_seq_ivddh_peak_ua"] * 1e-6
     assert 0 < peak <= 1.1 * quasi_static_peak

@@ -556,6 +556,8 @@ def test_shifter_page(cases, shifter_sheet):
                        "at most 0.33 V", "schematic"]
     assert rows[7][2:4] == ["26.75 uA", "0 to 40 uA"]
     assert "come from the signoff run of tc_hasp with made-up figures, each rounded to the digits that its bench repeats." in flat
+    assert "The power-sequencing bench ramps VDD and VDDH from 0 V in both orders" in flat
+    assert "the peak current in the table above does not cover this cycle. No bench of the project runs this cycle" in flat
 
     # Flip voltage at the five stress corners, with its margin to the specification's 0.85 V
     rows = datasheet_rows(text, "Flip VDD")
@@ -667,6 +669,77 @@ def test_slow_edge_follows_the_tables(cases, shifter_sheet, tmp_path):
     flat = " ".join(text.split())
     assert "At the slow corners a falling edge on A is not always the slower one." in flat
     assert "is the slow one" not in flat
+
+
+# The pairing sentence appears once the declared VDDH range passes the slow files' VDDH, and names the
+# lowest VDD and highest VDDH of the slow files whichever corner holds them
+@pytest.mark.parametrize(
+    "top, slow_supplies, sentence",
+    [
+        ("3.6", {}, "The cell takes VDDH up to 3.6 V, but the slow files pair VDD at 1.08 V with VDDH at 3 V only."),
+        ("3.01", {}, "The cell takes VDDH up to 3.01 V, but the slow files pair VDD at 1.08 V with VDDH at 3 V only."),
+        ("3", {}, None),
+        ("3.6", {SLOW[0]: ("1.1", "3.2")},
+         "The cell takes VDDH up to 3.6 V, but the slow files pair VDD at 1.08 V with VDDH at 3.2 V only."),
+        ("3.6", {SLOW[1]: ("1.1", "3.2")},
+         "The cell takes VDDH up to 3.6 V, but the slow files pair VDD at 1.08 V with VDDH at 3.2 V only."),
+        ("3.1", {SLOW[1]: ("1.08", "3.2")}, None),
+    ],
+)
+def test_unbounded_pairing_follows_the_voltages(cases, shifter_sheet, tmp_path, top, slow_supplies, sentence):
+    def edit(corner, text):
+        text = text.replace("output_voltage_range (3, 3.6);", f"output_voltage_range (3, {top});")
+        if corner in slow_supplies:
+            vdd, vddh = slow_supplies[corner]
+            text = text.replace("voltage_map (VDD, 1.08);", f"voltage_map (VDD, {vdd});")
+            text = text.replace("voltage_map (VDDH, 3);", f"voltage_map (VDDH, {vddh});")
+        return text
+
+    status, text = shifter_sheet(lib=shifter_libraries(cases, tmp_path / "lib", edit))
+    assert status == 0
+    flat = " ".join(text.split())
+    if sentence:
+        assert sentence in flat
+        assert "No Liberty file bounds that arc there" in flat
+    else:
+        assert "No Liberty file bounds" not in flat
+
+
+@pytest.mark.parametrize(
+    "old, new, words",
+    [
+        ("output_voltage_range (3, 3.6);", "output_voltage_range (3, high);", "output_voltage_range (3, high) is not a pair"),
+        ("output_voltage_range (3, 3.6);", "", "needs one output_voltage_range of two values"),
+        ("voltage_map (VDDH, 3);", "voltage_map (VDDH, three);", "voltage_map (VDDH, three) is not a number"),
+        ("voltage_map (VDDH, 3);", "", "needs one voltage_map for VDDH, has 0"),
+    ],
+)
+def test_unbounded_pairing_fails_on_garbled_voltages(cases, shifter_sheet, tmp_path, capsys, old, new, words):
+    def edit(corner, text):
+        if old.startswith("voltage_map") and corner not in SLOW:
+            return text
+        assert old in text
+        return text.replace(old, new)
+
+    status, text = shifter_sheet(lib=shifter_libraries(cases, tmp_path / "lib", edit))
+    assert status == 1
+    assert words in capsys.readouterr().err
+    assert text is None
+
+
+# VDD cycled under VDDH: the over-limit sentence takes its limit from the spec row, which must be there
+def test_vdd_cycle_sentences():
+    spec = {"lsup_4_seq_ivddh_peak_ua": {"max": 100, "unit": "uA"}}
+    over = " ".join(datasheet.vdd_cycle("hs_lsup_4", spec))
+    assert ("goes over the 100 uA limit at fast_1p32V_3p60V_m40C and slow_1p08V_3p00V_m40C with the bench's "
+            "10 us ramps") in over
+    assert "No bench" not in over
+    unrun = " ".join(datasheet.vdd_cycle("hs_lsup_1", spec))
+    assert "No bench of the project runs this cycle on this cell" in unrun
+    assert "goes over" not in unrun
+    for broken in ({}, {"lsup_4_seq_ivddh_peak_ua": {"unit": "uA"}}, {"lsup_4_seq_ivddh_peak_ua": {"max": 100}}):
+        with pytest.raises(datasheet.ViewError, match="no \\[\\[spec\\]\\] lsup_4_seq_ivddh_peak_ua with a max and a unit"):
+            datasheet.vdd_cycle("hs_lsup_4", broken)
 
 
 def test_inverter_page_reads_no_run_results(cases, libs, built, tmp_path):

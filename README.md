@@ -140,6 +140,13 @@ report_checks -corner slow_hot
 report_checks -corner fast -path_delay min
 ```
 
+hs_lsup_1 and hs_lsup_4 declare an input voltage range of 1.08 to 1.32 V and an output range
+of 3.0 to 3.6 V, but the slow files pair 1.08 V with 3.0 V only, so the four files do not bound
+their falling arcs where VDDH is above 3.0 V while VDD is at its low end. That fall is a fight
+between Y's pull-down, driven from inb at VDD, and the output PMOS on VDDH until the latch flips,
+and it is slower there than at the slow corners. A block that allows that pairing must time
+those arcs at a corner of its own or with a margin.
+
 The level shifters, the isolation cells and the fills are `dont_use`, so synthesis never maps
 plain logic onto them, and a block instantiates them by name. Each output's max_capacitance is
 the largest load at which its output slew stays within the last input slew of the tables
@@ -192,7 +199,15 @@ from VDDH, but Y then sits at VDDH or floats, and a floating Y drifts anywhere f
 within milliseconds. VDD must therefore be up before a 3.3 V output is used, and while VDD is off
 the 3.3 V receiver on Y must be gated, or VDDH must go down with VDD, or the receiver draws
 current. The isolation cells run on VDD and cannot help there. `benches/power_sequencing` ramps
-the supplies in both orders and shows Y once both are up (see the datasheets of the shifters).
+both supplies from 0 V in both orders and shows Y once both are up (see the datasheets of the
+shifters).
+
+When VDD is cycled while VDDH stays up, the latch keeps the last Y. If A returns at the other
+level, inb turns on Y's pull-down while the output PMOS are still fully on, and the two fight
+until VDD passes the flip voltage and the latch flips. Y is correct once VDD is up, but the VDDH
+current of hs_lsup_4 on that cycle goes over the 100 uA limit of the power-sequencing figures at
+fast_1p32V_3p60V_m40C and slow_1p08V_3p00V_m40C with the bench's 10 us ramps, and a faster VDD
+ramp raises it. The bench does not run this cycle, and it stands as a row of `signoff/pending`.
 
 hs_lsdn_2's input stage runs on VDD, so its switching threshold lies far below half of VDDH
 (0.60 to 0.71 V over the locked corners, in the run that doc/results/hasp_values.csv records).
