@@ -277,14 +277,7 @@ def shifter_figures(ours_library, kit_library, shifter):
 
 def supply_levels(library, cell_group):
     """{pin: (supply, volts)} of a cell's signal pins, from related_power_pin and the voltage_map."""
-    voltages = {}
-    for arguments in library.lists("voltage_map"):
-        if len(arguments) != 2:
-            library.fail(f"voltage_map {arguments} is not a name and a voltage")
-        try:
-            voltages[arguments[0]] = float(arguments[1])
-        except ValueError:
-            library.fail(f"voltage_map {arguments[0]} is not a number: {arguments[1]}")
+    voltages = liberty.voltage_map(library)
     levels = {}
     for pin_group in cell_group.groups("pin"):
         supply = pin_group.value("related_power_pin")

@@ -411,13 +411,10 @@ def slow_edge(libraries, slow, description, cell_group):
 
 
 def rail_voltage(library, rail):
-    voltages = [args[1] for args in library.lists("voltage_map") if len(args) == 2 and args[0] == rail]
-    if len(voltages) != 1:
-        library.fail(f"needs one voltage_map for {rail}, has {len(voltages)}")
-    try:
-        return float(voltages[0])
-    except ValueError:
-        library.fail(f"voltage_map ({rail}, {voltages[0]}) is not a number")
+    voltages = liberty.voltage_map(library)
+    if rail not in voltages:
+        library.fail(f"supply {rail} has no voltage_map")
+    return voltages[rail]
 
 
 def unbounded_pairing(libraries, slow, cell_group):

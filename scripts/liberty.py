@@ -191,6 +191,19 @@ def read(path):
     return Parser(text, path).library()
 
 
+def voltage_map(library):
+    """{supply: volts} from the library's voltage_map."""
+    voltages = {}
+    for arguments in library.lists("voltage_map"):
+        if len(arguments) != 2:
+            library.fail(f"voltage_map {arguments} is not a name and a voltage")
+        try:
+            voltages[arguments[0]] = float(arguments[1])
+        except ValueError:
+            library.fail(f"voltage_map {arguments[0]} is not a number: {arguments[1]}")
+    return voltages
+
+
 def numbers(group, texts, line):
     values = []
     for text in texts:

@@ -710,8 +710,8 @@ def test_unbounded_pairing_follows_the_voltages(cases, shifter_sheet, tmp_path, 
     [
         ("output_voltage_range (3, 3.6);", "output_voltage_range (3, high);", "output_voltage_range (3, high) is not a pair"),
         ("output_voltage_range (3, 3.6);", "", "needs one output_voltage_range of two values"),
-        ("voltage_map (VDDH, 3);", "voltage_map (VDDH, three);", "voltage_map (VDDH, three) is not a number"),
-        ("voltage_map (VDDH, 3);", "", "needs one voltage_map for VDDH, has 0"),
+        ("voltage_map (VDDH, 3);", "voltage_map (VDDH, three);", "voltage_map VDDH is not a number: three"),
+        ("voltage_map (VDDH, 3);", "", "supply VDDH has no voltage_map"),
     ],
 )
 def test_unbounded_pairing_fails_on_garbled_voltages(cases, shifter_sheet, tmp_path, capsys, old, new, words):
