@@ -407,7 +407,7 @@ def slow_edge(libraries, slow, description, cell_group):
             f"(input slew {SLEW_NS * 1000:g} ps, load {LOAD_PF * 1000:g} fF), and in {' and '.join(largest)} at the "
             f"table's largest load of {loads[-1] * 1000:g} fF.",
         ]
-    return sentences + unbounded_pairing(libraries, slow, cell_group)
+    return sentences
 
 
 def rail_voltage(library, rail):
@@ -472,7 +472,8 @@ def shifter_pages(description, libraries, typical, slow, sources):
     short = short_name(name)
     typical_cell = liberty.cell(libraries[typical], name)
     lines = heading("Level shifting", "-")
-    lines += paragraph(*slow_edge(libraries, slow, description, typical_cell))
+    lines += paragraph(*slow_edge(libraries, slow, description, typical_cell),
+                       *unbounded_pairing(libraries, slow, typical_cell))
     lines += paragraph(
         f"VDD must be valid before {', '.join(port['name'] for port in description['ports'] if port['use'] == 'output')} "
         "is used. With VDDH up and VDD off, both pull-downs are off and the latch holds whatever state mismatch gives it "
